@@ -1,0 +1,33 @@
+PA driver drive bench: stepped CW at 0.85 GHz, CG biases split then tied
+.include circuits/pa_driver.sp
+.include benches/board.inc
+.include benches/nodeset.inc
+.include benches/drive_levels.inc
+
+.param freq=850e6
+
+* supplies and controls
+vsup_vdd vdd_src 0 {vdd}
+vsup_vddpa vddpa_src 0 {vdd}
+ven en_src 0 {vdd}
+
+* RF source and load
+brf rf_src 0 v=v(ampctl)*sin(2*3.14159265358979*freq*time)
+rsrc rf_src rfin_pad 50
+rload rfout_pad 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(ampctl) v(tie_src) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad)
++ v(xdut.drp) v(xdut.drn) v(xdut.xpc.csdp) v(xdut.xpc.csdn) v(xdut.pcgp) v(xdut.pcgn)
++ v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs)
++ @n.xdut.xpd.xm1.nsg13_hv_nmos[ids] @n.xdut.xpd.xm2.nsg13_hv_nmos[ids]
+tran 25p $&sweep_end 0 25p
+wrdata drive.txt v(ampctl) v(tie_src) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad)
++ v(xdut.drp) v(xdut.drn) v(xdut.xpc.csdp) v(xdut.xpc.csdn) v(xdut.pcgp) v(xdut.pcgn)
++ v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs)
++ @n.xdut.xpd.xm1.nsg13_hv_nmos[ids] @n.xdut.xpd.xm2.nsg13_hv_nmos[ids]
+.endc
+.end

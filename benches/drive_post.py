@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Figures of the drive bench: compression, AM-PM, PAE and device stress, split and tied."""
+
+import numpy as np
+
+from padriver import compression, post, stress
+from padriver.sweep import (compress, first_at_or_above, predriver_imin, split_levels, supply_current,
+                            verify_lead_in)
+from padriver.waveforms import column, read_wrdata
+
+FREQUENCY = 850e6
+
+
+def device_voltages(waves, window):
+    """Worst of both halves for each stacked device: vds and vgd of CS, CG1 and CG2."""
+    time = waves["time"]
+    vss = column(waves, "v(vss_pad)")
+    peaks = {}
+    for side in "pn":
+        drain = column(waves, f"v(xdut.dr{side})")
+        node = column(waves, f"v(xdut.xpc.csd{side})")
+        gate = column(waves, f"v(xdut.pcg{side})")
+        pairs = {
+            "cs": (node - vss, node - gate),
+            "cg1": (drain - node, drain - column(waves, "v(xdut.vcg1)")),
+            "cg2": (drain - node, drain - column(waves, "v(xdut.vcg2)")),
+        }
+        for device, (vds, vgd) in pairs.items():
+            for kind, signal in (("vds", vds), ("vgd", vgd)):
+                key = f"{kind}_{device}"
+                peaks[key] = max(peaks.get(key, -np.inf), stress.extreme(time, signal, *window, "max"))
+    return peaks
+
+
+def cs_vds_min(waves, window):
+    vss = column(waves, "v(vss_pad)")
+    return min(stress.extreme(waves["time"], column(waves, f"v(xdut.xpc.csd{side})") - vss, *window, "min")
+               for side in "pn")
+
+
+def measure():
+    folder = post.run_folder()
+    vdd = post.corner_vdd()
+    waves = read_wrdata(folder / "drive.txt")
+    split, tied = split_levels(waves, "v(tie_src)", vdd / 2, (FREQUENCY, FREQUENCY))
+
+    idle_a, reference_a = verify_lead_in(waves, split)
+
+    pin, pout, phase, pin_point, pout_point = compress(split)
+    pin_tied, _, phase_tied, pin_point_tied, pout_point_tied = compress(tied)
+    ampm = compression.am_pm(pin, phase, pin_point)
+    ampm_tied = compression.am_pm(pin_tied, phase_tied, pin_point_tied)
+    pae = [compression.pae_pct(level.pout_dbm, level.pin_dbm, vdd * supply_current(waves, level.window))
+           for level in split]
+    at_p1db = first_at_or_above(split, pin_point)
+    beyond = first_at_or_above(split, pin_point + 3)
+    at_p1db_tied = first_at_or_above(tied, pin_point_tied)
+
+    post.emit("op1db_dbm", pout_point)
+    post.emit("ip1db_dbm", pin_point)
+    post.emit("op1db_tied_dbm", pout_point_tied)
+    post.emit("gain_db", pout[0] - pin[0])
+    post.emit("ampm_deg", ampm)
+    post.emit("ampm_tied_deg", ampm_tied)
+    post.emit("ampm_gain_deg", ampm_tied - ampm)
+    post.emit("pae_pct", compression.interpolate_at(pin, pae, pin_point))
+    post.emit("idle_ma", 1e3 * idle_a)
+    post.emit("iref_ua", 1e6 * reference_a)
+
+    stressed = device_voltages(waves, at_p1db.window)
+    for key, value in stressed.items():
+        post.emit(f"{key}_p1db_v", value)
+    for key, value in device_voltages(waves, beyond.window).items():
+        post.emit(f"{key}_p1db3_v", value)
+    post.emit("vds_peak_v", max(value for key, value in stressed.items() if key.startswith("vds")))
+    post.emit("vgd_peak_v", max(value for key, value in stressed.items() if key.startswith("vgd")))
+    post.emit("cs_vds_min_v", cs_vds_min(waves, at_p1db.window))
+    post.emit("cs_vds_min_tied_v", cs_vds_min(waves, at_p1db_tied.window))
+    post.emit("pd_imin_ma", 1e3 * predriver_imin(waves, at_p1db.window))
+    post.emit("cs_gate_swing_v", at_p1db.gate_swing_v)
+
+    checked = [level for level in split + tied if level.pin_dbm <= pin_point + 3]
+    post.emit("settle_db", max(abs(level.settle_db) for level in checked))
+    post.emit("settle_deg", max(abs(level.settle_deg) for level in checked))
+
+
+if __name__ == "__main__":
+    post.main(measure)

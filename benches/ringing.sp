@@ -1,0 +1,34 @@
+PA driver ringing bench: undriven amplifier kicked at one drain and at VDDPA, split then tied
+.include circuits/pa_driver.sp
+.include benches/board.inc
+.include benches/nodeset.inc
+
+* supplies and controls; VDDPA steps 10 mV with each kick
+vsup_vdd vdd_src 0 {vdd}
+vsup_vddpa vddpa_src 0 pwl(0 {vdd} 150n {vdd} 150.05n {vdd+0.01})
+ven en_src 0 {vdd}
+vtie tie_src 0 0
+
+* RF ports terminated
+rsrc rfin_pad 0 50
+rload rfout_pad 0 50
+
+* 200 ps, 10 mA current pulse into one drain
+ikick 0 xdut.drp pulse(0 10m 150n 50p 50p 150p)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+option method=trap
+save v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
+
+* split, then tied, each from its own operating point
+tran 20p 550n 0 20p
+wrdata ringing_split.txt v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
+alter vtie dc=$&vdd_tie
+tran 20p 550n 0 20p
+wrdata ringing_tied.txt v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
+.endc
+.csparam vdd_tie={vdd}
+.end

@@ -1,0 +1,1 @@
+"""Measurements and the envelope model of the gatesplit PA driver."""

@@ -1,0 +1,18 @@
+"""The bias check that every bench but startup makes before it measures."""
+
+from .waveforms import MeasurementError
+
+IDLE_MIN_A = 10e-3
+
+
+class BiasError(MeasurementError):
+    """The amplifier was not biased, so the run measures nothing."""
+
+
+def verify(idle_a, reference_a, design_reference_a):
+    if not idle_a >= IDLE_MIN_A:
+        raise BiasError(f"idle supply current {1e3 * idle_a:.3f} mA is under {1e3 * IDLE_MIN_A:.0f} mA")
+    if not reference_a >= design_reference_a / 2:
+        raise BiasError(
+            f"reference current {1e6 * reference_a:.2f} uA is under half its design value "
+            f"{1e6 * design_reference_a:.1f} uA")
