@@ -11,7 +11,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := drive band sparam startup ringing quiescent
 CORNER ?= tt
 
-.PHONY: sim test bench pytest signoff pending venv clean
+.PHONY: sim test bench pytest signoff pending venv clean drive-long unit
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -51,3 +51,16 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# drive at tt with 250 ns levels beside the 50 ns run, kept out of CI for its length
+drive-long: $(PYTHON)
+	rm -rf build/drive_long && mkdir -p build/drive_long
+	cp -r circuits benches models signoff pyproject.toml build/drive_long/
+	sed -i 's/^\.param level=50n/.param level=250n/' build/drive_long/benches/drive_levels.inc
+	sed -i '/^deck = "benches\/drive.sp"/a minutes = 180' build/drive_long/signoff/pa_driver.toml
+	cd build/drive_long && signoff sim signoff/pa_driver.toml drive --corner tt
+
+# a block's unit bench in plain ngspice, e.g. make unit UNIT=balun_out_z CORNER=ss_hot
+unit: $(PYTHON)
+	@test -n "$(UNIT)" || { echo "usage: make unit UNIT=balun_out_z CORNER=tt"; exit 2; }
+	$(PYTHON) tools/run_unit.py $(UNIT) --corner $(CORNER) $(foreach param,$(PARAMS),--param $(param))

@@ -22,13 +22,16 @@ set wr_vecnames
 option numdgt=10
 option method=trap
 save v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
++ i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
 
 * split, then tied, each from its own operating point
 tran 20p 550n 0 20p
 wrdata ringing_split.txt v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
++ i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
 alter vtie dc=$&vdd_tie
 tran 20p 550n 0 20p
 wrdata ringing_tied.txt v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
++ i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
 .endc
 .csparam vdd_tie={vdd}
 .end

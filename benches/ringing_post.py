@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the ringing bench: growth after a kick in each mode, worst of the watched nodes."""
 
-from padriver import post, ringing
+from padriver import bias, post, ringing
 from padriver.waveforms import column, read_wrdata
 
 # kick instant of each run, and the windows after it
@@ -29,6 +29,7 @@ def measure():
     latest = 0.0
     for mode in ("split", "tied"):
         waves = read_wrdata(post.run_folder() / f"ringing_{mode}.txt")
+        bias.verify_window(waves, (KICK - 50e-9, KICK - 5e-9))
         for name, signal in watched(waves).items():
             amplitude = ringing.amplitudes(waves["time"], signal, KICK, (KICK + EARLY[0], KICK + EARLY[1]),
                                            (KICK + LATE[0], KICK + LATE[1]), BEFORE)

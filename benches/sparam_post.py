@@ -74,8 +74,12 @@ def measure():
     post.emit("cm_rmin_ohm", lowest)
 
     post.emit("op_iq_ma", 1e3 * supply_split)
+    vdd = post.corner_vdd()
     post.emit("vcg1_v", split["v(xdut.vcg1)"])
     post.emit("vcg2_v", split["v(xdut.vcg2)"])
+    post.emit("vcg1_drop_v", vdd - split["v(xdut.vcg1)"])
+    post.emit("vcg2_drop_v", vdd - split["v(xdut.vcg2)"])
+    post.emit("vcg_split_v", split["v(xdut.vcg1)"] - split["v(xdut.vcg2)"])
     post.emit("vcg_tie_error_mv", 1e3 * abs(tied["v(xdut.vcg2)"] - split["v(xdut.vcg1)"]))
 
 

@@ -1,6 +1,7 @@
 """The bias check that every bench but startup makes before it measures."""
 
-from .waveforms import MeasurementError
+from . import design, stress
+from .waveforms import MeasurementError, column
 
 IDLE_MIN_A = 10e-3
 
@@ -16,3 +17,12 @@ def verify(idle_a, reference_a, design_reference_a):
         raise BiasError(
             f"reference current {1e6 * reference_a:.2f} uA is under half its design value "
             f"{1e6 * design_reference_a:.1f} uA")
+
+
+def verify_window(waves, window):
+    """Check the idle supply and reference current over a window of a transient; returns both in A."""
+    supply = -(column(waves, "i(vsup_vdd)") + column(waves, "i(vsup_vddpa)"))
+    idle = stress.mean(waves["time"], supply, *window)
+    reference = stress.mean(waves["time"], column(waves, "v(xdut.xbias.rs)"), *window) / design.REFERENCE_OHM
+    verify(idle, reference, design.REFERENCE_DESIGN_A)
+    return idle, reference

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import bias, compression, design, fundamental, levels, stress
+from . import bias, compression, fundamental, levels, stress
 from .waveforms import MeasurementError, column
 
 LOAD_OHM = 50.0
@@ -80,8 +80,4 @@ def lead_in(sweep):
 
 def verify_lead_in(waves, sweep):
     """Idle supply and reference current before the first level; voids an unbiased run."""
-    window = lead_in(sweep)
-    idle = supply_current(waves, window)
-    reference = stress.mean(waves["time"], column(waves, "v(xdut.xbias.rs)"), *window) / design.REFERENCE_OHM
-    bias.verify(idle, reference, design.REFERENCE_DESIGN_A)
-    return idle, reference
+    return bias.verify_window(waves, lead_in(sweep))

@@ -1,7 +1,7 @@
 """An amplifier whose bias never started must void quiescent and drive, not pass them.
 
 Each case runs a copy of the project with the start-up fault patched in and the
-beta multiplier's .nodeset moved to zero current. The drive copy uses 15 ns levels
+beta multiplier's .nodeset moved to zero current. The drive copy uses 25 ns levels
 to save time, since the bias check happens in the lead-in before the first level.
 """
 
@@ -23,7 +23,7 @@ def dead_bias_copy(tmp_path):
                    cwd=tmp_path, check=True)
     shutil.copy(tmp_path / "tests/cases/nodeset_zero.inc", tmp_path / "benches/nodeset.inc")
     levels = tmp_path / "benches/drive_levels.inc"
-    levels.write_text(levels.read_text().replace(".param level=50n", ".param level=15n"))
+    levels.write_text(levels.read_text().replace(".param level=50n", ".param level=25n"))
     return tmp_path
 
 

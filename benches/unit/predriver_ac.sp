@@ -19,10 +19,10 @@ xpd gpi gni outp outn ct vdd 0 ibpd predriver
 * power cell gates
 vdp dp 0 1.8
 vdn dn 0 1.8
-xlp dp outp 0 0 sg13_hv_nmos w=500u l=0.45u ng=50
-xln dn outn 0 0 sg13_hv_nmos w=500u l=0.45u ng=50
+xlp dp outp 0 0 sg13_hv_nmos w=639u l=0.45u ng=90
+xln dn outn 0 0 sg13_hv_nmos w=639u l=0.45u ng=90
 ibcs 0 bcs 140u
-xmb bcs bcs 0 0 sg13_hv_nmos w=10u l=0.45u ng=1
+xmb bcs bcs 0 0 sg13_hv_nmos w=15u l=0.45u ng=2
 xcb bcs 0 cap_cmim w=36.5u l=36.5u
 xrbp bcs outp 0 rppd w=1u l=5.6u
 xrbn bcs outn 0 rppd w=1u l=5.6u

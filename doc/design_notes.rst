@@ -1,0 +1,166 @@
+Design notes
+============
+
+Each note is a failure met while building the first cut, with its cause and the
+change that answered it. Figures come from the runs named beside them, all on the
+schematic (no block is drawn yet).
+
+Pre-driver gain short with the planned shunt
+--------------------------------------------
+
+The first pre-driver peaked at 12 dB from gate to tank instead of 14 dB. The
+power cell gate seen through 6 pF, the CS output resistance and the inductor loss
+already load each tank side to about 340 ohm, so the planned 330 ohm shunt halved
+the load. The CS pair grew to 110 um and the shunt rose to 1.9 kohm per side,
+which gives about 290 ohm loaded (Q near 2.2) and 14.2 dB in
+``benches/unit/predriver_ac.sp`` at tt with a 500 um gate load.
+
+Replicas read high by channel-length modulation
+-----------------------------------------------
+
+Both replicas sit at their own gate voltage while the devices they copy sit near
+2 V higher on the drain, so a geometric 1/25 replica gave 5.7 mA per pre-driver
+side and a 1/50 replica gave 7.7 mA per power-cell side. The pre-driver replica is
+5.7 um (about 1/19) and the power-cell replica is 2 x 7.1 um (N = 45), which give
+5.0 mA and 6.9 mA per side at tt.
+
+Power cell gain short at 500 um
+-------------------------------
+
+At 7 mA a 500 um CS gave 46 mS and 12.95 dB from gate to drain. The CS is 639 um
+(90 fingers of 7.1 um), for 13.5 dB in ``benches/unit/power_cell_drive.sp`` at tt.
+The wider gate pulled the pre-driver tank low in the whole circuit (gate-to-tank
+gain 13.4, 12.6 and 11.1 dB at 755, 850 and 928 MHz in sparam at tt), so the
+tank trim capacitor went from 0.25 to 0.12 pF. sparam at tt then gives a lowest
+in-band S21 of 21.5 dB.
+
+Second harmonic at the drains
+-----------------------------
+
+With one tuning capacitor across the drains, the second harmonic at each drain
+reached 1.6 V, more than the fundamental, and the core P1dB was 13.1 dBm with 10
+degrees of AM-PM. The lumped transformer model has uncoupled halves in its
+centre-tapped winding, so the even-mode current sees about 13.5 nH per side,
+near +j500 ohm at 1.7 GHz. Each drain now has its own capacitor to VSS, which
+keeps the differential tuning and brings the harmonic to 0.29 V. A drawn
+centre-tapped winding couples its halves, so the model is pessimistic here.
+
+Cascode width against AM-PM
+---------------------------
+
+With CG1 and CG2 together twice the CS width (640 + 640 um), the power cell alone
+showed 4.2 degrees of AM-PM at tt. At 1.5 times (480 + 480 um) it shows 2.9
+degrees split against 4.6 degrees tied, at the price of the CS drain falling to
+0.45 V at the P1dB current peak. Raising the VCG taps made AM-PM worse (5.7
+degrees at VDD - 0.4 V and VDD - 0.7 V), and lowering them costs cascode Vds at
+ff_cold, so the taps stay at VDD - 0.6 V and VDD - 0.9 V at tt.
+
+CG bias ladder against the corners
+----------------------------------
+
+The plan hung the ladder from VDD with its current mirrored from the beta
+multiplier, so each tap drop was that current times an rppd, which goes as
+1/(mobility x R). We built both ladders beside the same reference and ran them at
+three corners (operating point, 2 pF loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mirrored ladder, VDD - VCG1 / VDD - VCG2 (V)
+     - Self-biased ladder (V)
+   * - tt
+     - 0.644 / 0.969
+     - 0.598 / 0.900
+   * - ss_hot
+     - 0.693 / 1.042
+     - 0.510 / 0.767
+   * - ss_cold
+     - 0.496 / 0.747
+     - 0.515 / 0.775
+
+The mirrored drops spread 1.40:1 between ss_hot and ss_cold, less than the 2:1
+worked by hand but still enough to squeeze the CS drain at ss_hot. The built
+ladder sets its own current from VDD through rppd into a diode-connected nmos,
+with the EN switch in series, so its drops follow the resistor ratio and
+VDD - Vgs. Its spread between those corners is 0.99:1. The drops are not
+ratiometric to VDD alone: at ff_cold (3.6 V) VCG1 is 2.91 V, against the 3.0 V
+of the stress budget.
+
+Bias loop that needed no start-up
+---------------------------------
+
+With its start-up device removed, the beta multiplier still started on both
+power-up ramps, so a dead start-up could never have been seen. A 250 kohm leak
+from the nmos diode gate to VSS makes the zero-current state stable, and R was
+trimmed from 2.75 to 2.6 kohm to restore 50 uA.
+
+Slow TIE changeover
+-------------------
+
+The first transmission gates made the TIE step slow, because the nmos has under
+1 V of gate drive at the taps. The pmos is 16 um and the nmos 4 um. The taps still
+have about 1 kohm of source impedance behind the 1 kohm feed, so the VCG nodes
+settle with 20 to 35 ns rather than the 10 ns of the budget. The drive bench's
+settling figures (``settle_db``, ``settle_deg``) stay far inside their rows.
+
+CG gate nodes with a negative real part
+---------------------------------------
+
+sparam's common-mode check read -0.8 ohm at VCG1 between 0.82 and 1.02 GHz at
+ss_cold, against a bare 10 pF bypass. A few ohms of rppd in series with each
+bypass capacitor make both gate nodes passive (about +4 ohm at worst) without
+moving the gain. The VDDPA centre tap still reads about -0.7 ohm near 0.9 GHz,
+and stays on the pending list.
+
+Ringing bench read bias settling as growth
+------------------------------------------
+
+The first ringing bench switched TIE 130 ns before its second kick, and VCG2 was
+still settling, so the pre-kick window read 3 mV of movement and a growth of 30.
+Each mode now runs from its own operating point, and a straight line is taken off
+the pre-kick window before its peak is read. The case is kept in
+``tests/test_ringing.py``.
+
+Drive bench CPU time
+--------------------
+
+Two sweeps of 36 levels took 10 CPU minutes at tt on this machine (248,000
+time points). The sweep now has 26 levels: 2 dB steps from -20 to -10 dBm, 1 dB
+to -8 dBm and 0.5 dB steps through compression to +1 dBm.
+
+AM-PM of the whole chain
+------------------------
+
+The power cell alone meets its AM-PM share, but the whole circuit does not. The
+drive bench at tt reads 6.9 degrees split and 4.9 degrees tied. Splitting the
+phase per stage shows why: the pre-driver, from gate to tank, gains about +9
+degrees up to P1dB, while the power cell, from gate to drain, goes to -4 degrees
+split and -6 degrees tied. The split pushes the power cell's phase turn later, so
+it cancels less of the pre-driver's early rise. Short sweeps of the whole circuit
+at tt (13 levels of 30 ns, split only) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - AM-PM (deg)
+     - P1dB (dBm)
+   * - none
+     - 7.9
+     - 16.8
+   * - power cell at 9 mA per side
+     - 5.3
+     - 15.9
+   * - pre-driver at 7 mA per side
+     - 7.7
+     - 16.6
+   * - 4 pF coupling
+     - 7.3
+     - 16.5
+   * - pmos capacitors (300 um) at the CS gates, wells held at 1.9 V by an ideal source
+     - 5.7
+     - 17.6
+
+None reaches 3 degrees, and the larger class-A current breaks the quiescent
+budget. The ampm row stays on the pending list with its best figure.

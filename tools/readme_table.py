@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Print the README's results table from a finished `signoff run` of signoff/pa_driver.toml."""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def rows():
+    config = tomllib.loads((ROOT / "signoff/pa_driver.toml").read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    return limits["spec"] + config.get("spec", [])
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def main():
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/pa_driver/spec"
+    table, values = folder / "table.md", folder / "values.csv"
+    if not table.is_file() or not values.is_file():
+        sys.exit(f"readme_table.py: no table.md and values.csv in {folder}; run signoff run first")
+
+    statuses = [line.split("|")[-2].strip() for line in table.read_text().splitlines()[2:] if line.startswith("|")]
+    figures = {}
+    with values.open() as handle:
+        for record in csv.DictReader(handle):
+            figures.setdefault(record["row"], []).append(record)
+    specs = rows()
+    if len(statuses) != len(specs):
+        sys.exit(f"readme_table.py: {len(statuses)} rows in table.md against {len(specs)} in the configuration")
+
+    print("| Row | Limit | tt | Worst (corner) | Status |")
+    print("|---|---|---|---|---|")
+    for spec, status in zip(specs, statuses):
+        found = figures.get(spec["name"], [])
+        typical = next((record["value"] for record in found if record["where"] == "tt"), "")
+        worst = ""
+        if found:
+            values = [(float(record["value"]), record["where"]) for record in found]
+            if "min" in spec and "max" in spec:
+                worst = f"{min(values)[0]:.4g} to {max(values)[0]:.4g}"
+            else:
+                pick = min(values) if "min" in spec else max(values)
+                worst = f"{pick[0]:.4g} ({pick[1]})"
+        typical = f"{float(typical):.4g}" if typical else "not measured"
+        print(f"| {spec['name']} | {limit_text(spec)} | {typical} | {worst} | {status} |")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,107 @@
+# gatesplit-driver
+
+A linear differential PA driver for 802.11ah radios (755 to 928 MHz) in IHP
+SG13G2. It takes 50 ohm single-ended at RFIN and delivers at least 13 dBm at
+1 dB compression into 50 ohm at RFOUT, from 3.0 to 3.6 V over -40 to 85 C. The
+output stage is a thick-oxide differential cascode whose common-gate device is
+split into two cells, CG1 and CG2, with two gate biases. CG1 sits higher and
+carries the idle current. As drive rises, the cascode node swings lower and CG2
+turns on, so the gate-capacitance changes of the two cells pull the phase in
+opposite directions. A TIE pin joins both gates to one level, for comparison
+with a conventional cascode.
+
+```
+          balun_in        predriver                power_cell                balun_out
+RFIN ---- k 0.75 ----+--- CS pair, tuned ---||---+-- CS + CG1 + CG2 ---+---- k 0.75 ---- RFOUT
+RFIN_GND  Q 10       |    load, de-Q'd           |   differential       |    Q 10         RFOUT_GND
+                     |                           |                      |    CT to VDDPA
+                   IBPD                        IBCS                VCG1  VCG2
+                     |                           |                   |     |
+EN --------------- bias_ref: beta multiplier, start-up        cg_bias: self-biased ladder, TIE changeover
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| RFIN | input | 50 ohm, DC isolated | RF input |
+| RFIN_GND | ground | 0 V | return of the input balun's primary, apart from VSS on chip |
+| RFOUT | output | 50 ohm, DC isolated | RF output |
+| RFOUT_GND | ground | 0 V | return of the output balun's secondary, apart from VSS on chip |
+| VDD | supply | 3.0 to 3.6 V | pre-driver and bias |
+| VDDPA | supply | same as VDD | output stage, through the output balun's centre tap |
+| VSS | ground | 0 V | core ground |
+| EN | input | 0 or VDD | high turns the amplifier on; low turns every bias branch off and holds VCG1 and VCG2 at VDD |
+| TIE | input | 0 or VDD | high feeds VCG2 from the VCG1 tap (conventional cascode), low splits them |
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `circuits/`, and
+`circuits/pa_driver.sp` wires them with the supply decoupling and estimated wire
+loads. The kit has no inductor model, so `models/magnetics.lib` holds one lumped
+model for every winding (series L and R for Q = 10 at 0.85 GHz, oxide C and
+substrate R, k = 0.75 between windings).
+
+| Block | Contents |
+|---|---|
+| balun_in | 12 nH to 22 nH centre-tapped transformer, series and shunt MIM tuning, secondary tuned below the tank |
+| predriver | 110 um CS pair at 5 mA per side, 2 x 25 nH tank with 1.9 kohm shunts, 6.1 pF coupling, replica gate bias from IBPD |
+| power_cell | 639 um CS, CG1 and CG2 of 480 um each at L = 0.6 um, class-AB replica at 1/45 fed from IBCS through 1.5 kohm |
+| balun_out | 27.1 nH centre-tapped primary to 8.4 nH secondary, a MIM per drain, flat 200 ohm differential at the drains |
+| bias_ref | beta multiplier (50 uA, 2.6 kohm rppd), start-up, EN power-down, pmos mirrors of 200 uA (IBPD) and 140 uA (IBCS) |
+| cg_bias | ladder from VDD into a diode-connected nmos with an EN switch, VCG1 near VDD - 0.6 V and VCG2 near VDD - 0.9 V at tt, 1 kohm and a damped 10 pF at each output, TIE changeover |
+
+`doc/design_review.rst` keeps the plan's review findings and the bench that
+covers each, and `doc/design_notes.rst` the failures met while building.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/` with a Python post script, run
+by `signoff` from `signoff/pa_driver.toml`. RF comes from a 50 ohm source into a
+50 ohm load, EN and TIE come through 1 kohm, and every supply and ground pin has
+its own bond wire (1 nH, 0.1 ohm, VSS as four). Every bench but startup starts
+from a `.nodeset` at the bias's running point and voids its run when the idle
+current is under 10 mA or the reference current under half of 50 uA.
+
+| Bench | What it runs | Main figures |
+|---|---|---|
+| drive | CW at 0.85 GHz, 26 levels of 50 ns from -20 to +1 dBm, split then tied | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, pae_pct, vds and vgd of each stacked device, cs_vds_min_v, pd_imin_ma |
+| band | the same at 755 MHz, then 928 MHz, split | op1db_min_dbm |
+| sparam | S-parameters 0.1 to 3 GHz split and tied, stage gains, common-mode impedance | gain_min_db, k_min, delta_max, cm_rmin_ohm, vcg_tie_error_mv |
+| startup | power-up with EN following VDD on 1 us and 1 ms ramps, then an EN restart | iq_min_ma, settle_max_us, ioff_ua |
+| ringing | one drain kicked by a 200 ps pulse and VDDPA stepped 10 mV, split and tied | growth |
+| quiescent | undriven current at the corner's supply, 20 mismatch samples at tt | iq_ma |
+
+The measurements (I/Q demodulation over whole periods, P1dB, AM-PM, PAE,
+K and delta through scikit-rf, ringing growth, start-up settling) live in the
+Python package `padriver/`, with tests in `tests/`.
+
+## Running it
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11
+and `signoff`, the sign-off tool installed on these machines. Set-up is two
+commands, which `make` runs by itself on a fresh clone:
+
+```
+python3 -m venv .venv
+.venv/bin/pip install -e ".[test]"
+```
+
+| Command | What it does |
+|---|---|
+| `make sim` | every bench at tt, then the results table |
+| `make bench BENCH=drive CORNER=ss_hot` | one bench at one corner |
+| `make test` | the test command: pytest, `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make drive-long` | drive at tt with 250 ns levels, outside CI |
+
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
+which CI prints.
+
+## CPU time
+
+CPU_TABLE
