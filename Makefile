@@ -21,12 +21,14 @@ $(PYTHON): pyproject.toml
 
 venv: $(PYTHON)
 
-# every bench at tt, then the results table
+# every bench at tt, then the results table; signoff sim exits 1 on a missed row too,
+# so every bench runs and the ones that did not end cleanly are named at the end
 sim: $(PYTHON)
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/pa_driver.toml $$bench --corner tt || exit 1; \
-	done
-	@$(PYTHON) tools/results_table.py build/signoff
+	@missed=""; for bench in $(BENCHES); do \
+	  signoff sim signoff/pa_driver.toml $$bench --corner tt || missed="$$missed $$bench"; \
+	done; \
+	$(PYTHON) tools/results_table.py build/signoff || exit 1; \
+	if [ -n "$$missed" ]; then echo "sim: a row missed or a run failed in:$$missed (see above)"; exit 1; fi
 
 bench: $(PYTHON)
 	@test -n "$(BENCH)" || { echo "usage: make bench BENCH=drive CORNER=tt"; exit 2; }

@@ -45,6 +45,43 @@ near +j500 ohm at 1.7 GHz. Each drain now has its own capacitor to VSS, which
 keeps the differential tuning and brings the harmonic to 0.29 V. A drawn
 centre-tapped winding couples its halves, so the model is pessimistic here.
 
+Band-edge P1dB at ss_hot
+------------------------
+
+With the power-cell replica at 1/45 (6.9 mA per side), band at ss_hot gave
+12.96 dBm at 755 MHz, just under the 13 dBm row. Per-stage gains showed a soft
+compression of the power cell from the lowest levels, not a clipped pre-driver.
+Drain and secondary tuning, wider CG cells and higher VCG taps each moved it by
+0.07 dB or less. A wider replica, which moves the CS deeper into class AB, raised
+it but cost gain, AM-PM and peak Vds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica
+     - band, 755 MHz at ss_hot (dBm)
+     - sparam gain at ss_hot (dB)
+     - drive AM-PM at tt (deg)
+     - drive vds_peak at ff_cold (V)
+   * - 14.2 um (1/45)
+     - 12.96
+     - 18.98
+     - 7.8
+     - 5.07
+   * - 15 um (1/43)
+     - 13.07
+     - 18.77
+     - 8.3
+     - 5.18
+   * - 16 um (1/40)
+     - 13.33
+     - 18.52
+     - 8.9
+     - 5.28
+
+The replica is 15 um, which meets the P1dB, gain and stress rows with small
+margins and leaves AM-PM on the pending list.
+
 Cascode width against AM-PM
 ---------------------------
 

@@ -42,8 +42,9 @@ First review
      - balun_out keeps a flat resistive 200 ohm, and the gain tilt is taken in
        the small-signal stages (tank centred between 837 and 865 MHz, input
        balun stagger-tuned).
-     - band at every corner, and ``benches/unit/balun_out_z.sp`` printing the
-       differential drain impedance at 755, 850 and 928 MHz.
+     - band at every corner, and the unit bench ``balun_out_z``
+       (``make unit UNIT=balun_out_z``) printing the differential drain
+       impedance at 755, 850 and 928 MHz.
    * - 4
      - A symmetric circuit kicked only in the common mode never shows a
        differential oscillation, and coarse gear steps damp one that exists.
@@ -155,7 +156,8 @@ Second review
        Oscillation above a 100 uV floor before the kick counts as growth of at
        least 1.
      - ``tests/test_ringing.py`` (the slow mode under a large kick, a steady
-       oscillation, noise below the floor), and ringing's ``ring_late_uv``.
+       oscillation, noise below the floor, bias drift before the kick), and
+       the project's row ``ringing_floor`` on ringing's ``ring_late_uv``.
    * - R2
      - With the ladder current mirrored from the constant-gm reference, the
        tap drops go as 1/(mobility x R) and vary almost 2:1 between ss_cold
@@ -164,5 +166,5 @@ Second review
      - The ladder sets its own current from VDD into a diode-connected nmos,
        with an EN switch in series, so the drops follow resistor ratios and
        VDD. The IBCG branch is gone from bias_ref and cg_bias.
-     - sparam prints ``vcg1_v`` and ``vcg2_v`` at every corner, and the
-       comparison in the design notes.
+     - the project's rows ``vcg1_drop``, ``vcg2_drop`` and ``vcg_split`` on
+       sparam at every corner, and the comparison in the design notes.

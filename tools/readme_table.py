@@ -52,7 +52,15 @@ def main():
             else:
                 pick = min(values) if "min" in spec else max(values)
                 worst = f"{pick[0]:.4g} ({pick[1]})"
-        typical = f"{float(typical):.4g}" if typical else "not measured"
+        samples = [float(record["value"]) for record in found if record["where"].startswith("tt sample")]
+        if typical:
+            typical = f"{float(typical):.4g}"
+        elif samples:
+            typical = f"{min(samples):.4g} to {max(samples):.4g} ({len(samples)} samples)"
+        elif "tt" not in spec.get("corners", ["tt"]):
+            typical = "not a tt row"
+        else:
+            typical = "not measured"
         print(f"| {spec['name']} | {limit_text(spec)} | {typical} | {worst} | {status} |")
 
 

@@ -22,7 +22,56 @@ EN --------------- bias_ref: beta multiplier, start-up        cg_bias: self-bias
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/pa_driver.toml` of these
+circuits on 2026-12-21, simulated from the schematic (no block is drawn yet),
+and the table was printed from that run by `tools/readme_table.py`. The tt column
+is the typical corner (3.3 V, 27 C); the worst column is the worst of tt, ss_hot
+(3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). The verdict of
+that run is SIGNOFF OPEN: every row that misses, and every part not built yet,
+stands in `signoff/pending` with its reason.
+
+| Row | Limit | tt | Worst (corner) | Status |
+|---|---|---|---|---|
+| function_tt | at least 13 dBm | 17.07 | 17.07 (tt) | met on the schematic |
+| op1db | at least 13 dBm | 17.07 | 15.13 (ss_hot) | met on the schematic |
+| op1db_band | at least 13 dBm | 16.32 | 13.07 (ss_hot) | met on the schematic |
+| gain | at least 18 dB | 21.26 | 18.77 (ss_hot) | met on the schematic |
+| ampm | at most 3 deg | 8.339 | 13.49 (ss_cold) | missed on the schematic |
+| vds_peak | at most 5.3 V | not a tt row | 5.18 (ff_cold) | met on the schematic |
+| im3 | at most -35 dBc | not measured |  | not measured |
+| model_p1db | at most 1 dB | not measured |  | not measured |
+| k_factor | at least 1 | 191.5 | 183.9 (ss_cold) | met on the schematic |
+| delta | at most 1 | 0.8287 | 0.83 (ff_cold) | met on the schematic |
+| startup_bias | at least 10 mA | 24.52 | 17.57 (ss_cold) | met on the schematic |
+| startup_time | at most 5 us | 0.2409 | 23.55 (ff_cold) | missed on the schematic |
+| undriven | at most 0.5 | 0.0003623 | 0.001713 (ss_hot) | met on the schematic |
+| iq | at most 30 mA | 22.97 to 26.04 (20 samples) | 26.04 (tt sample 13) | met on the schematic |
+| pae | at least 25 % | 29.05 | 29.05 (tt) | met on the schematic (stretch) |
+| ampm_split | at least 1.5 deg | -2.087 | -2.087 (tt) | missed on the schematic (stretch) |
+| tie_error | at most 10 mV | 0.001197 | 0.00147 (ff_cold) | met on the schematic |
+| drive_settling_gain | at most 0.02 dB | 0.002131 | 0.003414 (ss_cold) | met on the schematic |
+| drive_settling_phase | at most 0.1 deg | 0.01902 | 0.02305 (ss_cold) | met on the schematic |
+| cm_resistance | at least 0 ohm | -0.6577 | -0.7388 (ss_cold) | missed on the schematic |
+| vcg1_drop | at least 0.45 and at most 0.75 V | 0.5993 | 0.5109 to 0.69 | met on the schematic |
+| vcg2_drop | at least 0.7 and at most 1.1 V | 0.9008 | 0.7674 to 1.038 | met on the schematic |
+| vcg_split | at least 0.2 V | 0.3015 | 0.2565 (ss_hot) | met on the schematic |
+| ringing_floor | at most 100 uV | 0.03623 | 0.1713 (ss_hot) | met on the schematic |
+
+The rows down to ampm_split are the specification's, and the rows from tie_error
+on are the project's own. The model rows (im3, model_p1db) wait for
+the envelope model. AM-PM misses at every corner. The power cell alone turns its
+phase the way the technique intends (2.9 degrees split against 4.6 tied at tt in
+its unit bench, run with the earlier 1/45 replica), but in the whole circuit the pre-driver adds about +9 degrees
+before the power cell's phase turns, and the tied cascode cancels more of it than
+the split one. The design notes give the stage-by-stage figures and what was
+tried. startup_time misses only on the 1 ms ramp at ff_cold, where the supply
+current follows VDD.
+
+![Gain and AM-PM against output power, drive at tt](doc/drive_tt.png)
+
+The plot is drawn by `tools/plot_drive.py` from the drive run at tt of the same
+sign-off run.
+
 
 ## Ports
 
@@ -50,7 +99,7 @@ substrate R, k = 0.75 between windings).
 |---|---|
 | balun_in | 12 nH to 22 nH centre-tapped transformer, series and shunt MIM tuning, secondary tuned below the tank |
 | predriver | 110 um CS pair at 5 mA per side, 2 x 25 nH tank with 1.9 kohm shunts, 6.1 pF coupling, replica gate bias from IBPD |
-| power_cell | 639 um CS, CG1 and CG2 of 480 um each at L = 0.6 um, class-AB replica at 1/45 fed from IBCS through 1.5 kohm |
+| power_cell | 639 um CS, CG1 and CG2 of 480 um each at L = 0.6 um, class-AB replica at 1/43 fed from IBCS through 1.5 kohm |
 | balun_out | 27.1 nH centre-tapped primary to 8.4 nH secondary, a MIM per drain, flat 200 ohm differential at the drains |
 | bias_ref | beta multiplier (50 uA, 2.6 kohm rppd), start-up, EN power-down, pmos mirrors of 200 uA (IBPD) and 140 uA (IBCS) |
 | cg_bias | ladder from VDD into a diode-connected nmos with an EN switch, VCG1 near VDD - 0.6 V and VCG2 near VDD - 0.9 V at tt, 1 kohm and a damped 10 pF at each output, TIE changeover |
@@ -97,6 +146,7 @@ python3 -m venv .venv
 | `make bench BENCH=drive CORNER=ss_hot` | one bench at one corner |
 | `make test` | the test command: pytest, `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make drive-long` | drive at tt with 250 ns levels, outside CI |
+| `make unit UNIT=balun_out_z CORNER=tt` | a block's unit bench from `benches/unit/` in plain ngspice (the pre-driver's take `PARAMS=ibpd=200u`) |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
@@ -104,4 +154,22 @@ which CI prints.
 
 ## CPU time
 
-CPU_TABLE
+CPU seconds of each bench at tt, one `signoff sim ... --corner tt --samples 0`
+each, timed with `/usr/bin/time` on this machine (8 cores, one ngspice thread a
+run) on 2026-12-21:
+
+| Bench | CPU (s) | Budget in the plan (s) |
+|---|---|---|
+| drive (two sweeps of 26 levels) | 561 | 300 |
+| band (two sweeps of 26 levels) | 559 | 300 |
+| sparam | 4 | 60, with quiescent |
+| startup | 87 | 120 |
+| ringing | 67 | 180 |
+| quiescent (one sample; the iq row runs 20) | 3 | with sparam |
+
+Drive and band take about 280 s a sweep, near twice the plan's 150 s, because
+ngspice's step averages about 16 ps against the 25 ps ceiling (248,000 points for
+3.9 us in an earlier run of 36 levels). The
+whole `signoff run` above, with four corners, 20 quiescent samples and the
+start-up fault at every corner, took 96 CPU minutes and 15 minutes of wall time
+on 8 cores, against the plan's budget of about 105 CPU minutes. CI_TIME
