@@ -53,7 +53,8 @@ With the power-cell replica at 1/45 (6.9 mA per side), band at ss_hot gave
 compression of the power cell from the lowest levels, not a clipped pre-driver.
 Drain and secondary tuning, wider CG cells and higher VCG taps each moved it by
 0.07 dB or less. A wider replica, which moves the CS deeper into class AB, raised
-it but cost gain, AM-PM and peak Vds:
+it but cost gain, AM-PM and peak Vds (band and sparam at ss_hot, drive at tt and
+ff_cold, each run with ``signoff sim`` on the edited circuit):
 
 .. list-table::
    :header-rows: 1
@@ -170,12 +171,15 @@ AM-PM of the whole chain
 ------------------------
 
 The power cell alone meets its AM-PM share, but the whole circuit does not. The
-drive bench at tt reads 6.9 degrees split and 4.9 degrees tied. Splitting the
-phase per stage shows why: the pre-driver, from gate to tank, gains about +9
-degrees up to P1dB, while the power cell, from gate to drain, goes to -4 degrees
-split and -6 degrees tied. The split pushes the power cell's phase turn later, so
+drive bench at tt of the sign-off run reads 8.3 degrees split and 6.3 degrees
+tied. Splitting the phase per stage, in a drive run at tt before the last tank
+and replica trims (6.9 degrees split, 4.9 tied), shows why: the pre-driver, from
+gate to tank, gains about +9 degrees up to P1dB, while the power cell, from gate
+to drain, goes to -4 degrees split and -6 degrees tied. The split pushes the power cell's phase turn later, so
 it cancels less of the pre-driver's early rise. Short sweeps of the whole circuit
-at tt (13 levels of 30 ns, split only) gave:
+at tt gave the figures below. They were run on edited copies of the drive deck
+(13 levels of 30 ns, split only) and not by a bench of the project, so they
+compare the changes with each other rather than with the drive row.
 
 .. list-table::
    :header-rows: 1

@@ -89,8 +89,10 @@ First review
      - serious
      - Bias feeds cut to about 10 ns, 50 ns levels, and a settling figure from
        the last two groups of 4 periods of each level.
-     - drive prints ``settle_db`` and ``settle_deg``; a record of drive at tt
-       with 50 ns and 250 ns levels is kept in the README.
+     - drive prints ``settle_db`` and ``settle_deg``, held by rows of the
+       project's own. ``make drive-long`` ran drive at tt with 250 ns levels
+       once, outside CI, and the README keeps its figures beside the 50 ns run
+       (within 0.01 dB and 0.04 degree).
    * - 9
      - An 8 to 15 nH tank at 4 mA clips near 0.47 V on the power cell gate,
        about 11 dBm at RFOUT.

@@ -2,7 +2,7 @@
 
 Each case runs a copy of the project with the start-up fault patched in and the
 beta multiplier's .nodeset moved to zero current. The drive copy uses 25 ns levels
-to save time, since the bias check happens in the lead-in before the first level.
+to save time, since the bias is checked before the first level.
 """
 
 import shutil

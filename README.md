@@ -125,6 +125,23 @@ current is under 10 mA or the reference current under half of 50 uA.
 | ringing | one drain kicked by a 200 ps pulse and VDDPA stepped 10 mV, split and tied | growth |
 | quiescent | undriven current at the corner's supply, 20 mismatch samples at tt | iq_ma |
 
+A drive level lasts 50 ns, five bias time constants. To check that this is
+long enough, drive was run once at tt with 250 ns levels (`make drive-long`,
+2026-12-21, schematic, same circuits as the results table) beside the 50 ns run
+that timed the benches below:
+
+| Figure at tt | 50 ns levels | 250 ns levels |
+|---|---|---|
+| op1db_dbm | 17.07 | 17.08 |
+| gain_db | 22.36 | 22.36 |
+| ampm_deg | 8.339 | 8.313 |
+| ampm_tied_deg | 6.253 | 6.219 |
+| pae_pct | 29.05 | 29.07 |
+
+They agree within 0.01 dB and 0.04 degree, inside the 0.1 dB and 0.2 degree
+asked of them. The target exits non-zero, as `signoff sim` does, because the ampm
+row misses.
+
 The measurements (I/Q demodulation over whole periods, P1dB, AM-PM, PAE,
 K and delta through scikit-rf, ringing growth, start-up settling) live in the
 Python package `padriver/`, with tests in `tests/`.
@@ -172,4 +189,9 @@ ngspice's step averages about 16 ps against the 25 ps ceiling (248,000 points fo
 3.9 us in an earlier run of 36 levels). The
 whole `signoff run` above, with four corners, 20 quiescent samples and the
 start-up fault at every corner, took 96 CPU minutes and 15 minutes of wall time
-on 8 cores, against the plan's budget of about 105 CPU minutes. CI_TIME
+on 8 cores, against the plan's budget of about 105 CPU minutes. The whole of
+`.ci/run` (apt, virtual environment, pytest with its two void-run simulations,
+`signoff run` and the pending list) took 16 minutes 19 seconds of wall time and
+92 CPU minutes on a clean clone of commit 98320e8 on this machine, with an empty
+HOME. On a 2-core machine the same work would take roughly 50 minutes, inside
+CI's 120 but over the 30-minute aim.
