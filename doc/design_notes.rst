@@ -205,3 +205,36 @@ compare the changes with each other rather than with the drive row.
 
 None reaches 3 degrees, and the larger class-A current breaks the quiescent
 budget. The ampm row stays on the pending list with its best figure.
+
+Supply current along the 1 ms ramp at ff_cold
+---------------------------------------------
+
+startup misses its 5 us settling row only on the 1 ms ramp at ff_cold (23.6 us),
+and not because the bias starts slowly. The supply current keeps following VDD
+after it passes 90%, and at ff_cold it grows 10.6% from 3.24 to 3.6 V, so it
+enters the 5% band only once VDD is near 3.33 V. Operating points of the whole
+circuit at those two supplies split the change: the reference grows 3.5%
+(an uncascoded beta multiplier), and the pre-driver and power-cell CS devices
+add channel-length modulation on top, because their drains follow VDD while
+their replicas do not. We tried three changes on edited copies of the circuit
+(operating points at ff_cold, not a bench of the project):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Total current, 3.24 to 3.6 V
+   * - none
+     - +10.6%
+   * - pre-driver pair and replica at L = 0.8 um
+     - +8.4%
+   * - pre-driver pair and replica at L = 1 um
+     - +8.0%
+   * - beta multiplier and its mirrors at twice L
+     - +9.0%
+   * - both of the last two
+     - +6.3%
+
+None reaches 5%, since the power cell's own 6% remains. The row stays on the
+pending list. A power-cell replica that sees the cascode node's voltage, with a
+longer-channel reference, is the next step.
