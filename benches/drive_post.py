@@ -4,8 +4,8 @@
 import numpy as np
 
 from padriver import compression, post, stress
-from padriver.sweep import (compress, first_at_or_above, predriver_imin, split_levels, supply_current,
-                            verify_lead_in)
+from padriver.bias import supply_current
+from padriver.sweep import compress, first_at_or_above, predriver_imin, split_levels, verify_lead_in
 from padriver.waveforms import column, read_wrdata
 
 FREQUENCY = 850e6

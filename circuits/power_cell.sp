@@ -2,9 +2,9 @@
 .subckt power_cell INP INN OUTP OUTN VCG1 VCG2 IBCS VSS
 
 * common source
-* 639 um for about 48 mS at 6.6 mA, 13.5 dB into 100 ohm
+* 639 um for 13.4 dB from gate to drain at 6.7 mA (13.5 dB budget)
 xm1 csdp INP VSS VSS sg13_hv_nmos w=639u l=0.45u ng=90
-* 639 um for about 48 mS at 6.6 mA, 13.5 dB into 100 ohm
+* 639 um for 13.4 dB from gate to drain at 6.7 mA (13.5 dB budget)
 xm2 csdn INN VSS VSS sg13_hv_nmos w=639u l=0.45u ng=90
 
 * common gate, high bias
@@ -20,7 +20,7 @@ xm5 OUTP VCG2 csdp VSS sg13_hv_nmos w=480u l=0.6u ng=48
 xm6 OUTN VCG2 csdn VSS sg13_hv_nmos w=480u l=0.6u ng=48
 
 * replica bias
-* 1/43 of the CS, so 140 uA sets 6.6 mA per side. A wider replica (less idle
+* 1/43 of the CS, so 140 uA sets 6.7 mA per side. A wider replica (less idle
 * current) raises the band-edge P1dB at ss_hot but adds AM-PM and peak Vds at ff_cold.
 xmb IBCS IBCS VSS VSS sg13_hv_nmos w=15u l=0.45u ng=2
 * 2 pF holds the replica gate quiet against even-order gate current

@@ -3,7 +3,9 @@ Design notes
 
 Each note is a failure met while building the first cut, with its cause and the
 change that answered it. Figures come from the runs named beside them, all on the
-schematic (no block is drawn yet).
+schematic (no block is drawn yet). A name in code type without a path is a unit
+bench in ``benches/unit``, run with ``make unit``; the others are benches of
+``signoff/pa_driver.toml``.
 
 Pre-driver gain short with the planned shunt
 --------------------------------------------
@@ -20,14 +22,18 @@ Replicas read high by channel-length modulation
 
 Both replicas sit at their own gate voltage while the devices they copy sit near
 2 V higher on the drain, so a geometric 1/25 replica gave 5.7 mA per pre-driver
-side and a 1/50 replica gave 7.7 mA per power-cell side. The pre-driver replica is
-5.7 um (about 1/19) and the power-cell replica is 2 x 7.1 um (N = 45), which give
-5.0 mA and 6.9 mA per side at tt.
+side (``predriver_ac`` at tt) and a 1/50 replica gave 7.7 mA per power-cell side
+(``power_cell_drive`` at tt). The pre-driver replica is 5.7 um (about 1/19), for
+5.0 mA per side in ``predriver_ac`` at tt. The power-cell replica went to
+2 x 7.1 um (N = 45, 6.9 mA per side in ``power_cell_drive``) and later to 15 um
+(N = 43, 6.7 mA per side at the operating point of the sparam deck at tt), for the reason in
+the band-edge note below.
 
 Power cell gain short at 500 um
 -------------------------------
 
-At 7 mA a 500 um CS gave 46 mS and 12.95 dB from gate to drain. The CS is 639 um
+At 7 mA a 500 um CS gave 46 mS and 12.95 dB from gate to drain
+(``power_cell_drive`` at tt). The CS is 639 um
 (90 fingers of 7.1 um), for 13.5 dB in ``benches/unit/power_cell_drive.sp`` at tt.
 The wider gate pulled the pre-driver tank low in the whole circuit (gate-to-tank
 gain 13.4, 12.6 and 11.1 dB at 755, 850 and 928 MHz in sparam at tt), so the
@@ -39,7 +45,7 @@ Second harmonic at the drains
 
 With one tuning capacitor across the drains, the second harmonic at each drain
 reached 1.6 V, more than the fundamental, and the core P1dB was 13.1 dBm with 10
-degrees of AM-PM. The lumped transformer model has uncoupled halves in its
+degrees of AM-PM (``power_cell_drive`` at tt, before the fix). The lumped transformer model has uncoupled halves in its
 centre-tapped winding, so the even-mode current sees about 13.5 nH per side,
 near +j500 ohm at 1.7 GHz. Each drain now has its own capacitor to VSS, which
 keeps the differential tuning and brings the harmonic to 0.29 V. A drawn
@@ -87,7 +93,8 @@ Cascode width against AM-PM
 ---------------------------
 
 With CG1 and CG2 together twice the CS width (640 + 640 um), the power cell alone
-showed 4.2 degrees of AM-PM at tt. At 1.5 times (480 + 480 um) it shows 2.9
+showed 4.2 degrees of AM-PM at tt (``power_cell_drive``, 1/45 replica, as every
+figure in this note). At 1.5 times (480 + 480 um) it shows 2.9
 degrees split against 4.6 degrees tied, at the price of the CS drain falling to
 0.45 V at the P1dB current peak. Raising the VCG taps made AM-PM worse (5.7
 degrees at VDD - 0.4 V and VDD - 0.7 V), and lowering them costs cascode Vds at
@@ -129,15 +136,15 @@ Bias loop that needed no start-up
 ---------------------------------
 
 With its start-up device removed, the beta multiplier still started on both
-power-up ramps, so a dead start-up could never have been seen. A 250 kohm leak
+power-up ramps in ``bias_ref_startup`` at tt, so a dead start-up could never have been seen. A 250 kohm leak
 from the nmos diode gate to VSS makes the zero-current state stable, and R was
 trimmed from 2.75 to 2.6 kohm to restore 50 uA.
 
 Slow TIE changeover
 -------------------
 
-The first transmission gates made the TIE step slow, because the nmos has under
-1 V of gate drive at the taps. The pmos is 16 um and the nmos 4 um. The taps still
+The first transmission gates made the TIE step slow in ``cg_bias_op``, because
+the nmos has under 1 V of gate drive at the taps. The pmos is 16 um and the nmos 4 um. The taps still
 have about 1 kohm of source impedance behind the 1 kohm feed, so the VCG nodes
 settle with 20 to 35 ns rather than the 10 ns of the budget. The drive bench's
 settling figures (``settle_db``, ``settle_deg``) stay far inside their rows.

@@ -19,10 +19,15 @@ def verify(idle_a, reference_a, design_reference_a):
             f"{1e6 * design_reference_a:.1f} uA")
 
 
+def supply_current(waves, window):
+    """Mean current drawn from VDD and VDDPA together over a window, in A."""
+    supply = -(column(waves, "i(vsup_vdd)") + column(waves, "i(vsup_vddpa)"))
+    return stress.mean(waves["time"], supply, *window)
+
+
 def verify_window(waves, window):
     """Check the idle supply and reference current over a window of a transient; returns both in A."""
-    supply = -(column(waves, "i(vsup_vdd)") + column(waves, "i(vsup_vddpa)"))
-    idle = stress.mean(waves["time"], supply, *window)
+    idle = supply_current(waves, window)
     reference = stress.mean(waves["time"], column(waves, "v(xdut.xbias.rs)"), *window) / design.REFERENCE_OHM
     verify(idle, reference, design.REFERENCE_DESIGN_A)
     return idle, reference

@@ -62,11 +62,6 @@ def first_at_or_above(sweep, pin_dbm):
     raise MeasurementError(f"the sweep ends below {pin_dbm:.2f} dBm input")
 
 
-def supply_current(waves, window):
-    current = -(column(waves, "i(vsup_vdd)") + column(waves, "i(vsup_vddpa)"))
-    return stress.mean(waves["time"], current, *window)
-
-
 def predriver_imin(waves, window):
     """Lowest drain current of either pre-driver device over the window."""
     return min(stress.extreme(waves["time"], column(waves, f"@n.xdut.xpd.xm{index}.nsg13_hv_nmos[ids]"),
