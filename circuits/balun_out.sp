@@ -5,13 +5,10 @@
 xt1 INP INN CT OUT GND VSS xfmr_ct lct=27.1n lw=8.4n k=0.75
 
 * primary tuning
-* Each drain gets its own cap to VSS rather than one cap across the pair.
-* The half windings leave the even-harmonic common mode near 0.5 kohm at
-* 1.7 GHz, and these caps pull it down so the drain stays out of the knee.
-* 1.34 pF with the cell's 0.46 pF tunes each side to 0.85 GHz
-xcpp INP VSS cap_cmim w=29.8u l=29.8u
-* 1.34 pF with the cell's 0.46 pF tunes each side to 0.85 GHz
-xcpn INN VSS cap_cmim w=29.8u l=29.8u
+* Across the drains, so the common mode from the centre tap sees only the
+* cell's own capacitance and resonates near 3 GHz, clear of the second harmonic.
+* 0.67 pF with the cell's 0.46 pF per side tunes the drains to 0.85 GHz
+xcpd INP INN cap_cmim w=21u l=21u
 
 * secondary tuning
 * 2.68 pF flattens the load across 755 to 928 MHz

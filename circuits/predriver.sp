@@ -8,8 +8,8 @@ xm1 tankp INP VSS VSS sg13_hv_nmos w=110u l=0.45u ng=25
 xm2 tankn INN VSS VSS sg13_hv_nmos w=110u l=0.45u ng=25
 
 * tank
-* 2 x 25 nH resonates with 1.4 pF per side
-xl tankp tankn VDD VSS ind_ct l=25n
+* 50 nH end to end resonates with 1.4 pF per side
+xl tankp tankn VDD VSS ind_ct l=50n
 * 0.12 pF across the tank centres it near 845 MHz with the 639 um power cell gates
 xct tankp tankn cap_cmim w=9u l=9u
 * The power cell gate, the CS output and the inductor already load each side
