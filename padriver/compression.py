@@ -9,11 +9,15 @@ def _check_sweep(pin_dbm, *series):
     pin_dbm = np.asarray(pin_dbm, dtype=float)
     if pin_dbm.size < 3:
         raise MeasurementError(f"a sweep needs at least 3 levels, got {pin_dbm.size}")
+    if not np.all(np.isfinite(pin_dbm)):
+        raise MeasurementError("non-finite input level")
     if np.any(np.diff(pin_dbm) <= 0):
         raise MeasurementError("input levels must rise strictly")
     for values in series:
         if np.shape(values) != pin_dbm.shape:
             raise MeasurementError("every series needs one value per input level")
+        if not np.all(np.isfinite(np.asarray(values, dtype=float))):
+            raise MeasurementError("non-finite value in the sweep")
     return pin_dbm
 
 

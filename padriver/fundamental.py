@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .waveforms import MeasurementError
+from .waveforms import MeasurementError, check_window
 
 
 def phasor(time, signal, frequency, start, periods):
@@ -14,15 +14,15 @@ def phasor(time, signal, frequency, start, periods):
     if frequency <= 0 or periods < 1 or int(periods) != periods:
         raise MeasurementError(f"bad demodulation window: f={frequency}, periods={periods}")
     stop = start + periods / frequency
-    if start < time[0] or stop > time[-1] * (1 + 1e-12):
-        raise MeasurementError(
-            f"window {start:.4g} to {stop:.4g} s lies outside the waveform ({time[0]:.4g} to {time[-1]:.4g} s)")
+    check_window(time, start, stop)
 
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(grid, time, signal)
     if inside.sum() < 8 * periods:
         raise MeasurementError(f"fewer than 8 samples a period in the window at {start:.4g} s")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"non-finite samples in the window at {start:.4g} s")
 
     carrier = np.exp(-2j * np.pi * frequency * grid)
     return 2 * frequency / periods * np.trapezoid(values * carrier, grid)

@@ -27,7 +27,19 @@ def band(ntwk, low, high):
 
 
 def rollett_k(ntwk):
-    return np.real(ntwk.stability)
+    """Rollett K at each frequency.
+
+    With S12 S21 = 0 the formula divides by zero and skrf reads +inf whatever the ports do.
+    Such a two-port is stable only with |S11| < 1 and |S22| < 1, so K is +inf then and -inf otherwise.
+    """
+    s = ntwk.s
+    s11, s22 = np.abs(s[:, 0, 0]), np.abs(s[:, 1, 1])
+    loop = np.abs(s[:, 0, 1] * s[:, 1, 0])
+    k = np.where((s11 < 1) & (s22 < 1), np.inf, -np.inf)
+    bilateral = loop > 0
+    numerator = 1 - s11 ** 2 - s22 ** 2 + delta(ntwk) ** 2
+    k[bilateral] = numerator[bilateral] / (2 * loop[bilateral])
+    return k
 
 
 def delta(ntwk):

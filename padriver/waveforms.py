@@ -9,6 +9,13 @@ class MeasurementError(RuntimeError):
     """A figure cannot be measured from what the simulation wrote."""
 
 
+def check_window(time, start, stop):
+    """Refuse a window that starts before the record or ends after it."""
+    if not (time[0] <= start and stop <= time[-1] * (1 + 1e-12)):
+        raise MeasurementError(
+            f"window {start:.4g} to {stop:.4g} s lies outside the waveform ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+
 def read_wrdata(path):
     path = Path(path)
     if not path.is_file():

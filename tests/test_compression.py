@@ -81,3 +81,16 @@ def test_pae_known_value():
     assert pae_pct(20.0, 0.0, 0.3) == pytest.approx(33.0)
     with pytest.raises(MeasurementError):
         pae_pct(20.0, 0.0, 0.0)
+
+
+def test_non_finite_values_fail():
+    pin = np.array([-20.0, -15.0, -10.0, -5.0])
+    pout = np.array([4.0, 9.0, 13.5, 17.5])
+    with pytest.raises(MeasurementError):
+        compression_point(pin, [4.0, 9.0, np.nan, 17.5])
+    with pytest.raises(MeasurementError):
+        compression_point([-20.0, -15.0, np.nan, -5.0], pout)
+    with pytest.raises(MeasurementError):
+        interpolate_at([-20, -10, 0], [1, np.nan, 3], -5.0)
+    with pytest.raises(MeasurementError):
+        am_pm(pin, [10.0, np.nan, 14.0, 12.0], -7.5)

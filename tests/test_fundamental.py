@@ -53,3 +53,11 @@ def test_sparse_samples_fail():
 def test_zero_output_has_no_power():
     with pytest.raises(MeasurementError):
         power_dbm(0.0, 50)
+
+
+def test_non_finite_samples_fail():
+    time = uneven_time(10e-9)
+    signal = np.sin(2 * np.pi * F * time)
+    signal[np.searchsorted(time, 3e-9)] = np.nan
+    with pytest.raises(MeasurementError):
+        phasor(time, signal, F, 1e-9, 4)

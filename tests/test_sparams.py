@@ -32,3 +32,22 @@ def test_garbled_terms_fail():
         network(F, [0.1] * 3, [0.01] * 2, [3.0] * 3, [0.2] * 3)
     with pytest.raises(MeasurementError):
         network(F, [0.1, np.nan, 0.1], [0.01] * 3, [3.0] * 3, [0.2] * 3)
+
+
+def test_k_of_a_bilateral_two_port_uses_the_complex_delta():
+    ntwk = network(F, [0.5j] * 3, [0.1] * 3, [2.0] * 3, [0.5j] * 3)
+    # delta = -0.25 - 0.2, K = (1 - 0.25 - 0.25 + 0.2025) / (2 * 0.2)
+    assert rollett_k(ntwk) == pytest.approx([1.75625] * 3)
+
+
+def test_unilateral_two_port_is_stable_only_with_both_ports_inside_the_unit_circle():
+    assert np.all(rollett_k(network(F, [0.5] * 3, [0.0] * 3, [3.0] * 3, [0.8] * 3)) == np.inf)
+    assert np.all(rollett_k(network(F, [0.5] * 3, [0.1] * 3, [0.0] * 3, [0.8] * 3)) == np.inf)
+    assert np.all(rollett_k(network(F, [1.5] * 3, [0.0] * 3, [3.0] * 3, [0.5] * 3)) == -np.inf)
+    assert np.all(rollett_k(network(F, [0.5] * 3, [0.0] * 3, [3.0] * 3, [1.5] * 3)) == -np.inf)
+    assert np.all(rollett_k(network(F, [1.5] * 3, [0.0] * 3, [3.0] * 3, [1.5] * 3)) == -np.inf)
+
+
+def test_k_per_frequency_mixes_unilateral_and_bilateral_points():
+    ntwk = network(F, [0.1, 1.5, 0.1], [0.01, 0.0, 0.0], [3.0] * 3, [0.2] * 3)
+    assert list(rollett_k(ntwk)) == [pytest.approx(15.835), -np.inf, np.inf]
