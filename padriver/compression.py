@@ -60,7 +60,7 @@ def am_pm(pin_dbm, phase_deg, pin_point):
 
 def pae_pct(pout_dbm, pin_dbm, supply_w):
     """Power-added efficiency in percent: (Pout - Pin) over the supply power."""
-    if supply_w <= 0:
+    if not supply_w > 0:
         raise MeasurementError(f"supply power must be positive, got {supply_w} W")
     pout = 1e-3 * 10 ** (np.asarray(pout_dbm) / 10)
     pin = 1e-3 * 10 ** (np.asarray(pin_dbm) / 10)

@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .waveforms import MeasurementError
 
 
@@ -22,6 +24,8 @@ def corner_vdd():
 
 
 def emit(name, value, digits=4):
+    if not np.isfinite(value):
+        raise MeasurementError(f"figure {name} is not a finite number: {value}")
     print(f"{name} = {value:.{digits}g}")
 
 

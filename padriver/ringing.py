@@ -2,13 +2,14 @@
 
 import numpy as np
 
-from .waveforms import MeasurementError
+from .waveforms import MeasurementError, check_window
 
 # Oscillation below this is taken as numerical noise (100 uV is -76 dBm into 50 ohm).
 FLOOR_V = 100e-6
 
 
 def _window(time, signal, start, stop):
+    check_window(time, start, stop)
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 16:
         raise MeasurementError(f"fewer than 16 samples from {start:.4g} to {stop:.4g} s")

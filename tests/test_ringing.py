@@ -65,3 +65,10 @@ def test_bias_drift_before_the_kick_is_not_oscillation():
     # 50 mV still relaxing with 30 ns, four time constants from the kick
     drifting = 2.0 + 0.05 * np.exp(-np.minimum(TIME, KICK) / 30e-9)
     assert measured(drifting) < 0.5
+
+
+def test_window_before_the_record_fails():
+    time = np.linspace(0, 400e-9, 4001)
+    signal = 1e-3 * np.sin(2 * np.pi * 1e9 * time)
+    with pytest.raises(MeasurementError):
+        amplitudes(time, signal, 20e-9, (120e-9, 220e-9), (300e-9, 400e-9), 30e-9)
