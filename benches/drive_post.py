@@ -3,12 +3,21 @@
 
 import numpy as np
 
-from padriver import compression, post, stress
+from padriver import compression, fundamental, post, stress
 from padriver.bias import supply_current
-from padriver.sweep import compress, first_at_or_above, predriver_imin, split_levels, verify_lead_in
+from padriver.sweep import (PERIODS, compress, first_at_or_above, predriver_imin, split_levels, stage_changes,
+                             verify_lead_in)
 from padriver.waveforms import column, read_wrdata
 
 FREQUENCY = 850e6
+
+# (from, to) of each stage; "source" is the RF source, whose phase is the same at every level
+CHAIN = {
+    "interstage": ("source", "cs_gate"),
+    "predriver": ("source", "tank"),
+    "coupling": ("tank", "cs_gate"),
+    "cell": ("cs_gate", "drain"),
+}
 
 
 def device_voltages(waves, window):
@@ -36,6 +45,16 @@ def cs_vds_min(waves, window):
     vss = column(waves, "v(vss_pad)")
     return min(stress.extreme(waves["time"], column(waves, f"v(xdut.xpc.csd{side})") - vss, *window, "min")
                for side in "pn")
+
+
+def second_harmonic(waves, level):
+    """Second-harmonic amplitude at each drain and in the tank's common mode over a level's last periods."""
+    time = waves["time"]
+    start = level.stop - PERIODS / FREQUENCY
+    tank_mean = (column(waves, "v(xdut.xpd.tankp)") + column(waves, "v(xdut.xpd.tankn)")) / 2
+    signals = {"drp": column(waves, "v(xdut.drp)"), "drn": column(waves, "v(xdut.drn)"), "tank_cm": tank_mean}
+    return {name: abs(fundamental.phasor(time, signal, 2 * FREQUENCY, start, 2 * PERIODS))
+            for name, signal in signals.items()}
 
 
 def measure():
@@ -66,6 +85,14 @@ def measure():
     post.emit("pae_pct", compression.interpolate_at(pin, pae, pin_point))
     post.emit("idle_ma", 1e3 * idle_a)
     post.emit("iref_ua", 1e6 * reference_a)
+
+    for suffix, sweep, sweep_pin, point in (("", split, pin, pin_point), ("_tied", tied, pin_tied, pin_point_tied)):
+        for name, (largest, phase, gain) in stage_changes(sweep, CHAIN, sweep_pin, point).items():
+            post.emit(f"ampm_{name}{suffix}_deg", largest)
+            post.emit(f"phase_{name}{suffix}_p1db_deg", phase)
+            post.emit(f"gain_{name}{suffix}_p1db_db", gain)
+    for name, amplitude in second_harmonic(waves, at_p1db).items():
+        post.emit(f"h2_{name}_p1db_v", amplitude)
 
     stressed = device_voltages(waves, at_p1db.window)
     for key, value in stressed.items():

@@ -5,10 +5,24 @@
 xt1 INP INN CT OUT GND VSS xfmr_ct lct=27.1n lw=8.4n k=0.75
 
 * primary tuning
-* Across the drains, so the common mode from the centre tap sees only the
-* cell's own capacitance and resonates near 3 GHz, clear of the second harmonic.
-* 0.67 pF with the cell's 0.46 pF per side tunes the drains to 0.85 GHz
-xcpd INP INN cap_cmim w=21u l=21u
+* The tuning sits across the drains, since a cap from each drain to VSS would
+* resonate the common mode near the second harmonic.
+* 0.1 pF trims the differential tuning left by the traps
+xcpd INP INN cap_cmim w=8u l=8u
+
+* second-harmonic traps
+* The centre-tapped winding leaves about j60 ohm of common mode at 2f0, where
+* the class-AB current puts 6 to 7 mA per side. A series LC on each drain
+* resonates at 1.7 GHz (5 to 30 ohm over 1.51 to 1.86 GHz) and looks like
+* 1.2 pF at 0.85 GHz, which takes most of the differential tuning.
+* 10 nH, the least that keeps its 0.85 GHz share under the 1.34 pF a side needs
+xltp INP trapp VSS ind_q10 l=10n
+* 0.88 pF resonates 10 nH at 1.7 GHz
+xctp trapp VSS cap_cmim w=24.2u l=24.2u
+* as on the other drain
+xltn INN trapn VSS ind_q10 l=10n
+* as on the other drain
+xctn trapn VSS cap_cmim w=24.2u l=24.2u
 
 * secondary tuning
 * 2.68 pF flattens the load across 755 to 928 MHz

@@ -8,6 +8,14 @@ from .waveforms import MeasurementError, column
 LOAD_OHM = 50.0
 PERIODS = 4
 
+# differential nodes of the chain: pre-driver gate, its tank, the power-cell CS gate and drain
+STAGES = {
+    "pd_gate": ("v(xdut.pdgp)", "v(xdut.pdgn)"),
+    "tank": ("v(xdut.xpd.tankp)", "v(xdut.xpd.tankn)"),
+    "cs_gate": ("v(xdut.pcgp)", "v(xdut.pcgn)"),
+    "drain": ("v(xdut.drp)", "v(xdut.drn)"),
+}
+
 
 class Level:
     """One drive level, measured over its last two groups of PERIODS periods."""
@@ -21,12 +29,32 @@ class Level:
         self.frequency = frequency
         self.start, self.stop = start, stop
         self.window = (stop - 2 * PERIODS * period, stop)
+        self.amplitude = amplitude
         self.pin_dbm = levels.source_dbm(amplitude)
         self.pout_dbm = fundamental.power_dbm(abs(last), LOAD_OHM)
         self.phase_deg = float(np.degrees(np.angle(last)))
         self.settle_db, self.settle_deg = levels.settling(first, last)
         gate = column(waves, "v(xdut.pcgp)")
         self.gate_swing_v = abs(fundamental.phasor(time, gate, frequency, stop - PERIODS * period, PERIODS))
+
+        # differential phasors along the chain, for the stage figures of the benches that save them
+        self.stages = {}
+        for name, (positive, negative) in STAGES.items():
+            if positive in waves or negative in waves:
+                signal = column(waves, positive) - column(waves, negative)
+                self.stages[name] = fundamental.phasor(time, signal, frequency, stop - PERIODS * period, PERIODS)
+
+    def stage(self, name):
+        if name == "source":
+            return self.source
+        if name not in self.stages:
+            raise MeasurementError(f"the bench saved no nodes of stage {name!r}")
+        return self.stages[name]
+
+    @property
+    def source(self):
+        """Open-circuit source phasor: its amplitude, with the sine's -90 degrees against absolute time."""
+        return -1j * self.amplitude
 
 
 def split_levels(waves, selector, threshold, frequencies):
@@ -76,3 +104,16 @@ def lead_in(sweep):
 def verify_lead_in(waves, sweep):
     """Idle supply and reference current before the first level; voids an unbiased run."""
     return bias.verify_window(waves, lead_in(sweep))
+
+
+def stage_changes(sweep, chain, pin, pin_point):
+    """Each stage up to the P1dB input: largest phase change, phase change and gain change at P1dB."""
+    figures = {}
+    for name, (start, end) in chain.items():
+        ratio = np.array([level.stage(end) / level.stage(start) for level in sweep])
+        phase = np.degrees(np.unwrap(np.angle(ratio)))
+        gain = 20 * np.log10(np.abs(ratio))
+        figures[name] = (compression.am_pm(pin, phase, pin_point),
+                         compression.interpolate_at(pin, phase - phase[0], pin_point),
+                         compression.interpolate_at(pin, gain - gain[0], pin_point))
+    return figures
