@@ -245,3 +245,131 @@ their replicas do not. We tried three changes on edited copies of the circuit
 None reaches 5%, since the power cell's own 6% remains. The row stays on the
 pending list. A power-cell replica that sees the cascode node's voltage, with a
 longer-channel reference, is the next step.
+
+CS gate capacitance against swing
+---------------------------------
+
+The interstage's phase follows the large-signal capacitance of the power
+cell's CS gates, so we measure it in ``power_cell_cin``. The bench drives both
+gates through the 6.1 pF coupling caps at 0.85 GHz in 15 steps up to about
+0.85 V peak per side, with the drains on balun_out, and reads the current into
+each gate node through a 0 V source. C_eff is the imaginary part of the
+fundamental current over the fundamental voltage, divided by 2 pi f, from the
+last 8 periods of each step. The node also carries the 1.5 kohm feed, which
+shows in the conductance. With about 290 ohm per side in the tank, 11 fF is
+one degree. IBCS is a bench source of 140 uA, as in ``power_cell_drive``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C_eff at 0.04 V (fF)
+     - Lowest C_eff up to 0.69 V (fF)
+     - Largest change (fF)
+     - Conductance at 0.04 V (mS)
+   * - tt
+     - 1168
+     - 1095 at 0.68 V
+     - -73
+     - 2.09
+   * - ss_hot
+     - 1123
+     - 1030 at 0.69 V
+     - -93
+     - 1.97
+   * - ss_cold
+     - 1180
+     - 1074 at 0.69 V
+     - -106
+     - 2.05
+   * - ff_cold
+     - 1223
+     - 1170 at 0.70 V
+     - -53
+     - 2.24
+
+Most of the fall happens between 0.17 and 0.43 V. Beyond that the CS drain
+node gives some of it back. With the drains held at their DC level (an edited
+copy of the bench) the fall is smooth at every corner, 97 to 128 fF at 0.69 V,
+so the drain node returns about 41 fF at tt, 4 at ss_hot, 13 at ss_cold and 75
+at ff_cold. With IBCS from bias_ref, which gives 100 uA at ss_cold, the fall
+there grows to 125 fF.
+
+The candidate in ``benches/unit/cs_comp_candidate.inc`` puts a 200 um pmos
+(40 fingers of 5 um, L = 0.5 um) on each gate, with source, drain and well on
+VCOMP. VCOMP comes from a pmos diode stacked on an nmos diode (40 um each, L =
+0.5 um) under 5 kohm of rppd, fed with one more 10 uA finger of the reference's
+pmos pair and bypassed by 4 pF. ``power_cell_cin_comp`` runs it with the real
+reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias current (uA)
+     - VCOMP (V)
+     - Added C_eff at 0.04 V (fF)
+     - Largest change up to 0.69 V (fF)
+     - Spread up to 0.69 V (fF)
+   * - tt
+     - 10.1
+     - 1.338
+     - 196
+     - +17.8
+     - 22.2
+   * - ss_hot
+     - 10.0
+     - 1.352
+     - 190
+     - -19.8
+     - 30.3
+   * - ss_cold
+     - 7.2
+     - 1.528
+     - 181
+     - -20.8
+     - 32.2
+   * - ff_cold
+     - 10.3
+     - 1.319
+     - 210
+     - +61.2
+     - 61.2
+
+It also adds 0.24 to 0.28 mS per gate. The pmos's capacitance rises
+earlier and more gently than the CS's falls, which leaves a bump near 0.2 V and
+a dip near 0.42 V at every corner, so about 20 fF remains even where the
+strength is right. At ff_cold the drain node's return makes the same pmos far
+too strong, and no well bias helps, because every pmos that cancels the fall
+at 0.3 V inverts fully at the bottom of a larger swing. On edited copies of
+the bench with the pmos width changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pmos per gate
+     - tt (fF)
+     - ss_hot (fF)
+     - ss_cold (fF)
+     - ff_cold (fF)
+   * - 120 um
+     - 33.8
+     - 49.9
+     - 52.4
+     - 22.6
+   * - 160 um
+     - 19.8
+     - 35.4
+     - 37.1
+     - 41.1
+   * - 200 um
+     - 17.8
+     - 19.8
+     - 20.8
+     - 61.2
+
+The slow corners want about 200 um and ff_cold about 100 um. An nmos gate cap
+that inverts on the top of the swing (source and drain near 0.3 V from an ideal
+source) did no better, 16 fF at tt and 32 fF at best at ff_cold, since the
+effective capacitance weighs both halves of the swing alike. No
+pmos size meets 11 fF at every corner.
