@@ -17,6 +17,8 @@ CHAIN = {
     "predriver": ("source", "tank"),
     "coupling": ("tank", "cs_gate"),
     "cell": ("cs_gate", "drain"),
+    "cell_cs": ("cs_gate", "cs_drain"),
+    "cell_cg": ("cs_drain", "drain"),
 }
 
 

@@ -17,7 +17,7 @@ def schedule():
     """Available input power of each level in dBm: coarse where the gain is flat, 0.5 dB through compression."""
     coarse = np.arange(-20.0, -9.0, 2.0)
     middle = np.array([-9.0, -8.0])
-    fine = np.arange(-7.5, 1.01, 0.5)
+    fine = np.arange(-7.5, 4.01, 0.5)
     return np.concatenate((coarse, middle, fine))
 
 

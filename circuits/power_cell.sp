@@ -1,5 +1,5 @@
-* Split-cascode power cell with class-AB replica bias
-.subckt power_cell INP INN OUTP OUTN VCG1 VCG2 IBCS VSS
+* Split-cascode power cell with class-AB replica bias and gate-capacitance compensation
+.subckt power_cell INP INN OUTP OUTN VCG1 VCG2 IBCS ICOMP VSS
 
 * common source
 * 639 um for 13.4 dB from gate to drain at 6.7 mA (13.5 dB budget)
@@ -20,19 +20,47 @@ xm5 OUTP VCG2 csdp VSS sg13_hv_nmos w=480u l=0.6u ng=48
 xm6 OUTN VCG2 csdn VSS sg13_hv_nmos w=480u l=0.6u ng=48
 
 * replica bias
-* 1/43 of the CS, so 140 uA sets 6.7 mA per side. A wider replica (less idle
-* current) raises the band-edge P1dB at ss_hot but adds AM-PM and peak Vds at ff_cold.
-xmb IBCS IBCS VSS VSS sg13_hv_nmos w=15u l=0.45u ng=2
+* 1/46 of the CS (15 um less a finger's worth), so 140 uA sets about 7 mA per
+* side. More idle current flattens the cell's phase at the cold corners but
+* costs quiescent current at tt.
+xmb IBCS IBCS VSS VSS sg13_hv_nmos w=14u l=0.45u ng=2
 * 2 pF holds the replica gate quiet against even-order gate current
 xcb IBCS VSS cap_cmim w=36.5u l=36.5u
-* 1.5 kohm against about 7 pF gives near 10 ns
-xrbp IBCS INP VSS rppd w=1u l=5.6u
-* 1.5 kohm against about 7 pF gives near 10 ns
-xrbn IBCS INN VSS rppd w=1u l=5.6u
+* 3 kohm against about 7.5 pF gives near 22 ns, and loads the pre-driver tank
+* half as much as 1.5 kohm did
+xrbp IBCS INP VSS rppd w=1u l=11.2u
+* 3 kohm, as on the other side
+xrbn IBCS INN VSS rppd w=1u l=11.2u
+
+* gate-capacitance compensation
+* Each CS gate's capacitance falls by about 70 to 110 fF as its swing grows to
+* the P1dB level, which lifts the pre-driver tank's phase. A pmos on each gate,
+* with source, drain and well on ICOMP, inverts on the low part of the swing,
+* so its capacitance grows as the CS's falls. It also takes most of the gate's
+* second and third harmonic, which the CS would otherwise turn into phase.
+* L = 0.5 um, since the models run quasi-static and a long channel would
+* look as good in simulation and fall short in silicon.
+* 350 um, 70 fingers of 5 um, sized on the whole chain's AM-PM over the corners
+xmcp ICOMP INP ICOMP ICOMP sg13_hv_pmos w=350u l=0.5u ng=70
+* 350 um, as on the other gate
+xmcn ICOMP INN ICOMP ICOMP sg13_hv_pmos w=350u l=0.5u ng=70
+
+* compensation bias
+* ICOMP sits on a pmos diode over an nmos diode, so it tracks Vtn + |Vtp| and the
+* pmos starts to invert at the same gate swing at every corner.
+* 5 kohm adds 50 mV at the 10 uA fed into ICOMP
+xrcomp ICOMP cstack VSS rppd w=1u l=19.2u
+* 40 um at 10 uA sits just above threshold
+xmcdp cmid cmid cstack cstack sg13_hv_pmos w=40u l=0.5u ng=4
+* 40 um at 10 uA, as the pmos
+xmcdn cmid cmid VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4
+* 4 pF takes the gate caps' even-order current
+xccomp ICOMP VSS cap_cmim w=52u l=52u
 
 * wire loads
 xcw1 csdp VSS cparasitic c=30f
 xcw2 csdn VSS cparasitic c=30f
 xcw3 OUTP VSS cparasitic c=50f
 xcw4 OUTN VSS cparasitic c=50f
+xcw5 ICOMP VSS cparasitic c=30f
 .ends power_cell

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut, with its cause and the
+Each note is a failure met while building the circuit, with its cause and the
 change that answered it. Figures come from the runs named beside them, all on the
 schematic (no block is drawn yet). A name in code type without a path is a unit
 bench in ``benches/unit``, run with ``make unit``; the others are benches of
@@ -373,3 +373,265 @@ that inverts on the top of the swing (source and drain near 0.3 V from an ideal
 source) did no better, 16 fF at tt and 32 fF at best at ff_cold, since the
 effective capacitance weighs both halves of the swing alike. No
 pmos size meets 11 fF at every corner.
+
+Short sweeps on edited copies
+-----------------------------
+
+The notes below compare circuit variants with short sweeps rather than the
+sign-off bench. Each is ``drive`` run by ``signoff sim`` on an edited copy of
+the circuits, with 14 levels of 30 ns (-20, -14, -10, -8, -6 dBm, then 1 dB steps
+to +3 dBm), split then tied. They rank variants against each other. The
+figures of record are those of the sign-off run in the README.
+
+Coupled winding halves and the drains' second harmonic
+------------------------------------------------------
+
+``models/magnetics.lib`` now couples the two halves of every centre-tapped
+winding by 0.5, and each half to the other winding by 0.65, so that the whole
+winding still sees k = 0.75. Each half's series R comes from the whole
+winding's Q of 10. The halves of the output balun's primary then leave only
+about 4.5 nH of common mode per drain. With the first cut's capacitor from
+each drain to VSS, that common mode resonates near the second harmonic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drain tuning (short sweep at tt)
+     - Second harmonic per drain at P1dB (V)
+     - P1dB (dBm)
+     - Cell phase at P1dB (deg)
+   * - a capacitor from each drain to VSS, as in the first cut
+     - 0.67
+     - 14.3
+     - -6.5
+   * - 0.67 pF across the drains
+     - 0.50
+     - 15.9
+     - -12.2
+   * - across the drains, with a series LC trap at 1.7 GHz on each drain
+     - 0.034
+     - 16.5
+     - -6.5
+
+Across the drains, the common mode still sees about j60 ohm at 1.7 GHz
+(``balun_out_z`` at tt), and 6 to 7 mA of class-AB current per side puts half a
+volt on each drain. The traps (10 nH, the least that keeps their 0.85 GHz
+share under the 1.34 pF each side needs, and 0.88 pF) bring the common mode to
+5 to 30 ohm from 1.51 to 1.86 GHz, and take over most of the differential
+tuning. The output balun's loss at 850 MHz rises from 1.35 to 1.47 dB
+(``balun_out_z`` at tt). The centre tap no longer shows a negative real part:
+its lowest real part is +0.12 ohm at every corner (sparam on the copy that
+became the final circuit), so the first cut's -0.74 ohm belonged to the
+uncoupled model and we did not look for another loop.
+
+Interstage common mode at the second harmonic
+---------------------------------------------
+
+The coupled halves move the pre-driver tank's common mode near 1.5 GHz as
+well. At P1dB the tank carried 0.12 V of second harmonic in common mode, and
+the power cell's gates 0.10 V beside a 0.6 V fundamental. An ideal tail current
+under the pre-driver pair (a test only) left it at 0.126 V, so the pre-driver
+is not its source. The CS gates' own nonlinear capacitance is. Series LC traps
+on the CS gates cut it to 34 mV and the interstage phase from 9.8 to 6.2
+degrees, but took 1.8 dB of gain at ss_hot (sparam on the copy), so they were
+dropped in favour of the gate compensation below, which removes the source.
+
+AM-PM stage by stage
+--------------------
+
+``drive`` now prints the phase and gain change of each stage up to P1dB, split
+and tied: the interstage (RFIN to the CS gates), the pre-driver (RFIN to its
+tank), the coupling (tank to CS gates), the power cell (CS gates to drains),
+and inside the cell the CS (gates to CS drains) and the cascode (CS drains to
+drains). It also prints the second harmonic at each drain and in the tank's
+common mode. With the new magnetics and the drain traps but no gate
+compensation, the short sweep at tt gave +9.8 degrees in the interstage and
+-6.5 in the cell, and at ff_cold +7.9 and -9.3.
+
+To see inside the cell we saved the channel currents of the CS and CG devices
+on a copy and split the cell's phase at P1dB into the CS current against its
+gate voltage, the CG current against the CS current, and the drain voltage
+against the CG current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Short sweep, split
+     - CS current (deg)
+     - CG transfer (deg)
+     - Drain load (deg)
+     - Cell (deg)
+   * - tt, no gate compensation, gate traps
+     - -2.9
+     - -0.8
+     - -1.6
+     - -5.3
+   * - ff_cold, no gate compensation, gate traps
+     - -3.1
+     - -2.1
+     - -2.4
+     - -7.6
+   * - ff_cold, gate compensation
+     - -0.2
+     - -2.1
+     - -2.5
+     - -4.8
+
+The CS term comes from the second and third harmonics on the gates (37 mV
+and 29 mV at P1dB at tt), which the compensation removes. The other two grow
+only in the last 2 dB before P1dB, where the drains reach the knee and the CG
+devices enter triode at the bottom of the swing. Tied, the CG transfer is
+about 1.3 degrees worse at tt, which is the share the split buys.
+
+Gate-capacitance compensation
+-----------------------------
+
+A pmos on each CS gate, with source, drain and well on a bias near Vtn + |Vtp|,
+inverts on the low part of the swing, so its capacitance grows as the CS's
+falls. Sized on the whole chain rather than on ``power_cell_cin`` alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pmos per gate, bias
+     - Chain AM-PM, short sweep at tt (deg)
+     - Interstage (deg)
+     - Cell at P1dB (deg)
+   * - none
+     - 5.1
+     - 9.8
+     - -6.5
+   * - 150 um, 1.4 V ideal source
+     - 4.3
+     - 7.0
+     - -4.4
+   * - 300 um, 1.4 V ideal source
+     - 3.3
+     - 3.2
+     - -2.5
+   * - 450 um, 1.4 V ideal source
+     - 2.2
+     - 1.3
+     - -1.2
+   * - 450 um, tracking stack fed from the reference
+     - 4.2
+     - 2.1
+     - -2.4
+   * - 350 um, tracking stack fed from the reference
+     - 2.0
+     - 1.1
+     - -3.0
+
+The bias is a pmos diode on an nmos diode under 5 kohm, fed with one more
+10 uA finger of the reference's pmos mirror and bypassed by 4 pF, all inside
+the power cell. The last two rows of the table above use it, and the rows
+above them the pre-driver of the first cut. It sits 0.47 V above the CS gates at tt, 0.42 V at ss_hot,
+0.51 V at ff_cold and 0.62 V at ss_cold (an operating point of the cell with
+the reference). At ss_cold it is too high, so the pmos is already partly
+inverted at idle and compensates too little. Two other feeds did worse there:
+50 mV more on every corner raised the interstage at ss_cold from 3.7 to 7.7
+degrees, and a plain 47 kohm from the CS gate bias (0.36 V above the gates at
+ss_cold, 0.52 V at ss_hot) gave 6.0 degrees at ss_cold and 3.3 at ss_hot. We
+kept the stack. The 350 um pmos adds about 0.35 pF and a loss of about 0.5 mS
+to each gate. The 450 um one cost 2.9 dB of gain at ss_hot until the pre-driver
+bought it back.
+
+Gain after the compensation
+---------------------------
+
+sparam at ss_hot on the copies, lowest S21 from 755 to 928 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - S21 (dB)
+   * - drain traps, no gate compensation
+     - 18.2
+   * - with the 450 um compensation
+     - 15.4
+   * - no tank shunt resistors, 3 kohm gate feeds, 40 nH tank
+     - 18.3
+   * - the same and a 150 um pre-driver pair at the same current, 38 nH tank
+     - 19.8
+
+The 3 kohm feeds load the tank half as much as 1.5 kohm did and still settle
+the gate bias in about 22 ns. A 12 pF coupling capacitor gained 0.8 dB in the
+divider but lost as much in the tank, which then sees more gate capacitance.
+
+Power-cell levers at ff_cold
+----------------------------
+
+With the interstage flat, ff_cold is left with the cell's own phase drop near
+P1dB. Short sweeps at ff_cold on the compensated chain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Chain AM-PM (deg)
+     - Cell at P1dB (deg)
+     - Peak Vds (V)
+   * - none (350 um compensation fed from the reference)
+     - 3.6
+     - -5.2
+     - 5.05
+   * - VCG gap 0.25 V instead of 0.36 V (a)
+     - 4.9
+     - -5.2
+     - 5.35
+   * - CG1 320 um, CG2 640 um, gap 1.5 times wider
+     - 3.4
+     - -5.6
+     - 5.34
+   * - CS idle current up 15% (a)
+     - 4.6
+     - -4.5
+     - 5.04
+   * - VCG1 0.15 V higher (a)
+     - 5.2
+     - -5.4
+     - 4.81
+   * - VCG1 0.2 V lower
+     - 2.6
+     - -4.7
+     - 5.55
+   * - VCG1 0.1 V lower
+     - 3.3
+     - -5.2
+     - 5.11
+   * - VCG1 0.1 V lower and CS idle up 7%
+     - 3.1
+     - -4.6
+     - 5.16
+   * - CG at L = 0.45 um (a)
+     - 5.8
+     - -5.9
+     - 4.89
+   * - CG at 360 + 360 um (a)
+     - 4.1
+     - -5.0
+     - 5.78
+   * - drain load 175 ohm instead of 200 ohm (a)
+     - 4.7
+     - -6.1
+     - 5.49
+
+The rows marked (a) were run on the 450 um compensation with an ideal 10 uA
+feed, the others on the built 350 um one. Lowering VCG1 keeps the CG devices out of triode longer and
+is the only lever that moves the chain, but it raises the CG drain-source peak
+towards the 5.3 V row. The built circuit takes VCG1 0.07 V lower at tt (0.1 V
+at ff_cold) and 7% more CS current.
+
+ss_cold and the reference current
+---------------------------------
+
+At ss_cold the constant-gm reference gives 0.72 times its tt current, so the
+CS idles near 5 mA per side and the cell runs deep in class AB. Its phase
+then rises about 2 degrees at -14 to -10 dBm while the gain expands 0.5 dB,
+and with the weak compensation there the chain reaches 4.8 degrees. With 36%
+more CS current at ss_cold alone (a narrower replica on a copy) the chain gave
+3.5 degrees (on the 450 um compensation with an ideal feed, where it had read
+5.8). More current at every corner breaks the quiescent row at tt, and a
+reference with a flatter temperature response would cost gain at ss_hot, which
+has about 1.5 dB of margin over its row. The ampm row stays on the pending list at ss_cold.

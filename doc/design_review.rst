@@ -170,3 +170,76 @@ Second review
        VDD. The IBCG branch is gone from bias_ref and cg_bias.
      - the project's rows ``vcg1_drop``, ``vcg2_drop`` and ``vcg_split`` on
        sparam at every corner, and the comparison in the design notes.
+
+Third review
+------------
+
+The third review read the plan's change after the first cut (the AM-PM budget,
+supply rejection, the magnetics model and the order of work) against the
+first cut's measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The AM-PM budget gave 1.5 degrees to the interstage and 2 to the cell,
+       3.5 in all before mismatch, and the split cell alone reached -6.5
+       degrees at ff_cold, hidden by the interstage's rise.
+     - serious
+     - The chain is budgeted as a sum at each drive level (1 degree
+       interstage, 1.5 cell, 0.5 reserve). The interstage got a pmos
+       gate-capacitance compensation on a tracking bias, and the cell's
+       levers (VCG gap, CG2 share, CS idle current, VCG1 level) were each
+       tried at ff_cold.
+     - drive prints ``ampm_interstage_deg``, ``ampm_predriver_deg``,
+       ``ampm_coupling_deg``, ``ampm_cell_deg``, ``ampm_cell_cs_deg`` and
+       ``ampm_cell_cg_deg``, split and tied, at every corner, and the design
+       notes keep the lever table. The cell still misses its 1.5 degrees at
+       ff_cold and the chain misses at ss_cold and ff_cold (pending list).
+   * - 16
+     - Coupled halves put the drains' common mode near 1.7 GHz against the
+       per-drain capacitors, with 0.7 to 1.1 V of second harmonic per drain.
+     - serious
+     - The model couples the halves (0.5) and the other winding (0.65), the
+       drain tuning moved across the drains, and a series LC trap at 1.7 GHz
+       on each drain holds the common mode at 5 to 30 ohm over the second
+       harmonic band. The pre-driver tank's common mode was checked too and is
+       handled by the gate compensation.
+     - drive prints ``h2_drp_p1db_v``, ``h2_drn_p1db_v`` and
+       ``h2_tank_cm_p1db_v``; ``balun_out_z`` prints the common-mode
+       impedance from 1.51 to 1.86 GHz; sparam's ``cm_rmin_ohm`` and the
+       ringing bench rerun on the new model.
+   * - 17
+     - A replica under a copy of the cascode cannot reach the CS drain's
+       voltage without an amplifier.
+     - serious
+     - No such replica. The reference is cascoded and the bias outputs lose a
+       current that follows VDD, trimmed on the measured slope.
+     - quiescent prints ``iq_supply_pct`` (the idle current at 90.5% and 100%
+       of the corner's supply), held by the project's row ``iq_supply``, and
+       startup at every corner.
+   * - 18
+     - Cancelling the interstage's rise adds gate capacitance and costs 0.4
+       to 0.7 dB at the band edges, which only the pre-driver can buy back.
+     - minor
+     - The compensation cost more than estimated, 2.9 dB at ss_hot with a
+       450 um pmos, because of its loss. The built 350 um device is paid for
+       by a 150 um pre-driver pair at the same current, 3 kohm gate feeds and
+       a tank without shunt resistors.
+     - sparam's ``gain_min_db`` and stage gains at every corner, and
+       ``power_cell_cin`` (the CS gates' large-signal capacitance against
+       swing).
+   * - 19
+     - The CPU budget seemed to leave out the extracted configuration.
+     - minor (partly wrong)
+     - The same configuration simulates the extracted cell in place of the
+       schematic, so nothing is run twice. The extracted netlist's own cost
+       is measured once the cell is drawn.
+     - the README's CPU table, recorded on this schematic run. No cell is
+       drawn yet.

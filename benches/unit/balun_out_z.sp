@@ -5,6 +5,7 @@ balun_out differential load at the power cell drains
 * supplies and bias
 vsupply vdd 0 {vdd}
 ibias vdd ibcs 140u
+icompsrc vdd icomp 10u
 vbias1 cg1 0 {vdd-0.6}
 vbias2 cg2 0 {vdd-0.9}
 rcg1 cg1 vcg1 1k
@@ -15,7 +16,7 @@ ccg2 vcg2 0 10p
 * biased power cell, gates held by the coupling caps
 ccp inp 0 6p
 ccn inn 0 6p
-xpc inp inn outp outn vcg1 vcg2 ibcs 0 power_cell
+xpc inp inn outp outn vcg1 vcg2 ibcs icomp 0 power_cell
 
 * balun into 50 ohm, sensed at its inputs
 vsp outp bp 0

@@ -7,6 +7,7 @@ power_cell CW drive into balun_out, split and tied
 * supplies and bias
 vsupply vdd 0 {vdd}
 ibias vdd ibcs 140u
+icompsrc vdd icomp 10u
 vbias1 cg1 0 {vdd-0.6}
 vbias2 cg2 0 {vdd-0.9+0.3*tie}
 rcg1 cg1 vcg1 1k
@@ -39,7 +40,7 @@ bsrcn srcn 0 v = -0.5*v(level)*sin(2*pi*0.85e9*time)
 xccp srcp inp cap_cmim w=63.2u l=63.2u
 xccn srcn inn cap_cmim w=63.2u l=63.2u
 
-xpc inp inn outp outn vcg1 vcg2 ibcs 0 power_cell
+xpc inp inn outp outn vcg1 vcg2 ibcs icomp 0 power_cell
 xbo outp outn vdd rfout 0 0 balun_out
 rload rfout 0 50
 

@@ -16,16 +16,18 @@ vip gp gpi 0
 vin gn gni 0
 xpd gpi gni outp outn ct vdd 0 ibpd predriver
 
-* power cell gates
-vdp dp 0 1.8
-vdn dn 0 1.8
-xlp dp outp 0 0 sg13_hv_nmos w=639u l=0.45u ng=90
-xln dn outn 0 0 sg13_hv_nmos w=639u l=0.45u ng=90
-ibcs 0 bcs 140u
-xmb bcs bcs 0 0 sg13_hv_nmos w=15u l=0.45u ng=2
-xcb bcs 0 cap_cmim w=36.5u l=36.5u
-xrbp bcs outp 0 rppd w=1u l=5.6u
-xrbn bcs outn 0 rppd w=1u l=5.6u
+* power cell as the load, with its own bias and output balun
+.include circuits/power_cell.sp
+.include circuits/balun_out.sp
+* on a supply of its own, so that i(vdd) stays the pre-driver's
+vddpc vddpc 0 {vdd}
+ibcs vddpc bcs 140u
+icomp vddpc comp 10u
+vcg1 vcg1 0 {vdd-0.6}
+vcg2 vcg2 0 {vdd-0.9}
+xpc outp outn dp dn vcg1 vcg2 bcs comp 0 power_cell
+xbo dp dn vddpc rfout 0 0 balun_out
+rload rfout 0 50
 
 .control
 op
@@ -35,8 +37,6 @@ echo "ct_v = $&v(ct)"
 echo "gate_v = $&v(gp)"
 echo "tank_v = $&v(xpd.tankp)"
 echo "cs_gate_v = $&v(outp)"
-let cs_drain_ma = -1000*i(vdp)
-echo "cs_drain_ma = $&cs_drain_ma"
 
 ac lin 501 0.6e9 1.1e9
 let gate = v(gp,gn)

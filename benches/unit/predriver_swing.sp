@@ -14,16 +14,18 @@ rs src rfin 50
 xbal rfin 0 ct gp gn 0 balun_in
 xpd gp gn outp outn ct vdd 0 ibpd predriver
 
-* power cell gates
-vdp dp 0 1.8
-vdn dn 0 1.8
-xlp dp outp 0 0 sg13_hv_nmos w=639u l=0.45u ng=90
-xln dn outn 0 0 sg13_hv_nmos w=639u l=0.45u ng=90
-ibcs 0 bcs 140u
-xmb bcs bcs 0 0 sg13_hv_nmos w=15u l=0.45u ng=2
-xcb bcs 0 cap_cmim w=36.5u l=36.5u
-xrbp bcs outp 0 rppd w=1u l=5.6u
-xrbn bcs outn 0 rppd w=1u l=5.6u
+* power cell as the load, with its own bias and output balun
+.include circuits/power_cell.sp
+.include circuits/balun_out.sp
+* on a supply of its own, so that i(vdd) stays the pre-driver's
+vddpc vddpc 0 {vdd}
+ibcs vddpc bcs 140u
+icomp vddpc comp 10u
+vcg1 vcg1 0 {vdd-0.6}
+vcg2 vcg2 0 {vdd-0.9}
+xpc outp outn dp dn vcg1 vcg2 bcs comp 0 power_cell
+xbo dp dn vddpc rfout 0 0 balun_out
+rload rfout 0 50
 
 * Each level runs 60 ns (6 bias time constants) and is measured over its
 * last 4 periods. The channel current stands in for the drain current.
