@@ -1,4 +1,4 @@
-PA driver quiescent bench: undriven supply current at the corner's supply
+PA driver quiescent bench: undriven supply current at the corner's supply and at 90.5% of it
 .include circuits/pa_driver.sp
 .include benches/board.inc
 .include benches/nodeset.inc
@@ -17,8 +17,16 @@ rload rfout_pad 0 50
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
+save i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs) v(vdd_src)
 tran 1n 300n 0 1n
 wrdata quiescent.txt i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
+
+* the same at 90.5% of the supply
+let low = 0.905 * v(vdd_src)[0]
+alter vsup_vdd = low
+alter vsup_vddpa = low
+alter ven = low
+tran 1n 300n 0 1n
+wrdata quiescent_low.txt i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
 .endc
 .end

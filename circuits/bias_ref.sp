@@ -10,19 +10,33 @@ xmbufn2 enon enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * beta multiplier
 * pmos pair at L = 2 um, 8 um fingers, 10 uA per finger
-xmp1 pg pg VDD VDD sg13_hv_pmos w=40u l=2u ng=5
-xmp2 ng pg VDD VDD sg13_hv_pmos w=40u l=2u ng=5
+xmp1 p1 pg VDD VDD sg13_hv_pmos w=40u l=2u ng=5
+xmp2 p2 pg VDD VDD sg13_hv_pmos w=40u l=2u ng=5
+* pmos cascodes at L = 1 um, for a low saturation voltage
+xmpc1 pg vcp p1 VDD sg13_hv_pmos w=40u l=1u ng=5
+xmpc2 ng vcp p2 VDD sg13_hv_pmos w=40u l=1u ng=5
 * nmos diode, 10 x 1 um
-xmn1 ng ng VSS VSS sg13_hv_nmos w=10u l=1u ng=2
+xmn1 n1 ng VSS VSS sg13_hv_nmos w=10u l=1u ng=2
 * four times the diode, so that R sets about 50 uA
-xmn2 pg ng rs VSS sg13_hv_nmos w=40u l=1u ng=8
-* 2.6 kohm nominal with its heads, reference current is v(rs)/2.6k
-xrs rs VSS VSS rppd w=2u l=19.9u
+xmn2 n2 ng rs VSS sg13_hv_nmos w=40u l=1u ng=8
+* nmos cascodes at twice the diode's width, for a low saturation voltage
+xmnc1 ng vcn n1 VSS sg13_hv_nmos w=20u l=1u ng=4
+xmnc2 pg vcn n2 VSS sg13_hv_nmos w=20u l=1u ng=4
+* 2.643 kohm with its heads, trimmed for 50 uA at tt
+xrs rs VSS VSS rppd w=2u l=20.09u
 
-* Keep this 250 kohm leak on ng (about 4 uA when running). It holds the
-* loop at zero when nothing lifts it, so only the start-up device starts it.
-* Without it the models self-start on the supply ramp and hide a dead start-up.
-xrleak ng VSS VSS rppd w=0.5u l=480u
+* cascode gate biases
+* We feed them from the supply-sensing branch below, not from the loop,
+* because loop-fed cascode biases gave the loop dead states of their own.
+* one finger of the sensing diode, 10 uA
+xmn4 vcp sub2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+* eight times the pmos pair's current density, which leaves the pair 0.2 V or
+* more above saturation and the cascodes as much
+xmpb vcp vcp VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+* copies the 10 uA into the nmos side
+xmp3 vcn vcp VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+* eight times the nmos diode's current density, as on the pmos side
+xmnb vcn vcn VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 
 * start-up
 * weak pull-up, a few uA while the loop runs
@@ -38,11 +52,33 @@ xmstart pg sense ng VSS sg13_hv_nmos w=2u l=1u ng=1
 xmpgoff pg enon VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 xmngoff ng enb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
+* supply sensing
+* 122 kohm from VDD, 20 uA at tt, rising about 12% over the top 9.5% of VDD
+xrsense VDD sub1 VSS rppd w=0.5u l=235u
+* enable switch, it drops a few mV at 20 uA
+xmsubsw sub1 enon sub2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* two 4 um fingers, the unit of the sinks below
+xmsubd sub2 sub2 VSS VSS sg13_hv_nmos w=8u l=2u ng=2
+
 * outputs
-* 200 uA, 20 fingers of the pmos pair
-xmpd IBPD pg VDD VDD sg13_hv_pmos w=160u l=2u ng=20
+* IBPD's mirror gives its 200 uA plus what the sink below takes, one 8 um
+* finger (10 uA) for every sink finger: 20 + 16 fingers.
+xmpd opd pg VDD VDD sg13_hv_pmos w=288u l=2u ng=36
+xmpdc IBPD vcp opd VDD sg13_hv_pmos w=288u l=1u ng=36
 * 140 uA, 14 fingers
-xmcs IBCS pg VDD VDD sg13_hv_pmos w=112u l=2u ng=14
+xmcs ocs pg VDD VDD sg13_hv_pmos w=112u l=2u ng=14
+xmcsc IBCS vcp ocs VDD sg13_hv_pmos w=112u l=1u ng=14
+
+* supply trim
+* The sink takes from IBPD a current that follows VDD, against the
+* channel-length modulation of the pre-driver and power-cell CS devices. Its
+* strength is its finger count (10 uA a finger at tt), matched by the same
+* count of extra fingers in the IBPD mirror. Retrim both on the measured
+* iq_supply_pct whenever the stages change.
+* IBCS has no sink of its own, because one lowers the power cell's idle
+* current at ff_cold and raises it at ss_hot, which costs vds_peak there and
+* op1db_band at ss_hot.
+xmsubpd IBPD sub2 VSS VSS sg13_hv_nmos w=64u l=2u ng=16
 
 * wire loads
 xcwpg pg VSS cparasitic c=50f

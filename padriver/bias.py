@@ -25,6 +25,13 @@ def supply_current(waves, window):
     return stress.mean(waves["time"], supply, *window)
 
 
+def supply_change_pct(idle_a, idle_low_a):
+    """Change of the idle current from the lowered supply to the full one, in % of the latter (signed)."""
+    if not (idle_a > 0 and idle_low_a > 0):
+        raise MeasurementError(f"idle currents {idle_a!r} A and {idle_low_a!r} A are not both positive")
+    return 100 * (idle_a - idle_low_a) / idle_a
+
+
 def verify_window(waves, window):
     """Check the idle supply and reference current over a window of a transient; returns both in A."""
     idle = supply_current(waves, window)

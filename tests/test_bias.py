@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from padriver import design
-from padriver.bias import BiasError, verify, verify_window
+from padriver.bias import BiasError, supply_change_pct, verify, verify_window
 from padriver.waveforms import MeasurementError
 
 
@@ -42,3 +42,14 @@ def test_window_without_the_reference_node_fails():
     del waves["v(xdut.xbias.rs)"]
     with pytest.raises(MeasurementError):
         verify_window(waves, (10e-9, 90e-9))
+
+
+def test_supply_change_is_signed_against_the_full_supply():
+    assert supply_change_pct(25e-3, 24e-3) == pytest.approx(4.0)
+    assert supply_change_pct(24e-3, 25e-3) == pytest.approx(-100 / 24)
+
+
+@pytest.mark.parametrize("idle, idle_low", [(0.0, 24e-3), (25e-3, 0.0), (float("nan"), 24e-3), (25e-3, float("nan"))])
+def test_supply_change_without_two_currents_fails(idle, idle_low):
+    with pytest.raises(MeasurementError):
+        supply_change_pct(idle, idle_low)

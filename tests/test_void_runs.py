@@ -1,8 +1,9 @@
 """An amplifier whose bias never started must void quiescent and drive, not pass them.
 
 Each case runs a copy of the project with the start-up fault patched in and the
-beta multiplier's .nodeset moved to zero current. The drive copy uses 25 ns levels
-to save time, since the bias is checked before the first level.
+beta multiplier held at zero current through the operating point (.ic in place of
+the running-point .nodeset). The drive copy uses 25 ns levels to save time, since
+the bias is checked before the first level.
 """
 
 import shutil
@@ -21,7 +22,7 @@ def dead_bias_copy(tmp_path):
         shutil.copytree(ROOT / part, tmp_path / part)
     subprocess.run(["patch", "-p1", "-s", "-i", "tests/faults/startup_on_en_edge.patch"],
                    cwd=tmp_path, check=True)
-    shutil.copy(tmp_path / "tests/cases/nodeset_zero.inc", tmp_path / "benches/nodeset.inc")
+    shutil.copy(tmp_path / "tests/cases/bias_zero.inc", tmp_path / "benches/nodeset.inc")
     levels = tmp_path / "benches/drive_levels.inc"
     levels.write_text(levels.read_text().replace(".param level=50n", ".param level=25n"))
     return tmp_path

@@ -30,9 +30,10 @@ meas tran pd1 find i(vpda) at=25u
 meas tran cs1 find i(vcsa) at=25u
 meas tran rs1 find v(xa.rs) at=25u
 meas tran dd1 find i(vdda) at=25u
-let errpd = abs(i(vpda)/pd1 - 1)
+* IBPD follows VDD on purpose (its supply trim), so the reference and IBCS are timed
+let errrs = abs(v(xa.rs)/rs1 - 1)
 let errcs = abs(i(vcsa)/cs1 - 1)
-meas tran tpd1 when errpd=0.05 fall=last to=29u
+meas tran trs1 when errrs=0.05 fall=last to=29u
 meas tran tcs1 when errcs=0.05 fall=last to=29u
 
 * disabled at 49 us
@@ -43,28 +44,28 @@ meas tran rsoff find v(xa.rs) at=49u
 meas tran pd2 find i(vpda) at=78u
 meas tran cs2 find i(vcsa) at=78u
 meas tran rs2 find v(xa.rs) at=78u
-let errpd2 = abs(i(vpda)/pd2 - 1)
+let errrs2 = abs(v(xa.rs)/rs2 - 1)
 let errcs2 = abs(i(vcsa)/cs2 - 1)
-meas tran tpd2 when errpd2=0.05 fall=last from=50u
+meas tran trs2 when errrs2=0.05 fall=last from=50u
 meas tran tcs2 when errcs2=0.05 fall=last from=50u
 
-* the reference current is v(rs) over the 2.6 kohm source resistor
+* the reference current is v(rs) over the 2.643 kohm source resistor
 let ibpd_up1us_ua = pd1*1e6
 let ibcs_up1us_ua = cs1*1e6
-let iref_up1us_ua = rs1/2.6e3*1e6
+let iref_up1us_ua = rs1/2.643e3*1e6
 let idd_up1us_ua = -dd1*1e6
-let ready_up1us_us = max(tpd1, tcs1)*1e6
+let ready_up1us_us = max(trs1, tcs1)*1e6
 * settling is counted from VDD at 90%, and is zero if the outputs settle earlier
 let settle_up1us_us = ready_up1us_us - 0.9
 if settle_up1us_us < 0
   let settle_up1us_us = 0
 end
 let ioff_ua = -ddoff*1e6
-let iref_off_ua = rsoff/2.6e3*1e6
+let iref_off_ua = rsoff/2.643e3*1e6
 let ibpd_restart_ua = pd2*1e6
 let ibcs_restart_ua = cs2*1e6
-let iref_restart_ua = rs2/2.6e3*1e6
-let settle_restart_us = (max(tpd2, tcs2) - 50u)*1e6
+let iref_restart_ua = rs2/2.643e3*1e6
+let settle_restart_us = (max(trs2, tcs2) - 50u)*1e6
 print ibpd_up1us_ua ibcs_up1us_ua iref_up1us_ua idd_up1us_ua ready_up1us_us settle_up1us_us
 print ioff_ua iref_off_ua
 print ibpd_restart_ua ibcs_restart_ua iref_restart_ua settle_restart_us
@@ -73,14 +74,14 @@ tran 0.5u 1.3m 0 1u
 meas tran pd3 find i(vpdb) at=1.28m
 meas tran cs3 find i(vcsb) at=1.28m
 meas tran rs3 find v(xb.rs) at=1.28m
-let errpd3 = abs(i(vpdb)/pd3 - 1)
+let errrs3 = abs(v(xb.rs)/rs3 - 1)
 let errcs3 = abs(i(vcsb)/cs3 - 1)
-meas tran tpd3 when errpd3=0.05 fall=last
+meas tran trs3 when errrs3=0.05 fall=last
 meas tran tcs3 when errcs3=0.05 fall=last
 let ibpd_up1ms_ua = pd3*1e6
 let ibcs_up1ms_ua = cs3*1e6
-let iref_up1ms_ua = rs3/2.6e3*1e6
-let ready_up1ms_us = max(tpd3, tcs3)*1e6
+let iref_up1ms_ua = rs3/2.643e3*1e6
+let ready_up1ms_us = max(trs3, tcs3)*1e6
 let settle_up1ms_us = ready_up1ms_us - 900
 if settle_up1ms_us < 0
   let settle_up1ms_us = 0
