@@ -1,5 +1,5 @@
 * Constant-gm bias reference with enable and pmos mirror outputs
-.subckt bias_ref VDD VSS EN IBPD IBCS
+.subckt bias_ref VDD VSS EN IBPD IBCS ICOMP
 
 * enable buffer
 * minimum-size inverters, the loads are gates only
@@ -68,6 +68,9 @@ xmpdc IBPD vcp opd VDD sg13_hv_pmos w=288u l=1u ng=36
 * 140 uA, 14 fingers
 xmcs ocs pg VDD VDD sg13_hv_pmos w=112u l=2u ng=14
 xmcsc IBCS vcp ocs VDD sg13_hv_pmos w=112u l=1u ng=14
+* 10 uA, one finger, for the power cell's compensation bias
+xmcomp ocomp pg VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xmcompc ICOMP vcp ocomp VDD sg13_hv_pmos w=8u l=1u ng=1
 
 * supply trim
 * The sink takes from IBPD a current that follows VDD, against the
@@ -84,4 +87,5 @@ xmsubpd IBPD sub2 VSS VSS sg13_hv_nmos w=64u l=2u ng=16
 xcwpg pg VSS cparasitic c=50f
 xcwpd IBPD VSS cparasitic c=30f
 xcwcs IBCS VSS cparasitic c=30f
+xcwcomp ICOMP VSS cparasitic c=30f
 .ends bias_ref

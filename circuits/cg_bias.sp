@@ -15,14 +15,12 @@ xmtien2 tieon tieb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * ladder
 * The ladder sets its own current from VDD, so the tap drops follow the
 * resistor ratio and VDD rather than the reference current.
-* 4 um wide for 0.5 mA, 1.4 kohm for 0.67 V. A lower VCG1 keeps the CG out of
-* triode at the bottom of the drain swing, which flattens the cell's phase at
-* ff_cold, and costs CG drain-source voltage at the drain's peak.
-xrtop VDD tap1 VSS rppd w=4u l=21u
+* 4 um wide for 0.5 mA, 1.2 kohm for 0.6 V
+xrtop VDD tap1 VSS rppd w=4u l=18.3u
 * 0.6 kohm for the next 0.3 V
 xrmid tap1 tap2 VSS rppd w=4u l=9.1u
 * sets 0.5 mA with the diode below
-xrlow tap2 bot VSS rppd w=4u l=35.5u
+xrlow tap2 bot VSS rppd w=4u l=38.2u
 * enable switch, wide so that it drops tens of mV
 xmsw bot enon dio VSS sg13_hv_nmos w=20u l=0.45u ng=2
 * diode takes up the threshold

@@ -11,11 +11,11 @@
 * signal path
 xbin RFIN RFIN_GND pdct pdgp pdgn VSS balun_in
 xpd pdgp pdgn pcgp pcgn pdct VDD VSS ibpd predriver
-xpc pcgp pcgn drp drn vcg1 vcg2 ibcs VSS power_cell
+xpc pcgp pcgn drp drn vcg1 vcg2 ibcs icomp VSS power_cell
 xbout drp drn VDDPA RFOUT RFOUT_GND VSS balun_out
 
 * bias
-xbias VDD VSS EN ibpd ibcs bias_ref
+xbias VDD VSS EN ibpd ibcs icomp bias_ref
 xcg VDD VSS EN TIE vcg1 vcg2 cg_bias
 
 * supply decoupling
@@ -52,4 +52,5 @@ xcwvcg1 vcg1 VSS cparasitic c=40f
 xcwvcg2 vcg2 VSS cparasitic c=40f
 xcwibpd ibpd VSS cparasitic c=30f
 xcwibcs ibcs VSS cparasitic c=30f
+xcwicomp icomp VSS cparasitic c=30f
 .ends pa_driver

@@ -620,8 +620,10 @@ P1dB. Short sweeps at ff_cold on the compensated chain:
 The rows marked (a) were run on the 450 um compensation with an ideal 10 uA
 feed, the others on the built 350 um one. Lowering VCG1 keeps the CG devices out of triode longer and
 is the only lever that moves the chain, but it raises the CG drain-source peak
-towards the 5.3 V row. The built circuit takes VCG1 0.07 V lower at tt (0.1 V
-at ff_cold) and 7% more CS current.
+towards the 5.3 V row, and 0.1 V lower already takes VDD - VCG1 to 0.79 V and
+VDD - VCG2 to 1.14 V at ff_cold, past the project's rows vcg1_drop and
+vcg2_drop, which hold the CS headroom. The built circuit keeps the ladder and
+takes 7% more CS current.
 
 ss_cold and the reference current
 ---------------------------------

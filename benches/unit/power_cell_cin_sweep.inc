@@ -30,12 +30,12 @@ xccp srcp capp cap_cmim w=64u l=64u
 xccn srcn capn cap_cmim w=64u l=64u
 
 * The 0 V sources read the whole current into each gate node, which takes in
-* the 1.5 kohm feed and anything else hung on the gate.
+* the 3 kohm feed and anything else hung on the gate.
 vgatep capp inp 0
 vgaten capn inn 0
 
 * cell and load
-xpc inp inn outp outn vcg1 vcg2 ibcs 0 power_cell
+xpc inp inn outp outn vcg1 vcg2 ibcs icomp 0 power_cell
 xbo outp outn vdd rfout 0 0 balun_out
 rload rfout 0 50
 
