@@ -1,5 +1,5 @@
 * Constant-gm bias reference with enable and pmos mirror outputs
-.subckt bias_ref VDD VSS EN IBPD IBCS ICOMP
+.subckt bias_ref VDD VSS EN IBPD IBCS ICOMP IBCAS
 
 * enable buffer
 * minimum-size inverters, the loads are gates only
@@ -62,15 +62,18 @@ xmsubd sub2 sub2 VSS VSS sg13_hv_nmos w=8u l=2u ng=2
 
 * outputs
 * IBPD's mirror gives its 200 uA plus what the sink below takes, one 8 um
-* finger (10 uA) for every sink finger: 20 + 16 fingers.
-xmpd opd pg VDD VDD sg13_hv_pmos w=288u l=2u ng=36
-xmpdc IBPD vcp opd VDD sg13_hv_pmos w=288u l=1u ng=36
+* finger (10 uA) for every sink finger: 20 + 8 fingers.
+xmpd opd pg VDD VDD sg13_hv_pmos w=224u l=2u ng=28
+xmpdc IBPD vcp opd VDD sg13_hv_pmos w=224u l=1u ng=28
 * 140 uA, 14 fingers
 xmcs ocs pg VDD VDD sg13_hv_pmos w=112u l=2u ng=14
 xmcsc IBCS vcp ocs VDD sg13_hv_pmos w=112u l=1u ng=14
 * 10 uA, one finger, for the power cell's compensation bias
 xmcomp ocomp pg VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 xmcompc ICOMP vcp ocomp VDD sg13_hv_pmos w=8u l=1u ng=1
+* 10 uA, one finger, for the pre-driver's cascode gate bias
+xmcas ocas pg VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xmcasc IBCAS vcp ocas VDD sg13_hv_pmos w=8u l=1u ng=1
 
 * supply trim
 * The sink takes from IBPD a current that follows VDD, against the
@@ -81,11 +84,12 @@ xmcompc ICOMP vcp ocomp VDD sg13_hv_pmos w=8u l=1u ng=1
 * IBCS has no sink of its own, because one lowers the power cell's idle
 * current at ff_cold and raises it at ss_hot, which costs vds_peak there and
 * op1db_band at ss_hot.
-xmsubpd IBPD sub2 VSS VSS sg13_hv_nmos w=64u l=2u ng=16
+xmsubpd IBPD sub2 VSS VSS sg13_hv_nmos w=32u l=2u ng=8
 
 * wire loads
 xcwpg pg VSS cparasitic c=50f
 xcwpd IBPD VSS cparasitic c=30f
 xcwcs IBCS VSS cparasitic c=30f
 xcwcomp ICOMP VSS cparasitic c=30f
+xcwcas IBCAS VSS cparasitic c=30f
 .ends bias_ref

@@ -10,12 +10,12 @@
 
 * signal path
 xbin RFIN RFIN_GND pdct pdgp pdgn VSS balun_in
-xpd pdgp pdgn pcgp pcgn pdct VDD VSS ibpd predriver
+xpd pdgp pdgn pcgp pcgn pdct VDD VSS ibpd ibcas predriver
 xpc pcgp pcgn drp drn vcg1 vcg2 ibcs icomp VSS power_cell
 xbout drp drn VDDPA RFOUT RFOUT_GND VSS balun_out
 
 * bias
-xbias VDD VSS EN ibpd ibcs icomp bias_ref
+xbias VDD VSS EN ibpd ibcs icomp ibcas bias_ref
 xcg VDD VSS EN TIE vcg1 vcg2 cg_bias
 
 * supply decoupling
@@ -53,4 +53,5 @@ xcwvcg2 vcg2 VSS cparasitic c=40f
 xcwibpd ibpd VSS cparasitic c=30f
 xcwibcs ibcs VSS cparasitic c=30f
 xcwicomp icomp VSS cparasitic c=30f
+xcwibcas ibcas VSS cparasitic c=30f
 .ends pa_driver

@@ -1,19 +1,31 @@
-* Class-A differential pre-driver with tuned load and replica gate bias
-.subckt predriver INP INN OUTP OUTN CT VDD VSS IBPD
+* Class-A differential cascode pre-driver with tuned load and replica gate bias
+.subckt predriver INP INN OUTP OUTN CT VDD VSS IBPD IBCAS
 
 * common source pair
 * 150 um at 5 mA, which buys back the gain that the gate compensation costs
-xm1 tankp INP VSS VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xm1 pdp INP VSS VSS sg13_hv_nmos w=150u l=0.45u ng=30
 * 150 um at 5 mA, as on the other side
-xm2 tankn INN VSS VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xm2 pdn INN VSS VSS sg13_hv_nmos w=150u l=0.45u ng=30
+
+* cascode
+* The cascode holds the pair's drains near 0.8 V whatever VDD does, so the
+* pair's current no longer follows the supply and the replica sees nearly the
+* same drain voltage as the devices it copies.
+* 150 um, the pair's width
+xmc1 tankp casg pdp VSS sg13_hv_nmos w=150u l=0.45u ng=30
+* 150 um, as on the other side
+xmc2 tankn casg pdn VSS sg13_hv_nmos w=150u l=0.45u ng=30
 
 * tank
 * 38 nH end to end resonates with the compensated power-cell gates
 xl tankp tankn VDD VSS ind_ct l=38n
 * 0.12 pF across the tank trims its centre
 xct tankp tankn cap_cmim w=9u l=9u
-* No shunt resistor: the gate compensation, the 3 kohm gate feeds and the
-* inductor already load each side enough to keep the band flat.
+* The cascode raises the tank's Q, which steepens its phase against the gate
+* capacitance, so 1.9 kohm shunts take it back down and trade the spare gain.
+xrtp tankp VDD VSS rppd w=2u l=15u
+* 1.9 kohm, as on the other side
+xrtn tankn VDD VSS rppd w=2u l=15u
 
 * coupling to the power cell gates
 * 6.1 pF keeps the divider loss against the gate near 1 dB
@@ -26,13 +38,21 @@ xccn OUTN tankn cap_cmim w=64u l=64u
 xrin INP INN VSS rppd w=4u l=3u
 
 * replica gate bias
-* The replica is 7.8 um rather than 1/25 of a side (6 um), because its drain
-* sits 2 V below the CS drains and channel-length modulation adds 20%.
-xmr IBPD IBPD VSS VSS sg13_hv_nmos w=7.8u l=0.45u ng=1
+* 1/25 of a side, so 200 uA sets 5 mA per side
+xmr IBPD IBPD VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
 * 2 kohm with 5 pF filters the gate bias near 10 ns
 xrct IBPD CT VSS rppd w=1u l=7.7u
 * 5 pF filter cap on the centre tap
 xcct CT VSS cap_cmim w=58u l=58u
+
+* cascode gate bias
+* two diodes at 10 uA from the reference, about 1.7 V at tt, a supply-free level
+xmcs1 IBCAS IBCAS cmid VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* lower diode, as the upper
+xmcs2 cmid cmid VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* 2 kohm and 2.4 pF keep the tank's common mode off the cascode gates
+xrcas IBCAS casg VSS rppd w=1u l=7.7u
+xccas casg VSS cap_cmim w=40u l=40u
 
 * wire loads
 xcw1 tankp VSS cparasitic c=30f

@@ -6,7 +6,8 @@ bias_ref start-up from zero, power-up with EN following VDD and enable restart
 vdda vdda 0 pwl(0 0 1u {vdd})
 vena enas 0 pwl(0 0 1u {vdd} 30u {vdd} 30.01u 0 50u 0 50.01u {vdd})
 rena enas ena 1k
-xa vdda 0 ena pda csa cpa bias_ref
+xa vdda 0 ena pda csa cpa kpa bias_ref
+xkpa kpa kpa 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xcpa cpa cpa 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 vpda pda pdla 0
 xpda pdla pdla 0 0 sg13_hv_nmos w=20u l=0.45u ng=2
@@ -16,7 +17,8 @@ xcsa csla csla 0 0 sg13_hv_nmos w=10u l=0.45u ng=1
 * slow start: 1 ms ramp
 vddb vddb 0 pwl(0 0 1m {vdd})
 renb vddb enb 1k
-xb vddb 0 enb pdb csb cpb bias_ref
+xb vddb 0 enb pdb csb cpb kpb bias_ref
+xkpb kpb kpb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xcpb cpb cpb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 vpdb pdb pdlb 0
 xpdb pdlb pdlb 0 0 sg13_hv_nmos w=20u l=0.45u ng=2

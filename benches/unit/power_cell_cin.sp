@@ -11,8 +11,9 @@ Power cell CS gate effective capacitance against gate swing
 * compensation output is used
 vrefsupply vddref 0 {vdd}
 ven en 0 {vdd*comp}
-xbias vddref 0 en ibpd ibref icomp bias_ref
-xmpd ibpd ibpd 0 0 sg13_hv_nmos w=7.8u l=0.45u ng=1
+xbias vddref 0 en ibpd ibref icomp ibcas bias_ref
+xmcas ibcas ibcas 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xmpd ibpd ibpd 0 0 sg13_hv_nmos w=6u l=0.45u ng=1
 xmcs ibref ibref 0 0 sg13_hv_nmos w=14u l=0.45u ng=2
 
 .include benches/unit/power_cell_cin_sweep.inc

@@ -5,6 +5,7 @@
 * supply and bias
 vdd vdd 0 {vdd}
 ibpd 0 ibpd {ibpd}
+ibcas vdd ibcas 10u
 
 * 50 ohm port
 vs src 0 dc 0 ac 1
@@ -14,7 +15,7 @@ xbal rfin 0 ct gp gn 0 balun_in
 * sense the gate current for the balun loss
 vip gp gpi 0
 vin gn gni 0
-xpd gpi gni outp outn ct vdd 0 ibpd predriver
+xpd gpi gni outp outn ct vdd 0 ibpd ibcas predriver
 
 * power cell as the load, with its own bias and output balun
 .include circuits/power_cell.sp

@@ -6,13 +6,14 @@
 * supply and bias
 vdd vdd 0 {vdd}
 ibpd 0 ibpd {ibpd}
+ibcas vdd ibcas 10u
 
 * 50 ohm source
 vs src 0 dc 0 sin(0 {amp} 755e6)
 rs src rfin 50
 
 xbal rfin 0 ct gp gn 0 balun_in
-xpd gp gn outp outn ct vdd 0 ibpd predriver
+xpd gp gn outp outn ct vdd 0 ibpd ibcas predriver
 
 * power cell as the load, with its own bias and output balun
 .include circuits/power_cell.sp
