@@ -132,14 +132,6 @@ VDD - Vgs. Its spread between those corners is 0.99:1. The drops are not
 ratiometric to VDD alone: at ff_cold (3.6 V) VCG1 is 2.91 V, against the 3.0 V
 of the stress budget.
 
-Bias loop that needed no start-up
----------------------------------
-
-With its start-up device removed, the beta multiplier still started on both
-power-up ramps in ``bias_ref_startup`` at tt, so a dead start-up could never have been seen. A 250 kohm leak
-from the nmos diode gate to VSS makes the zero-current state stable, and R was
-trimmed from 2.75 to 2.6 kohm to restore 50 uA.
-
 Slow TIE changeover
 -------------------
 
@@ -242,9 +234,8 @@ their replicas do not. We tried three changes on edited copies of the circuit
    * - both of the last two
      - +6.3%
 
-None reaches 5%, since the power cell's own 6% remains. The row stays on the
-pending list. A power-cell replica that sees the cascode node's voltage, with a
-longer-channel reference, is the next step.
+None reaches 5%, since the power cell's own 6% remains. The note on supply
+rejection below gives the fix.
 
 CS gate capacitance against swing
 ---------------------------------
@@ -637,3 +628,111 @@ more CS current at ss_cold alone (a narrower replica on a copy) the chain gave
 5.8). More current at every corner breaks the quiescent row at tt, and a
 reference with a flatter temperature response would cost gain at ss_hot, which
 has about 1.5 dB of margin over its row. The ampm row stays on the pending list at ss_cold.
+
+Supply rejection of the idle current
+------------------------------------
+
+startup counts its settling from VDD at 90%, so on the 1 ms ramp the idle
+current must already be near its final value while VDD is 9.5% low. The
+quiescent bench also runs at 90.5% of the corner's supply and prints the change
+as ``iq_supply_pct``, which the project's row iq_supply holds within 3%. We
+cascoded the beta multiplier and its output mirrors, which took the
+reference's own slope from about +3% to under 0.3%. Then we added a sink on
+IBPD that takes a current following VDD (VDD through 122 kohm into an nmos
+diode, 10 uA a finger at tt). The figures are from quiescent at each corner
+with ``signoff sim``, on the first-cut pre-driver and power cell, the first
+three rows on copies with the earlier bias_ref:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias
+     - tt (%)
+     - ss_hot (%)
+     - ss_cold (%)
+     - ff_cold (%)
+   * - first cut
+     - 6.39
+     - 4.99
+     - 6.93
+     - 9.16
+   * - cascoded reference and mirrors, no sink
+     - 3.94
+     - 2.58
+     - 3.93
+     - 6.61
+   * - sinks of 10 fingers on IBPD and 5 on IBCS
+     - -0.29
+     - -0.75
+     - -0.86
+     - 1.18
+   * - sink of 16 fingers on IBPD only
+     - 0.60
+     - -0.10
+     - 0.09
+     - 2.03
+
+A sink follows VDD while its mirror follows the reference, so a sink on IBCS
+lowers the power cell's idle current at ff_cold and raises it at ss_hot, which
+cost vds_peak at ff_cold (5.52 V) and band-edge P1dB at ss_hot (12.90 dBm) on
+the first-cut cell. That is why IBCS has no sink. We measured how far one sink
+finger moves ``iq_supply_pct`` with DC sweeps of the whole circuit on edited
+copies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sink finger on
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - IBPD
+     - -0.21
+     - -0.15
+     - -0.24
+     - -0.32
+   * - IBCS
+     - -0.42
+     - -0.31
+     - -0.48
+     - -0.57
+
+The 16-finger IBPD sink then cost the chain's AM-PM at ff_cold. At 3.6 V it
+takes the pre-driver well below its tt current, and the short sweep at ff_cold
+read 6.9 degrees against 4.6 with no sink (where ``iq_supply_pct`` read 7.4%).
+The pre-driver now has a thick-oxide cascode whose gate sits on two diodes fed
+with 10 uA from the reference (about 1.7 V at tt), so the pair's drains no
+longer follow VDD and the replica sees the same drain voltage as the pair. Its
+own channel-length modulation gone, an 8-finger sink is enough, and quiescent
+on the copy read 0.27, 0.14, 0.28 and 0.58% at tt, ss_hot, ss_cold and
+ff_cold. The ladder in cg_bias follows VDD by 13% by design, but it draws only
+0.4 to 0.64 mA, about 0.3% of the change.
+
+Cascode biases fed from the loop
+--------------------------------
+
+The first cascoded reference fed its cascode gates from copies of the loop's
+own current. Its operating point at ss_cold (an edited copy, not a project
+bench) settled with ng high, the nmos cascodes off and no current flowing, so
+the start-up, which watches ng, stayed off. Pulling pg down instead of
+injecting into ng only found another dead state, with the pmos cascodes off.
+The cascode gates are now fed from the supply-sensing branch, which needs no
+start-up, and the loop keeps its start-up as it was.
+
+Start-up without the leak
+-------------------------
+
+The 250 kohm leak on ng is gone. It existed only to make a dead start-up
+visible, and it took about 8% of the reference current. The source resistor
+went from 19.9 to 20.09 um (2.643 kohm with its heads), for 50.0 uA at tt
+(``iref_ua`` 50.01, quiescent at tt, ``signoff sim``). The planted start-up
+fault, which fires only on a fast EN edge, self-starts at tt and ss_hot (6.8
+and 2.8 us on the 1 us ramp). It stays at 0.43 mA on every start at ss_cold and
+at 0.69 mA after the 1 us ramp at ff_cold, so startup_bias catches it (the
+fault run of ``signoff run`` on the cascoded reference, before the pre-driver
+cascode). With the leak gone, a zero-current .nodeset no longer holds the
+operating point: gmin stepping climbed back to the running point at every
+corner even with the fault patched in (quiescent on patched copies,
+``signoff sim``). The void-run test therefore holds the loop at zero through
+the operating point with .ic.

@@ -93,16 +93,17 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and
 `circuits/pa_driver.sp` wires them with the supply decoupling and estimated wire
 loads. The kit has no inductor model, so `models/magnetics.lib` holds one lumped
 model for every winding (series L and R for Q = 10 at 0.85 GHz, oxide C and
-substrate R, k = 0.75 between windings).
+substrate R, k = 0.75 between windings). A centre-tapped winding is two halves
+coupled by 0.5, each coupled to the other winding by 0.65.
 
 | Block | Contents |
 |---|---|
 | balun_in | 12 nH to 22 nH centre-tapped transformer, series and shunt MIM tuning, secondary tuned below the tank |
-| predriver | 110 um CS pair at 5 mA per side, 2 x 25 nH tank with 1.9 kohm shunts, 6.1 pF coupling, replica gate bias from IBPD |
-| power_cell | 639 um CS, CG1 and CG2 of 480 um each at L = 0.6 um, class-AB replica at 1/43 fed from IBCS through 1.5 kohm |
-| balun_out | 27.1 nH centre-tapped primary to 8.4 nH secondary, a MIM per drain, flat 200 ohm differential at the drains |
-| bias_ref | beta multiplier (50 uA, 2.6 kohm rppd), start-up, EN power-down, pmos mirrors of 200 uA (IBPD) and 140 uA (IBCS) |
-| cg_bias | ladder from VDD into a diode-connected nmos with an EN switch, VCG1 near VDD - 0.6 V and VCG2 near VDD - 0.9 V at tt, 1 kohm and a damped 10 pF at each output, TIE changeover |
+| predriver | 150 um CS pair at 5 mA per side under a 150 um cascode, 38 nH tank with 1.9 kohm shunts, 6.1 pF coupling, replica gate bias from IBPD, cascode gate on two diodes fed from IBCAS |
+| power_cell | 639 um CS, CG1 and CG2 of 480 um each at L = 0.6 um, class-AB replica at 1/46 fed from IBCS through 3 kohm, a 350 um pmos on each CS gate on a Vtn + Vtp stack fed from ICOMP |
+| balun_out | 27.1 nH centre-tapped primary to 8.4 nH secondary, 0.1 pF across the drains, a series LC trap at 1.7 GHz on each drain, flat 200 ohm differential at the drains |
+| bias_ref | cascoded beta multiplier (50 uA, 2.64 kohm rppd), start-up, EN power-down, cascoded pmos mirrors of 200 uA (IBPD, less a sink that follows VDD), 140 uA (IBCS) and 10 uA (ICOMP, IBCAS) |
+| cg_bias | ladder from VDD into a diode-connected nmos with an EN switch, VCG1 near VDD - 0.54 V and VCG2 near VDD - 0.84 V at tt, 1 kohm and a damped 10 pF at each output, TIE changeover |
 
 `doc/design_review.rst` keeps the plan's review findings and the bench that
 covers each, and `doc/design_notes.rst` the failures met while building.
@@ -118,12 +119,12 @@ current is under 10 mA or the reference current under half of 50 uA.
 
 | Bench | What it runs | Main figures |
 |---|---|---|
-| drive | CW at 0.85 GHz, 26 levels of 50 ns from -20 to +1 dBm, split then tied | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, pae_pct, vds and vgd of each stacked device, cs_vds_min_v, pd_imin_ma |
+| drive | CW at 0.85 GHz, 32 levels of 50 ns from -20 to +4 dBm, split then tied | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, the phase and gain change of each stage (interstage, pre-driver, coupling, cell, and the CS and cascode inside it), second harmonic at each drain and in the tank's common mode, pae_pct, vds and vgd of each stacked device, cs_vds_min_v, pd_imin_ma |
 | band | the same at 755 MHz, then 928 MHz, split | op1db_min_dbm |
 | sparam | S-parameters 0.1 to 3 GHz split and tied, stage gains, common-mode impedance | gain_min_db, k_min, delta_max, cm_rmin_ohm, vcg_tie_error_mv |
 | startup | power-up with EN following VDD on 1 us and 1 ms ramps, then an EN restart | iq_min_ma, settle_max_us, ioff_ua |
 | ringing | one drain kicked by a 200 ps pulse and VDDPA stepped 10 mV, split and tied | growth |
-| quiescent | undriven current at the corner's supply, 20 mismatch samples at tt | iq_ma |
+| quiescent | undriven current at the corner's supply and at 90.5% of it, 20 mismatch samples at tt | iq_ma, iq_supply_pct |
 
 A drive level lasts 50 ns, five bias time constants. To check that this is
 long enough, drive was run once at tt with 250 ns levels (`make drive-long`,
