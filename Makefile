@@ -11,7 +11,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := drive band sparam startup ringing quiescent
 CORNER ?= tt
 
-.PHONY: sim test bench pytest signoff pending venv clean drive-long unit
+.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -66,3 +66,40 @@ drive-long: $(PYTHON)
 unit: $(PYTHON)
 	@test -n "$(UNIT)" || { echo "usage: make unit UNIT=balun_out_z CORNER=tt"; exit 2; }
 	$(PYTHON) tools/run_unit.py $(UNIT) --corner $(CORNER) $(foreach param,$(PARAMS),--param $(param))
+
+# each block's shortest unit bench at the four corners and at the crossings of
+# benches/crossings.toml, then the whole chain's sparam at the same eight, three
+# runs at a time and kept out of CI; one log a run in build/crossings/CORNER
+CROSSING_BENCHES := bias_ref_startup cg_bias_op predriver_ac power_cell_cin power_cell_drive balun_out_z
+CROSSING_CORNERS := tt ss_hot ss_cold ff_cold $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml)
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
+CROSSING_CHAIN := build/crossings/chain
+
+crossings: $(PYTHON)
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -k -j3 $(CROSSING_LOGS) $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/sparam.log)
+
+# run_unit's log is copied, with its message appended when it fails
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@rm -f build/unit/$(*F)_$(*D)/run.log
+	@echo "== $(*F) at $(*D)"
+	@$(PYTHON) tools/run_unit.py $(*F) --corner $(*D) $(if $(filter predriver_%,$(*F)),--param ibpd=200u) \
+	  >/dev/null 2>$@.err; status=$$?; \
+	  cat build/unit/$(*F)_$(*D)/run.log $@.err > $@ 2>/dev/null; cat $@.err; rm -f $@.err; \
+	  exit $$status
+
+# The crossings go into a copy of the limits file as corners, since signoff
+# takes corners from its configuration alone. The copy is no sign-off. Each
+# corner gets its own --out, because signoff refuses a second run in a folder.
+$(CROSSING_CHAIN)/signoff/pa_driver.toml:
+	@mkdir -p $(CROSSING_CHAIN)
+	@cp -r circuits benches models signoff pyproject.toml $(CROSSING_CHAIN)/
+	@sed 's/^\[\[crossing\]\]$$/[[corner]]/' benches/crossings.toml >> $(CROSSING_CHAIN)/signoff/pa_driver.limits.toml
+
+build/crossings/%/sparam.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
+	@mkdir -p $(@D)
+	@echo "== sparam at $*"
+	@cd $(CROSSING_CHAIN) && signoff sim signoff/pa_driver.toml sparam --corner $* -j 1 --out build/sparam_$* \
+	  > $(CURDIR)/$@ 2>&1; \
+	  status=$$?; grep '^sparam' $(CURDIR)/$@; exit $$status

@@ -637,3 +637,169 @@ more CS current at ss_cold alone (a narrower replica on a copy) the chain gave
 5.8). More current at every corner breaks the quiescent row at tt, and a
 reference with a flatter temperature response would cost gain at ss_hot, which
 has about 1.5 dB of margin over its row. The ampm row stays on the pending list at ss_cold.
+
+Crossings outside the corners
+-----------------------------
+
+The four corners pair slow transistors with slow passives and fast with fast,
+each at one supply. The specification's ranges also allow slow and cold at
+3.6 V (ss_cold_3v6), fast and hot at 3.0 V (ff_hot_3v0), and each transistor
+corner with the other's passives (ss_hot_bcs, ff_cold_wcs). They are defined in
+``benches/crossings.toml``, and ``make unit`` takes them as corners.
+``make crossings`` (outside CI) runs each block's shortest unit bench at the
+four corners and the four crossings, with the pre-driver on a 200 uA IBPD
+source, and then the whole chain's sparam on a copy of the configuration that
+takes the crossings as corners. The table comes from one run of
+``make crossings`` on 2026-12-22, on the schematic of commit 93292d0 (16 CPU
+minutes in all).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - bias_ref settling, 1 us ramp / restart (us)
+     - Iref / IBCS / IBPD (uA)
+     - VDD - VCG1 / VDD - VCG2 (V)
+     - Tank centre (MHz)
+     - RFIN to CS gates at 755 / 850 / 928 MHz (dB)
+     - Cell idle (mA)
+     - C_eff at 0.04 V / spread up to 0.7 V (fF)
+     - balun_out flatness / loss (dB)
+     - Chain lowest S21 (dB) / idle (mA)
+   * - tt
+     - 0.06 / 0.30
+     - 49.8 / 140 / 202
+     - 0.598 / 0.900
+     - 897
+     - 9.90 / 11.76 / 11.60
+     - 14.17
+     - 1461 / 78
+     - 0.51 / 1.47
+     - 21.67 / 25.9
+   * - ss_hot
+     - 0.19 / 0.38
+     - 57.3 / 145 / 248
+     - 0.510 / 0.767
+     - 891
+     - 9.41 / 11.55 / 11.23
+     - 13.26
+     - 1407 / 52
+     - 1.06 / 1.50
+     - 20.55 / 26.3
+   * - ss_cold
+     - 0.18 / 0.32
+     - 40.4 / 104 / 144
+     - 0.515 / 0.775
+     - 877
+     - 11.79 / 13.48 / 12.81
+     - 13.29
+     - 1452 / 61
+     - 1.07 / 1.50
+     - 22.17 / 19.0
+   * - ff_cold
+     - 0.00 / 0.23
+     - 43.0 / 135 / 149
+     - 0.689 / 1.037
+     - 916
+     - 9.65 / 10.89 / 10.94
+     - 15.42
+     - 1534 / 124
+     - 0.64 / 1.45
+     - 22.71 / 26.3
+   * - ss_cold_3v6
+     - 0.05 / 0.27
+     - 40.4 / 104 / 109
+     - 0.670 / 1.007
+     - 897
+     - 10.42 / 11.44 / 11.19
+     - 14.57
+     - 1438 / 72
+     - 1.06 / 1.50
+     - 21.64 / 19.6
+   * - ff_hot_3v0
+     - 0.06 / 0.33
+     - 61.7 / 191 / 333
+     - 0.527 / 0.794
+     - 906
+     - 8.54 / 11.02 / 11.16
+     - 13.84
+     - 1511 / 71
+     - 0.64 / 1.45
+     - 22.04 / 35.1
+   * - ss_hot_bcs
+     - 0.16 / 0.35
+     - 66.2 / 204 / 376
+     - 0.493 / 0.743
+     - 920
+     - 7.72 / 10.44 / 10.93
+     - 13.26
+     - 1434 / 56
+     - 0.64 / 1.45
+     - 21.12 / 37.0
+   * - ff_cold_wcs
+     - 0.00 / 0.25
+     - 38.0 / 98 / 88
+     - 0.701 / 1.055
+     - 885
+     - 11.05 / 11.79 / 11.41
+     - 15.42
+     - 1512 / 105
+     - 1.06 / 1.50
+     - 22.47 / 18.8
+
+Every block keeps working at every crossing. The reference starts on both
+ramps and after the EN restart, settles before VDD reaches 90% on the 1 ms
+ramp, and draws 2 to 5 nA while disabled. cg_bias stays inside vcg1_drop,
+vcg2_drop and vcg_split (0.249 V at least) with a tie error under 0.1 uV.
+power_cell_drive finishes both sweeps everywhere with the idle current of
+``power_cell_cin``. It prints no gain or phase, so the cell's own AM-PM at
+the crossings is not given here. The chain meets every sparam row at every
+crossing (S21, K, delta, common-mode resistance, tie error and the three VCG
+rows). The cell idle and C_eff columns use the benches' 140 uA IBCS source,
+and balun_out only follows the capacitor corner.
+
+These cases leave the range seen at the corners or come nearest a row:
+
+- The reference current spreads more than twice as wide. IBCS runs from 98 uA
+  (ff_cold_wcs) to 204 uA (ss_hot_bcs) against 104 to 145 uA at the corners, and
+  IBPD leaves the corner range at every crossing (88 to 376 uA against 144 to
+  248 uA). The beta multiplier gives a current near 1/(mobility x R^2), which
+  rises with temperature and falls with the rppd sheet resistance. No corner
+  puts heat with bcs rppd (ss_hot has wcs), while ff_hot_3v0 and ss_hot_bcs do,
+  so both terms raise the current there. ff_cold_wcs puts cold with wcs rppd as
+  ss_cold does, on fast devices, and lands a little lower. IBPD moves further
+  because its supply-trim sink grows with VDD, which leaves little of a low
+  reference at 3.6 V and much of a high one at 3.0 V. In the chain the idle
+  current reaches 35.1 mA at ff_hot_3v0 and 37.0 mA at ss_hot_bcs, against 26.3
+  mA at most at the corners. The iq row (30 mA) is stated at tt only, so no row
+  misses, but the supply current and dissipation at the hot crossings are a
+  third to 40% above any corner. Holding them would need a reference that
+  depends less on the rppd sheet resistance, and we list the case here rather
+  than change the reference. Note that Iref is printed as v(rs) over the nominal
+  2.643 kohm, so it reads about 10% high on wcs resistors and 10% low on bcs.
+  IBCS is the truer measure.
+- With bcs capacitors and slow transistors the pre-driver tank moves up to
+  920 MHz (877 to 916 MHz at the corners), and the gain from RFIN to the CS
+  gates at 755 MHz falls to 7.72 dB, 1.7 dB under the lowest corner
+  (ff_hot_3v0 gives 8.54 dB). At the corners the bcs capacitors always come
+  with fast transistors, whose larger gate capacitance (C_eff 1534 fF at
+  ff_cold against 1434 fF at ss_hot_bcs) pulls the tank back down. In the
+  chain the higher IBPD and IBCS make up the level (lowest S21 21.12 dB), but
+  the gain across the band tilts by 3.48 dB at ss_hot_bcs and 3.12 dB at
+  ff_hot_3v0, against 1.77 to 2.28 dB at the corners.
+- The band bench on the same copy of the configuration (``signoff sim
+  signoff/pa_driver.toml band --corner CORNER`` in ``build/crossings/chain``,
+  2026-12-22) gives 14.16 dBm at ss_hot_bcs and 14.39 dBm at ff_hot_3v0, both at
+  928 MHz, against 15.43 dBm at ss_hot (at 755 MHz), the only corner we ran it
+  at. The op1db_band row (13 dBm) holds. At 928 MHz the CS gate swing at P1dB is
+  0.51 V at ss_hot_bcs against 0.77 V at ss_hot, and we think the cell, idling
+  at about 1.4 times its ss_hot current, loses the class-AB gain expansion that
+  holds P1dB up at ss_hot.
+
+The pre-driver also runs nearer cut-off on the low IBPD of ff_cold_wcs.
+``predriver_swing`` with the reference's current (``make unit
+UNIT=predriver_swing CORNER=ff_cold_wcs PARAMS=ibpd=88u``, and 149u at ff_cold)
+leaves at least 0.84 mA in each device at a 0.70 V gate swing, against about 2.1
+mA at ff_cold. That is still class A near the P1dB swing, so we keep no row for
+it. VCG1 reaches 2.93 V at ss_cold_3v6, the highest level seen (2.91 V at
+ff_cold).

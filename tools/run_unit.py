@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Run a block's unit bench from benches/unit at one corner of the specification, in plain ngspice."""
+"""Run a block's unit bench from benches/unit at one corner of the specification, or at one
+crossing of its ranges from benches/crossings.toml, in plain ngspice."""
 
 import argparse
 import os
@@ -20,6 +21,25 @@ def corners():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
+def crossings():
+    table = tomllib.loads((ROOT / "benches/crossings.toml").read_text())
+    return {crossing["name"]: crossing for crossing in table["crossing"]}
+
+
+def lookup(name):
+    known, crossed = corners(), crossings()
+    if set(known) & set(crossed):
+        sys.exit(f"run_unit.py: benches/crossings.toml reuses corner names {sorted(set(known) & set(crossed))}")
+    if name in known:
+        return known[name]
+    if name in crossed:
+        return crossed[name]
+    sys.exit(
+        f"run_unit.py: unknown corner {name!r}; the specification's corners are {', '.join(known)}"
+        f" and the crossings are {', '.join(crossed)}"
+    )
+
+
 def header(corner, params):
     models = KIT / "models"
     lines = [
@@ -38,23 +58,21 @@ def header(corner, params):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", help="name of a deck in benches/unit, without .sp")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="a corner of the limits file or a crossing")
     parser.add_argument("--param", action="append", default=[], help="extra .param, such as ibpd=200u")
     args = parser.parse_args()
 
     deck = ROOT / "benches/unit" / f"{args.bench}.sp"
-    known = corners()
     if not deck.is_file():
         sys.exit(f"run_unit.py: no unit bench {deck.relative_to(ROOT)}")
-    if args.corner not in known:
-        sys.exit(f"run_unit.py: unknown corner {args.corner!r}; the specification has {', '.join(known)}")
+    corner = lookup(args.corner)
     if not KIT.is_dir():
         sys.exit(f"run_unit.py: the IHP SG13G2 kit is not at {KIT}")
 
     folder = ROOT / "build/unit" / f"{args.bench}_{args.corner}"
     folder.mkdir(parents=True, exist_ok=True)
     title, _, body = deck.read_text().partition("\n")
-    (folder / "run.sp").write_text(title + "\n" + header(known[args.corner], args.param) + body)
+    (folder / "run.sp").write_text(title + "\n" + header(corner, args.param) + body)
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {KIT}/osdi/{name}" for name in OSDI]
     init.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")

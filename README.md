@@ -163,7 +163,8 @@ python3 -m venv .venv
 | `make bench BENCH=drive CORNER=ss_hot` | one bench at one corner |
 | `make test` | the test command: pytest, `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make drive-long` | drive at tt with 250 ns levels, outside CI |
-| `make unit UNIT=balun_out_z CORNER=tt` | a block's unit bench from `benches/unit/` in plain ngspice (the pre-driver's take `PARAMS=ibpd=200u`) |
+| `make unit UNIT=balun_out_z CORNER=tt` | a block's unit bench from `benches/unit/` in plain ngspice (the pre-driver's take `PARAMS=ibpd=200u`), at a corner or at a crossing of `benches/crossings.toml` |
+| `make crossings` | each block's shortest unit bench and the chain's sparam at the four corners and the crossings, outside CI (logs in `build/crossings/`) |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
