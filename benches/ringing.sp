@@ -7,7 +7,8 @@ PA driver ringing bench: undriven amplifier kicked at one drain and at VDDPA, sp
 vsup_vdd vdd_src 0 {vdd}
 vsup_vddpa vddpa_src 0 pwl(0 {vdd} 150n {vdd} 150.05n {vdd+0.01})
 ven en_src 0 {vdd}
-vtie tie_src 0 0
+vtie tie_src 0 {tiev}
+.param tiev=0
 
 * RF ports terminated
 rsrc rfin_pad 0 50
@@ -28,7 +29,13 @@ save v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
 tran 20p 550n 0 20p
 wrdata ringing_split.txt v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
 + i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
-alter vtie dc=$&vdd_tie
+* A plain alter of TIE let the second operating point land on a state with
+* the drains below ground, so the tied run starts over from a reset circuit.
+alterparam tiev=$&vdd_tie
+reset
+option method=trap
+save v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
++ i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
 tran 20p 550n 0 20p
 wrdata ringing_tied.txt v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
 + i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)

@@ -737,6 +737,19 @@ corner even with the fault patched in (quiescent on patched copies,
 ``signoff sim``). The void-run test therefore holds the loop at zero through
 the operating point with .ic.
 
+Ringing bench restarted from zero in the tied run
+-------------------------------------------------
+
+With the cascoded reference and the compensation stack, the ringing bench's
+tied run at tt started from a bad operating point: both drains at -0.09 V at
+t = 0 and 340 mA of supply current 20 ns later, so the bias was still settling
+at the kick and the drain mean read a growth of 17.8 (ringing at tt, ``signoff
+sim``). An ``op`` after the same ``alter`` of TIE gave the right point, so only
+the transient's own operating point went astray. The tied run now sets TIE
+through a parameter and resets the circuit before its transient, and reads
+0.0003. The bias nodes of the reference, pre-driver, power cell and their
+stacks also got ``.nodeset`` values near their tt levels.
+
 Crossings outside the corners
 -----------------------------
 
