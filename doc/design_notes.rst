@@ -737,6 +737,34 @@ corner even with the fault patched in (quiescent on patched copies,
 ``signoff sim``). The void-run test therefore holds the loop at zero through
 the operating point with .ic.
 
+Attempts on the AM-PM row
+-------------------------
+
+The ampm row still misses at ss_cold and ff_cold in the sign-off run named in
+the README. The attempts behind it, each with its own note above:
+
+1. Gate-capacitance compensation (Gate-capacitance compensation): pmos sizes
+   from 150 to 600 um, on an ideal bias, a tracking stack, a stack with a
+   larger resistor and a plain resistor from the gate bias. The built 350 um
+   device holds the interstage within 1.4 degrees at every corner but ss_cold.
+2. The power cell's levers at ff_cold (Power-cell levers at ff_cold): VCG gap,
+   CG2 share, CS idle current, VCG1 level, CG length and width, and drain
+   load. Only a lower VCG1 brought the chain under 3 degrees there (2.6 on a
+   short sweep), at the cost of vds_peak and the project's VCG rows.
+3. More CS current at ss_cold (ss_cold and the reference current): 36% more
+   brought the chain from 5.8 to 3.5 degrees on a short sweep, but the
+   constant-gm reference cannot give it at ss_cold alone.
+4. The pre-driver cascode (Supply rejection of the idle current), which gave
+   back the pre-driver current that the 16-finger supply trim took at ff_cold.
+   Short sweeps at ff_cold read 6.9 degrees with that trim, 4.6 with no trim
+   and 4.7 with the cascode and an 8-finger trim, before the last tank and
+   ladder changes.
+
+The best sign-off figures are 4.18 degrees at ss_cold and 6.28 at ff_cold. The
+next lever we see at ss_cold is a reference whose CS current does not fall at
+cold, and at ff_cold a cell whose CG devices stay out of triode at the knee
+without a lower VCG1.
+
 Ringing bench restarted from zero in the tied run
 -------------------------------------------------
 

@@ -126,10 +126,11 @@ current is under 10 mA or the reference current under half of 50 uA.
 | ringing | one drain kicked by a 200 ps pulse and VDDPA stepped 10 mV, split and tied | growth |
 | quiescent | undriven current at the corner's supply and at 90.5% of it, 20 mismatch samples at tt | iq_ma, iq_supply_pct |
 
-A drive level lasts 50 ns, five bias time constants. To check that this is
-long enough, drive was run once at tt with 250 ns levels (`make drive-long`,
-2026-12-21, schematic, same circuits as the results table) beside the 50 ns run
-that timed the benches below:
+A drive level lasts 50 ns, about two time constants of the 3 kohm gate feed
+and five of the first cut's 1.5 kohm. To check that this is long enough, drive
+was run once at tt with 250 ns levels (`make drive-long`, 2026-12-21,
+schematic, on the first cut's circuits, not rerun on the present ones) beside
+the 50 ns run of the same circuits:
 
 | Figure at tt | 50 ns levels | 250 ns levels |
 |---|---|---|
