@@ -759,11 +759,16 @@ each at one supply. The specification's ranges also allow slow and cold at
 corner with the other's passives (ss_hot_bcs, ff_cold_wcs). They are defined in
 ``benches/crossings.toml``, and ``make unit`` takes them as corners.
 ``make crossings`` (outside CI) runs each block's shortest unit bench at the
-four corners and the four crossings, with the pre-driver on a 200 uA IBPD
-source, and then the whole chain's sparam on a copy of the configuration that
-takes the crossings as corners. The table comes from one run of
-``make crossings`` on 2026-12-22, on the schematic of commit 93292d0 (16 CPU
-minutes in all).
+four corners and the four crossings, and then the whole chain's sparam on a
+copy of the configuration that takes the crossings as corners. The pre-driver
+and power-cell benches run on fixed bias. The pre-driver gets IBPD from a
+200 uA source and IBCAS from a 10 uA source, and the power cell gets IBCS from
+a 140 uA source with VCG1 and VCG2 held 0.6 V and 0.9 V below VDD. Apart from
+ICOMP in ``power_cell_cin``, only the chain takes its bias from the reference
+and the ladder. The table comes from one run of
+``make crossings`` on 2026-12-22, on the schematic of commit 28e49b1 (21 CPU
+minutes in all). The target ends with an error, because sparam misses two rows
+at ss_hot_bcs.
 
 .. list-table::
    :header-rows: 1
@@ -779,139 +784,207 @@ minutes in all).
      - balun_out flatness / loss (dB)
      - Chain lowest S21 (dB) / idle (mA)
    * - tt
-     - 0.06 / 0.30
-     - 49.8 / 140 / 202
-     - 0.598 / 0.900
-     - 897
-     - 9.90 / 11.76 / 11.60
+     - 0.02 / 0.27
+     - 49.8 / 140 / 201
+     - 0.540 / 0.842
+     - 901
+     - 9.30 / 11.97 / 12.17
      - 14.17
      - 1461 / 78
      - 0.51 / 1.47
-     - 21.67 / 25.9
+     - 21.14 / 24.9
    * - ss_hot
-     - 0.19 / 0.38
-     - 57.3 / 145 / 248
-     - 0.510 / 0.767
-     - 891
-     - 9.41 / 11.55 / 11.23
+     - 0.14 / 0.34
+     - 57.3 / 145 / 228
+     - 0.460 / 0.717
+     - 898
+     - 8.49 / 11.05 / 11.09
      - 13.26
      - 1407 / 52
      - 1.06 / 1.50
-     - 20.55 / 26.3
+     - 19.39 / 25.6
    * - ss_cold
-     - 0.18 / 0.32
-     - 40.4 / 104 / 144
-     - 0.515 / 0.775
-     - 877
-     - 11.79 / 13.48 / 12.81
+     - 0.14 / 0.28
+     - 40.4 / 104 / 147
+     - 0.465 / 0.725
+     - 886
+     - 11.30 / 13.77 / 13.49
      - 13.29
      - 1452 / 61
      - 1.07 / 1.50
-     - 22.17 / 19.0
+     - 21.43 / 18.3
    * - ff_cold
-     - 0.00 / 0.23
-     - 43.0 / 135 / 149
-     - 0.689 / 1.037
-     - 916
-     - 9.65 / 10.89 / 10.94
+     - 0.00 / 0.21
+     - 43.0 / 135 / 171
+     - 0.622 / 0.971
+     - 904
+     - 10.21 / 12.95 / 13.27
      - 15.42
      - 1534 / 124
      - 0.64 / 1.45
-     - 22.71 / 26.3
+     - 22.92 / 24.5
    * - ss_cold_3v6
-     - 0.05 / 0.27
-     - 40.4 / 104 / 109
-     - 0.670 / 1.007
-     - 897
-     - 10.42 / 11.44 / 11.19
+     - 0.01 / 0.23
+     - 40.4 / 104 / 129
+     - 0.605 / 0.942
+     - 890
+     - 11.24 / 13.73 / 13.56
      - 14.57
      - 1438 / 72
      - 1.06 / 1.50
-     - 21.64 / 19.6
+     - 21.38 / 18.5
    * - ff_hot_3v0
-     - 0.06 / 0.33
-     - 61.7 / 191 / 333
-     - 0.527 / 0.794
-     - 906
-     - 8.54 / 11.02 / 11.16
+     - 0.02 / 0.29
+     - 61.7 / 191 / 303
+     - 0.476 / 0.742
+     - 912
+     - 7.04 / 9.81 / 10.32
      - 13.84
      - 1511 / 71
      - 0.64 / 1.45
-     - 22.04 / 35.1
+     - 20.03 / 33.7
    * - ss_hot_bcs
-     - 0.16 / 0.35
-     - 66.2 / 204 / 376
-     - 0.493 / 0.743
-     - 920
-     - 7.72 / 10.44 / 10.93
+     - 0.11 / 0.31
+     - 66.2 / 204 / 334
+     - 0.446 / 0.695
+     - 927
+     - 6.65 / 9.55 / 10.40
      - 13.26
      - 1434 / 56
      - 0.64 / 1.45
-     - 21.12 / 37.0
+     - 19.54 / 35.9
    * - ff_cold_wcs
-     - 0.00 / 0.25
-     - 38.0 / 98 / 88
-     - 0.701 / 1.055
-     - 885
-     - 11.05 / 11.79 / 11.41
+     - 0.00 / 0.22
+     - 38.0 / 98 / 114
+     - 0.633 / 0.987
+     - 873
+     - 12.14 / 14.33 / 13.70
      - 15.42
      - 1512 / 105
      - 1.06 / 1.50
-     - 22.47 / 18.8
+     - 22.27 / 17.8
 
-Every block keeps working at every crossing. The reference starts on both
-ramps and after the EN restart, settles before VDD reaches 90% on the 1 ms
-ramp, and draws 2 to 5 nA while disabled. cg_bias stays inside vcg1_drop,
-vcg2_drop and vcg_split (0.249 V at least) with a tie error under 0.1 uV.
+Every block starts and finishes its bench at every crossing. The reference
+starts on both ramps and after the EN restart, settles before VDD reaches 90%
+on the 1 ms ramp, and draws 2 to 4 nA while disabled. cg_bias keeps vcg_split
+at 0.249 V or more everywhere, with a tie error under 0.1 uV in its own bench.
 power_cell_drive finishes both sweeps everywhere with the idle current of
-``power_cell_cin``. It prints no gain or phase, so the cell's own AM-PM at
-the crossings is not given here. The chain meets every sparam row at every
-crossing (S21, K, delta, common-mode resistance, tie error and the three VCG
-rows). The cell idle and C_eff columns use the benches' 140 uA IBCS source,
-and balun_out only follows the capacitor corner.
+``power_cell_cin``. It prints no gain or phase, so the cell's own AM-PM at the
+crossings is not given here. The chain meets S21, K, delta, common-mode
+resistance, tie error and vcg_split at every crossing, and vcg1_drop and
+vcg2_drop everywhere but ss_hot_bcs. balun_out only follows the capacitor
+corner.
 
-These cases leave the range seen at the corners or come nearest a row:
+These cases leave a row's range or the range seen at the corners:
 
+- At ss_hot_bcs cg_bias misses vcg1_drop and vcg2_drop. VDD - VCG1 is 0.446 V
+  and VDD - VCG2 is 0.695 V (0.447 V and 0.696 V in the chain), against
+  minimums of 0.45 V and 0.7 V. The taps divide what the bottom switch and
+  diode leave of VDD. On bcs rppd at 3.0 V the ladder carries 0.45 mA instead
+  of ss_hot's 0.38 mA, and the slow, hot diode and its switch then take 1.236 V
+  instead of 1.176 V, which removes 3% from both drops (an ``op`` of the
+  ``cg_bias_op`` deck at both, by hand on 2026-12-22). The 16.5 um top resistor
+  had already moved every drop about 10% below the first 0.6 V and 0.9 V, which
+  leaves ss_hot 10 mV above vcg1_drop. A longer top resistor would hold the
+  crossing, but it would give back part of the CG drain-source margin at
+  ff_cold that the 16.5 um was chosen for. At the other end ff_cold_wcs gives
+  0.633 V and 0.987 V, above ff_cold's 0.622 V and 0.971 V but well inside the
+  rows, since its fast diode carries the low current of wcs rppd. VCG1 reaches
+  2.995 V at ss_cold_3v6, the highest level seen (2.978 V at ff_cold).
 - The reference current spreads more than twice as wide. IBCS runs from 98 uA
-  (ff_cold_wcs) to 204 uA (ss_hot_bcs) against 104 to 145 uA at the corners, and
-  IBPD leaves the corner range at every crossing (88 to 376 uA against 144 to
-  248 uA). The beta multiplier gives a current near 1/(mobility x R^2), which
-  rises with temperature and falls with the rppd sheet resistance. No corner
-  puts heat with bcs rppd (ss_hot has wcs), while ff_hot_3v0 and ss_hot_bcs do,
-  so both terms raise the current there. ff_cold_wcs puts cold with wcs rppd as
-  ss_cold does, on fast devices, and lands a little lower. IBPD moves further
-  because its supply-trim sink grows with VDD, which leaves little of a low
-  reference at 3.6 V and much of a high one at 3.0 V. In the chain the idle
-  current reaches 35.1 mA at ff_hot_3v0 and 37.0 mA at ss_hot_bcs, against 26.3
-  mA at most at the corners. The iq row (30 mA) is stated at tt only, so no row
-  misses, but the supply current and dissipation at the hot crossings are a
-  third to 40% above any corner. Holding them would need a reference that
-  depends less on the rppd sheet resistance, and we list the case here rather
-  than change the reference. Note that Iref is printed as v(rs) over the nominal
-  2.643 kohm, so it reads about 10% high on wcs resistors and 10% low on bcs.
-  IBCS is the truer measure.
-- With bcs capacitors and slow transistors the pre-driver tank moves up to
-  920 MHz (877 to 916 MHz at the corners), and the gain from RFIN to the CS
-  gates at 755 MHz falls to 7.72 dB, 1.7 dB under the lowest corner
-  (ff_hot_3v0 gives 8.54 dB). At the corners the bcs capacitors always come
-  with fast transistors, whose larger gate capacitance (C_eff 1534 fF at
-  ff_cold against 1434 fF at ss_hot_bcs) pulls the tank back down. In the
-  chain the higher IBPD and IBCS make up the level (lowest S21 21.12 dB), but
-  the gain across the band tilts by 3.48 dB at ss_hot_bcs and 3.12 dB at
-  ff_hot_3v0, against 1.77 to 2.28 dB at the corners.
-- The band bench on the same copy of the configuration (``signoff sim
-  signoff/pa_driver.toml band --corner CORNER`` in ``build/crossings/chain``,
-  2026-12-22) gives 14.16 dBm at ss_hot_bcs and 14.39 dBm at ff_hot_3v0, both at
-  928 MHz, against 15.43 dBm at ss_hot (at 755 MHz), the only corner we ran it
-  at. The op1db_band row (13 dBm) holds. At 928 MHz the CS gate swing at P1dB is
-  0.51 V at ss_hot_bcs against 0.77 V at ss_hot, and we think the cell, idling
-  at about 1.4 times its ss_hot current, loses the class-AB gain expansion that
-  holds P1dB up at ss_hot.
+  (ff_cold_wcs) to 204 uA (ss_hot_bcs) against 104 to 145 uA at the corners.
+  The beta multiplier gives a current near 1/(mobility x R^2), which rises with
+  temperature and falls with the rppd sheet resistance. No corner puts heat
+  with bcs rppd (ss_hot has wcs), while ff_hot_3v0 and ss_hot_bcs do, so both
+  terms raise the current there. ff_cold_wcs puts cold with wcs rppd as ss_cold
+  does, on fast devices, and lands a little lower. IBPD leaves the corner range
+  at every crossing (114 to 334 uA against 147 to 228 uA). Its mirror gives
+  twice IBCS (28 fingers against 14), less the supply-trim sink. The sink takes
+  about 62 uA at 3.0 V on wcs rppd and 100 uA at 3.6 V on bcs, but near 80 uA
+  at all four crossings, where the supply and the sheet resistance offset each
+  other in the 122 kohm sense resistor. Taking a nearly fixed current from
+  twice IBCS stretches IBPD's relative spread, from 1.16 times IBCS at
+  ff_cold_wcs to 1.63 times at ss_hot_bcs. IBCAS is one finger beside IBCS's
+  14, so it follows IBCS at 7 to 15 uA, while the pre-driver benches feed a
+  fixed 10 uA. In the chain the idle current reaches 33.7 mA at ff_hot_3v0 and
+  35.9 mA at ss_hot_bcs, against 25.6 mA at most at the corners, and falls to
+  17.8 mA at ff_cold_wcs (18.3 mA at ss_cold). The iq row (30 mA) is stated at
+  tt only, so no row misses, but the supply current and dissipation at the hot
+  crossings are a third to 40% above any corner. Holding them would need a
+  reference that depends less on the rppd sheet resistance, and we list the
+  case here rather than change the reference. Note that Iref is printed as
+  v(rs) over the nominal 2.643 kohm, so it reads about 10% high on wcs
+  resistors and 10% low on bcs. IBCS is the truer measure.
+- With bcs passives on hot transistors the pre-driver tank moves up to 927 MHz
+  at ss_hot_bcs and 912 MHz at ff_hot_3v0 (886 to 904 MHz at the corners), and
+  the gain from RFIN to the CS gates falls under the lowest corner at every
+  frequency. At 755 MHz it reads 6.65 dB at ss_hot_bcs and 7.04 dB at
+  ff_hot_3v0, 1.8 dB and 1.5 dB under ss_hot. Two copies of the ss_hot_bcs deck
+  of ``predriver_ac``, each with one of the two passive corners set back to wcs
+  (by hand on 2026-12-22), split the 1.8 dB. The bcs MIM alone raises the tank
+  to 927 MHz and costs 0.9 dB at 755 MHz, a third of it in the coupling caps,
+  which lose about 2.0 dB against the gate instead of 1.7 dB. The bcs rppd
+  alone leaves the tank in place and costs about 1 dB across the band, because
+  the resistors that load the signal path drop with it (the tank's 1.9 kohm
+  shunts, the 210 ohm input shunt and the cell's 3 kohm gate feeds). At the
+  corners bcs passives always come with cold, fast transistors, whose higher
+  gain covers the loss and whose larger gate capacitance (C_eff 1534 fF at
+  ff_cold against 1434 fF at ss_hot_bcs) pulls the tank back down. In the chain
+  the higher IBPD and IBCS make up the level (lowest S21 19.54 dB at ss_hot_bcs
+  and 20.03 dB at ff_hot_3v0, above ss_hot's 19.39 dB), but the gain across the
+  band tilts by 4.29 dB and 3.92 dB, against 2.43 to 3.85 dB at the corners.
+  ff_cold_wcs goes the other way. Its wcs MIM and fast, cold gates take the
+  tank down to 873 MHz, and the gain reads 12.14 / 14.33 / 13.70 dB, above
+  every corner, while the chain's tilt is the flattest seen (2.1 dB). The gain
+  at ss_cold_3v6 stays inside the corners except at 928 MHz, where it is
+  0.07 dB above ss_cold.
+
+We also ran the band bench at ss_hot, ss_hot_bcs and ff_hot_3v0 on the same
+copy of the configuration, on 2026-12-22 on the same schematic (31 CPU minutes
+for the three). Each run was
+``signoff sim signoff/pa_driver.toml band --corner CORNER -j 1`` in
+``build/crossings/chain`` with its own ``--out``. Note that ``.venv/bin`` must
+come first on PATH, as make sets it, because the post script imports
+``padriver``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - OP1dB at 755 / 928 MHz (dBm)
+     - Small-signal gain at 755 / 928 MHz (dB)
+     - CS gate swing at P1dB, 755 / 928 MHz (V)
+     - Pre-driver least current at P1dB, 755 / 928 MHz (mA)
+   * - ss_hot
+     - 15.06 / 15.55
+     - 19.50 / 20.71
+     - 0.63 / 0.74
+     - 2.4 / 2.8
+   * - ss_hot_bcs
+     - 14.39 / 14.35
+     - 19.67 / 23.55
+     - 0.51 / 0.48
+     - 4.9 / 5.9
+   * - ff_hot_3v0
+     - 14.79 / 14.30
+     - 20.18 / 23.53
+     - 0.52 / 0.45
+     - 4.1 / 5.1
+
+The op1db_band row (13 dBm) holds at both crossings, with 14.35 dBm at
+ss_hot_bcs and 14.30 dBm at ff_hot_3v0, both at 928 MHz, against 15.06 dBm at
+ss_hot (at 755 MHz). At 928 MHz the chain compresses at a gate swing of about
+0.46 V against 0.74 V at ss_hot, while the pre-driver still keeps 5 to 6 mA in
+each device, so the compression is most likely the power cell's. We think the
+cell, idling at about 1.4 times its ss_hot current, loses the class-AB gain
+expansion that holds P1dB up at ss_hot.
 
 The pre-driver also runs nearer cut-off on the low IBPD of ff_cold_wcs.
-``predriver_swing`` with the reference's current (``make unit
-UNIT=predriver_swing CORNER=ff_cold_wcs PARAMS=ibpd=88u``, and 149u at ff_cold)
-leaves at least 0.84 mA in each device at a 0.70 V gate swing, against about 2.1
-mA at ff_cold. That is still class A near the P1dB swing, so we keep no row for
-it. VCG1 reaches 2.93 V at ss_cold_3v6, the highest level seen (2.91 V at
-ff_cold).
+``predriver_swing`` with the reference's current
+(``make unit UNIT=predriver_swing CORNER=ff_cold_wcs PARAMS=ibpd=114u``, and
+171u at ff_cold, on 2026-12-22 on the same schematic, under a CPU minute) idles
+each device at 2.9 mA instead of 4.3 mA. At a 0.70 V peak gate swing it leaves
+at least 0.52 mA in each device against 1.17 mA at ff_cold (interpolated
+between the bench's levels). That is still class A near the P1dB swing, so we
+keep no row for it. The devices come within about 0.1 mA of cut-off only at a
+0.99 V peak swing.
