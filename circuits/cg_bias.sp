@@ -15,13 +15,13 @@ xmtien2 tieon tieb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * ladder
 * The ladder sets its own current from VDD, so the tap drops follow the
 * resistor ratio and VDD rather than the reference current.
-* 4 um wide for 0.5 mA, 1.1 kohm for 0.54 V. VCG1 sits a little higher than
+* 4 um wide for 0.5 mA, 1.1 kohm for 0.55 V. VCG1 sits a little higher than
 * the first 0.6 V, which keeps the CG drain-source peak at ff_cold under 5.3 V.
-xrtop VDD tap1 VSS rppd w=4u l=16.5u
+xrtop VDD tap1 VSS rppd w=4u l=17u
 * 0.6 kohm for the next 0.3 V
 xrmid tap1 tap2 VSS rppd w=4u l=9.1u
 * sets 0.5 mA with the diode below
-xrlow tap2 bot VSS rppd w=4u l=40u
+xrlow tap2 bot VSS rppd w=4u l=39.5u
 * enable switch, wide so that it drops tens of mV
 xmsw bot enon dio VSS sg13_hv_nmos w=20u l=0.45u ng=2
 * diode takes up the threshold

@@ -477,7 +477,7 @@ about 1.3 degrees worse at tt, which is the share the split buys.
 Gate-capacitance compensation
 -----------------------------
 
-A pmos on each CS gate, with source, drain and well on a bias near Vtn + |Vtp|,
+A pmos on each CS gate, with source, drain and well on a bias near Vtn + \|Vtp\|,
 inverts on the low part of the swing, so its capacitance grows as the CS's
 falls. Sized on the whole chain rather than on ``power_cell_cin`` alone:
 
@@ -760,7 +760,8 @@ the README. The attempts behind it, each with its own note above:
    and 4.7 with the cascode and an 8-finger trim, before the last tank and
    ladder changes.
 
-The best sign-off figures are 4.18 degrees at ss_cold and 6.28 at ff_cold. The
+The sign-off run of the README gives 4.30 degrees at ss_cold and 6.24 at
+ff_cold. The
 next lever we see at ss_cold is a reference whose CS current does not fall at
 cold, and at ff_cold a cell whose CG devices stay out of triode at the knee
 without a lower VCG1.
@@ -795,8 +796,9 @@ a 140 uA source with VCG1 and VCG2 held 0.6 V and 0.9 V below VDD. Apart from
 ICOMP in ``power_cell_cin``, only the chain takes its bias from the reference
 and the ladder. The table comes from one run of
 ``make crossings`` on 2026-12-22, on the schematic of commit 28e49b1 (21 CPU
-minutes in all). The target ends with an error, because sparam misses two rows
-at ss_hot_bcs.
+minutes in all). That run ended with an error, because sparam missed two
+rows at ss_hot_bcs, which the first case below mends. The table keeps the
+figures of that run.
 
 .. list-table::
    :header-rows: 1
@@ -913,9 +915,11 @@ These cases leave a row's range or the range seen at the corners:
   instead of 1.176 V, which removes 3% from both drops (an ``op`` of the
   ``cg_bias_op`` deck at both, by hand on 2026-12-22). The 16.5 um top resistor
   had already moved every drop about 10% below the first 0.6 V and 0.9 V, which
-  leaves ss_hot 10 mV above vcg1_drop. A longer top resistor would hold the
-  crossing, but it would give back part of the CG drain-source margin at
-  ff_cold that the 16.5 um was chosen for. At the other end ff_cold_wcs gives
+  left ss_hot 10 mV above vcg1_drop. We mended it after this run: the top
+  resistor is now 17 um (and the bottom one 39.5 um), which gives 0.459 V and
+  0.708 V at ss_hot_bcs and 0.474 V and 0.731 V at ss_hot (``make unit
+  UNIT=cg_bias_op`` at both on 2026-12-22), and costs a little of the CG
+  drain-source margin at ff_cold that the README's sign-off run records. At the other end ff_cold_wcs gives
   0.633 V and 0.987 V, above ff_cold's 0.622 V and 0.971 V but well inside the
   rows, since its fast diode carries the low current of wcs rppd. VCG1 reaches
   2.995 V at ss_cold_3v6, the highest level seen (2.978 V at ff_cold).

@@ -23,7 +23,7 @@ EN --------------- bias_ref: beta multiplier, start-up        cg_bias: self-bias
 ## Results
 
 Every figure below comes from one `signoff run signoff/pa_driver.toml` of these
-circuits on 2026-12-21, simulated from the schematic (no block is drawn yet),
+circuits on 2026-12-22, simulated from the schematic (no block is drawn yet),
 and the table was printed from that run by `tools/readme_table.py`. The tt column
 is the typical corner (3.3 V, 27 C); the worst column is the worst of tt, ss_hot
 (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). The verdict of
@@ -32,46 +32,49 @@ stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| function_tt | at least 13 dBm | 17.07 | 17.07 (tt) | met on the schematic |
-| op1db | at least 13 dBm | 17.07 | 15.13 (ss_hot) | met on the schematic |
-| op1db_band | at least 13 dBm | 16.32 | 13.07 (ss_hot) | met on the schematic |
-| gain | at least 18 dB | 21.26 | 18.77 (ss_hot) | met on the schematic |
-| ampm | at most 3 deg | 8.339 | 13.49 (ss_cold) | missed on the schematic |
-| vds_peak | at most 5.3 V | not a tt row | 5.18 (ff_cold) | met on the schematic |
+| function_tt | at least 13 dBm | 16.62 | 16.62 (tt) | met on the schematic |
+| op1db | at least 13 dBm | 16.62 | 15.35 (ss_hot) | met on the schematic |
+| op1db_band | at least 13 dBm | 16.84 | 15.06 (ss_hot) | met on the schematic |
+| gain | at least 18 dB | 21.13 | 19.38 (ss_hot) | met on the schematic |
+| ampm | at most 3 deg | 2.76 | 6.238 (ff_cold) | missed on the schematic |
+| vds_peak | at most 5.3 V | not a tt row | 5.011 (ff_cold) | met on the schematic |
 | im3 | at most -35 dBc | not measured |  | not measured |
 | model_p1db | at most 1 dB | not measured |  | not measured |
-| k_factor | at least 1 | 191.5 | 183.9 (ss_cold) | met on the schematic |
+| k_factor | at least 1 | 1328 | 994.5 (ff_cold) | met on the schematic |
 | delta | at most 1 | 0.8287 | 0.83 (ff_cold) | met on the schematic |
-| startup_bias | at least 10 mA | 24.52 | 17.57 (ss_cold) | met on the schematic |
-| startup_time | at most 5 us | 0.2409 | 23.55 (ff_cold) | missed on the schematic |
-| undriven | at most 0.5 | 0.0003623 | 0.001713 (ss_hot) | met on the schematic |
-| iq | at most 30 mA | 22.97 to 26.04 (20 samples) | 26.04 (tt sample 13) | met on the schematic |
-| pae | at least 25 % | 29.05 | 29.05 (tt) | met on the schematic (stretch) |
-| ampm_split | at least 1.5 deg | -2.087 | -2.087 (tt) | missed on the schematic (stretch) |
-| tie_error | at most 10 mV | 0.001197 | 0.00147 (ff_cold) | met on the schematic |
-| drive_settling_gain | at most 0.02 dB | 0.002131 | 0.003414 (ss_cold) | met on the schematic |
-| drive_settling_phase | at most 0.1 deg | 0.01902 | 0.02305 (ss_cold) | met on the schematic |
-| cm_resistance | at least 0 ohm | -0.6577 | -0.7388 (ss_cold) | missed on the schematic |
-| vcg1_drop | at least 0.45 and at most 0.75 V | 0.5993 | 0.5109 to 0.69 | met on the schematic |
-| vcg2_drop | at least 0.7 and at most 1.1 V | 0.9008 | 0.7674 to 1.038 | met on the schematic |
-| vcg_split | at least 0.2 V | 0.3015 | 0.2565 (ss_hot) | met on the schematic |
-| ringing_floor | at most 100 uV | 0.03623 | 0.1713 (ss_hot) | met on the schematic |
+| startup_bias | at least 10 mA | 24.88 | 18.32 (ss_cold) | met on the schematic |
+| startup_time | at most 5 us | 0.3745 | 0.5938 (ss_cold) | met on the schematic |
+| undriven | at most 0.5 | 0.0003022 | 0.001493 (ss_hot) | met on the schematic |
+| iq | at most 30 mA | 23.24 to 26.8 (20 samples) | 26.8 (tt sample 4) | met on the schematic |
+| pae | at least 25 % | 28.07 | 28.07 (tt) | met on the schematic (stretch) |
+| ampm_split | at least 1.5 deg | 1.25 | -1.022 (ss_cold) | missed on the schematic (stretch) |
+| tie_error | at most 10 mV | 0.001157 | 0.001362 (ff_cold) | met on the schematic |
+| drive_settling_gain | at most 0.02 dB | 0.001971 | 0.00369 (ss_cold) | met on the schematic |
+| drive_settling_phase | at most 0.1 deg | 0.02029 | 0.03486 (ff_cold) | met on the schematic |
+| cm_resistance | at least 0 ohm | 0.118 | 0.1162 (ff_cold) | met on the schematic |
+| vcg1_drop | at least 0.45 and at most 0.75 V | 0.5574 | 0.4753 to 0.6416 | met on the schematic |
+| vcg2_drop | at least 0.7 and at most 1.1 V | 0.8589 | 0.7318 to 0.9897 | met on the schematic |
+| vcg_split | at least 0.2 V | 0.3015 | 0.2564 (ss_hot) | met on the schematic |
+| iq_supply | at least -3 and at most 3 % | 0.3122 | 0.1687 to 0.6399 | met on the schematic |
+| ringing_floor | at most 100 uV | 0.03022 | 0.1493 (ss_hot) | met on the schematic |
 
 The rows down to ampm_split are the specification's, and the rows from tie_error
-on are the project's own. The model rows (im3, model_p1db) wait for
-the envelope model. AM-PM misses at every corner. The power cell alone turns its
-phase the way the technique intends (2.9 degrees split against 4.6 tied at tt in
-its unit bench, run with the earlier 1/45 replica), but in the whole circuit the pre-driver adds about +9 degrees
-before the power cell's phase turns, and the tied cascode cancels more of it than
-the split one. The design notes give the stage-by-stage figures and what was
-tried. startup_time misses only on the 1 ms ramp at ff_cold, where the supply
-current follows VDD.
+on are the project's own. The model rows (im3, model_p1db) wait for the
+envelope model. AM-PM meets its 3 degrees at tt (2.76) and ss_hot (0.77) and
+misses at ss_cold (4.30) and ff_cold (6.24). drive prints the chain's stages
+apart. A pmos on each power-cell gate cancels the fall of the CS gate
+capacitance, so the interstage (RFIN to the CS gates) stays within 1.4 degrees
+at every corner but ss_cold (3.2). The split power cell's own phase stays
+within 1.5 degrees only at ss_hot: it falls 3.5 degrees at tt and 7.3 at
+ff_cold, where the drains reach the knee near P1dB and the CG devices enter
+triode. At ss_cold the constant-gm reference idles the CS at three quarters of
+its tt current and the cell's class-AB expansion leads instead. The design
+notes give the stage figures and every variant tried.
 
 ![Gain and AM-PM against output power, drive at tt](doc/drive_tt.png)
 
 The plot is drawn by `tools/plot_drive.py` from the drive run at tt of the same
 sign-off run.
-
 
 ## Ports
 
