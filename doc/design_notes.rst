@@ -286,12 +286,23 @@ so the drain node returns about 41 fF at tt, 4 at ss_hot, 13 at ss_cold and 75
 at ff_cold. With IBCS from bias_ref, which gives 100 uA at ss_cold, the fall
 there grows to 125 fF.
 
-The candidate in ``benches/unit/cs_comp_candidate.inc`` puts a 200 um pmos
+The figures above are of the first-cut cell (1.5 kohm gate feeds, no
+compensation). The candidate below was run from a separate include file, and
+the built compensation now sits inside the power cell, so ``power_cell_cin``
+measures the compensated gate. With the built 350 um pmos on its stack, fed
+from the reference's ICOMP, C_eff starts at 1461 fF at tt and rises by 78 fF up
+to 0.85 V, and at ss_cold starts at 1452 fF and rises by 61 fF (``make unit
+UNIT=power_cell_cin`` at both, 2026-12-22). The gate is therefore
+overcompensated by this bench's measure, while the whole chain's interstage
+moves 0.99 degrees at tt in the sign-off run. We sized on the chain, since the pre-driver's own
+phase and the tank's loading are not in this bench.
+
+The candidate puts a 200 um pmos
 (40 fingers of 5 um, L = 0.5 um) on each gate, with source, drain and well on
 VCOMP. VCOMP comes from a pmos diode stacked on an nmos diode (40 um each, L =
 0.5 um) under 5 kohm of rppd, fed with one more 10 uA finger of the reference's
-pmos pair and bypassed by 4 pF. ``power_cell_cin_comp`` runs it with the real
-reference:
+pmos pair and bypassed by 4 pF. A deck beside ``power_cell_cin`` ran it with
+the real reference:
 
 .. list-table::
    :header-rows: 1

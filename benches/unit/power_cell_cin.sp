@@ -3,14 +3,10 @@ Power cell CS gate effective capacitance against gate swing
 .include circuits/balun_out.sp
 .include circuits/bias_ref.sp
 
-* comp=0 turns the reference off, which leaves the compensation pmos
-* accumulated and linear, as a bare cell with a fixed extra capacitance
-.param comp=1
-
 * reference on its own supply, so that i(vsupply) stays the cell's; only its
 * compensation output is used
 vrefsupply vddref 0 {vdd}
-ven en 0 {vdd*comp}
+ven en 0 {vdd}
 xbias vddref 0 en ibpd ibref icomp ibcas bias_ref
 xmcas ibcas ibcas 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xmpd ibpd ibpd 0 0 sg13_hv_nmos w=6u l=0.45u ng=1

@@ -179,25 +179,24 @@ which CI prints.
 
 CPU seconds of each bench at tt, one `signoff sim ... --corner tt --samples 0`
 each, timed with `/usr/bin/time` on this machine (8 cores, one ngspice thread a
-run) on 2026-12-21:
+run, six runs side by side) on 2026-12-22, on the circuits of the results table:
 
 | Bench | CPU (s) | Budget in the plan (s) |
 |---|---|---|
-| drive (two sweeps of 26 levels) | 561 | 300 |
-| band (two sweeps of 26 levels) | 559 | 300 |
-| sparam | 4 | 60, with quiescent |
-| startup | 87 | 120 |
-| ringing | 67 | 180 |
-| quiescent (one sample; the iq row runs 20) | 3 | with sparam |
+| drive (two sweeps of 32 levels) | 646 | 300 |
+| band (two sweeps of 32 levels) | 638 | 300 |
+| sparam | 5 | 60, with quiescent |
+| startup | 57 | 120 |
+| ringing | 49 | 180 |
+| quiescent (one sample at two supplies; the iq row runs 20) | 4 | with sparam |
 
-Drive and band take about 280 s a sweep, near twice the plan's 150 s, because
-ngspice's step averages about 16 ps against the 25 ps ceiling (248,000 points for
-3.9 us in an earlier run of 36 levels). The
-whole `signoff run` above, with four corners, 20 quiescent samples and the
-start-up fault at every corner, took 96 CPU minutes and 15 minutes of wall time
-on 8 cores, against the plan's budget of about 105 CPU minutes. The whole of
-`.ci/run` (apt, virtual environment, pytest with its two void-run simulations,
-`signoff run` and the pending list) took 16 minutes 19 seconds of wall time and
-92 CPU minutes on a clean clone of commit 98320e8 on this machine, with an empty
-HOME. On a 2-core machine the same work would take roughly 50 minutes, inside
-CI's 120 but over the 30-minute aim.
+Drive and band take about 320 s a sweep, twice the plan's 150 s, because
+ngspice's step averages about 16 ps against the 25 ps ceiling and the sweep now
+runs to +4 dBm so that it reaches 3 dB past P1dB at every corner. The whole
+`signoff run` of the results table, with four corners, 20 quiescent samples and
+the start-up fault at every corner, took 103 CPU minutes and 14 minutes 30
+seconds of wall time on 8 cores (`signoff run -j 8`), against the plan's budget
+of about 120 CPU minutes once the model bench is added. On a 2-core machine the
+same run would take roughly 55 minutes, inside CI's 120 but over the 30-minute
+aim. The whole of `.ci/run` on a clean clone is recorded in the closing figures
+below.
