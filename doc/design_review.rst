@@ -219,8 +219,9 @@ first cut's measured figures.
      - A replica under a copy of the cascode cannot reach the CS drain's
        voltage without an amplifier.
      - serious
-     - No such replica. The reference is cascoded and the bias outputs lose a
-       current that follows VDD, trimmed on the measured slope.
+     - No such replica. The reference and its mirrors are cascoded, the
+       pre-driver gets a thick-oxide cascode on a supply-free gate bias, and
+       IBPD loses a current that follows VDD, trimmed on the measured slope.
      - quiescent prints ``iq_supply_pct`` (the idle current at 90.5% and 100%
        of the corner's supply), held by the project's row ``iq_supply``, and
        startup at every corner.
@@ -230,8 +231,8 @@ first cut's measured figures.
      - minor
      - The compensation cost more than estimated, 2.9 dB at ss_hot with a
        450 um pmos, because of its loss. The built 350 um device is paid for
-       by a 150 um pre-driver pair at the same current, 3 kohm gate feeds and
-       a tank without shunt resistors.
+       by a 150 um cascoded pre-driver pair at the same current and 3 kohm
+       gate feeds, with gain to spare at ss_hot (19.4 dB).
      - sparam's ``gain_min_db`` and stage gains at every corner, and
        ``power_cell_cin`` (the CS gates' large-signal capacitance against
        swing).
