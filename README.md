@@ -198,5 +198,8 @@ the start-up fault at every corner, took 103 CPU minutes and 14 minutes 30
 seconds of wall time on 8 cores (`signoff run -j 8`), against the plan's budget
 of about 120 CPU minutes once the model bench is added. On a 2-core machine the
 same run would take roughly 55 minutes, inside CI's 120 but over the 30-minute
-aim. The whole of `.ci/run` on a clean clone is recorded in the closing figures
-below.
+aim. The whole of `.ci/run` (apt, virtual environment, pytest with its two
+void-run simulations, `signoff run` and the pending list) took 17 minutes 11
+seconds of wall time and 111 CPU minutes on a clean clone of commit 8a1f8a5 on
+this machine, with an empty HOME. It passed 96 tests and ended SIGNOFF OPEN
+with the figures above.
