@@ -2,9 +2,9 @@
 .subckt power_cell INP INN OUTP OUTN VCG1 VCG2 IBCS ICOMP VSS
 
 * common source
-* 639 um for 13.4 dB from gate to drain at 6.7 mA (13.5 dB budget)
+* 639 um for about 13.4 dB from gate to drain at 7 mA (13.5 dB budget)
 xm1 csdp INP VSS VSS sg13_hv_nmos w=639u l=0.45u ng=90
-* 639 um for 13.4 dB from gate to drain at 6.7 mA (13.5 dB budget)
+* 639 um for about 13.4 dB from gate to drain at 7 mA (13.5 dB budget)
 xm2 csdn INN VSS VSS sg13_hv_nmos w=639u l=0.45u ng=90
 
 * common gate, high bias

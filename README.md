@@ -106,7 +106,7 @@ coupled by 0.5, each coupled to the other winding by 0.65.
 | power_cell | 639 um CS, CG1 and CG2 of 480 um each at L = 0.6 um, class-AB replica at 1/46 fed from IBCS through 3 kohm, a 350 um pmos on each CS gate on a Vtn + Vtp stack fed from ICOMP |
 | balun_out | 27.1 nH centre-tapped primary to 8.4 nH secondary, 0.1 pF across the drains, a series LC trap at 1.7 GHz on each drain, flat 200 ohm differential at the drains |
 | bias_ref | cascoded beta multiplier (50 uA, 2.64 kohm rppd), start-up, EN power-down, cascoded pmos mirrors of 200 uA (IBPD, less a sink that follows VDD), 140 uA (IBCS) and 10 uA (ICOMP, IBCAS) |
-| cg_bias | ladder from VDD into a diode-connected nmos with an EN switch, VCG1 near VDD - 0.54 V and VCG2 near VDD - 0.84 V at tt, 1 kohm and a damped 10 pF at each output, TIE changeover |
+| cg_bias | ladder from VDD into a diode-connected nmos with an EN switch, VCG1 near VDD - 0.56 V and VCG2 near VDD - 0.86 V at tt, 1 kohm and a damped 10 pF at each output, TIE changeover |
 
 `doc/design_review.rst` keeps the plan's review findings and the bench that
 covers each, and `doc/design_notes.rst` the failures met while building.
