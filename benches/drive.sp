@@ -22,12 +22,12 @@ set wr_vecnames
 option numdgt=10
 save v(ampctl) v(tie_src) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad)
 + v(xdut.drp) v(xdut.drn) v(xdut.xpc.csdp) v(xdut.xpc.csdn) v(xdut.pcgp) v(xdut.pcgn)
-+ v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs) v(xdut.pdgp) v(xdut.pdgn) v(xdut.xpd.tankp) v(xdut.xpd.tankn)
++ v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs) v(xdut.xpd.tankp) v(xdut.xpd.tankn)
 + @n.xdut.xpd.xm1.nsg13_hv_nmos[ids] @n.xdut.xpd.xm2.nsg13_hv_nmos[ids]
 tran 25p $&sweep_end 0 25p
 wrdata drive.txt v(ampctl) v(tie_src) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad)
 + v(xdut.drp) v(xdut.drn) v(xdut.xpc.csdp) v(xdut.xpc.csdn) v(xdut.pcgp) v(xdut.pcgn)
-+ v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs) v(xdut.pdgp) v(xdut.pdgn) v(xdut.xpd.tankp) v(xdut.xpd.tankn)
++ v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs) v(xdut.xpd.tankp) v(xdut.xpd.tankn)
 + @n.xdut.xpd.xm1.nsg13_hv_nmos[ids] @n.xdut.xpd.xm2.nsg13_hv_nmos[ids]
 .endc
 .end

@@ -8,9 +8,8 @@ from .waveforms import MeasurementError, column
 LOAD_OHM = 50.0
 PERIODS = 4
 
-# differential nodes of the chain: pre-driver gate, its tank, the power-cell CS gate, CS drain and cell drain
+# differential nodes of the chain: pre-driver tank, power-cell CS gate, CS drain and cell drain
 STAGES = {
-    "pd_gate": ("v(xdut.pdgp)", "v(xdut.pdgn)"),
     "tank": ("v(xdut.xpd.tankp)", "v(xdut.xpd.tankn)"),
     "cs_gate": ("v(xdut.pcgp)", "v(xdut.pcgn)"),
     "cs_drain": ("v(xdut.xpc.csdp)", "v(xdut.xpc.csdn)"),
