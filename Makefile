@@ -11,7 +11,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := drive band sparam startup ringing quiescent
 CORNER ?= tt
 
-.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings
+.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -23,14 +23,14 @@ venv: $(PYTHON)
 
 # every bench at tt, then the results table; signoff sim exits 1 on a missed row too,
 # so every bench runs and the ones that did not end cleanly are named at the end
-sim: $(PYTHON)
+sim: $(PYTHON) layout
 	@missed=""; for bench in $(BENCHES); do \
 	  signoff sim signoff/pa_driver.toml $$bench --corner tt || missed="$$missed $$bench"; \
 	done; \
 	$(PYTHON) tools/results_table.py build/signoff || exit 1; \
 	if [ -n "$$missed" ]; then echo "sim: a row missed or a run failed in:$$missed (see above)"; exit 1; fi
 
-bench: $(PYTHON)
+bench: $(PYTHON) layout
 	@test -n "$(BENCH)" || { echo "usage: make bench BENCH=drive CORNER=tt"; exit 2; }
 	signoff sim signoff/pa_driver.toml $(BENCH) --corner $(CORNER)
 
@@ -38,7 +38,17 @@ pytest: $(PYTHON)
 	$(PYTHON) benches/levels.py --check
 	$(PYTHON) -m pytest -q
 
-signoff: $(PYTHON)
+# the drawn power cell; signoff reads the GDS, so every run draws it first
+KLAYOUT_PATH := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/power_cell.gds
+
+build/gds/power_cell.gds: layout/power_cell.py
+	@mkdir -p $(@D)
+	klayout -zz -r layout/power_cell.py -rd out=$@
+
+signoff: $(PYTHON) layout
 	@for config in $(SIGNED); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -1,0 +1,382 @@
+# Draws power_cell as circuits/power_cell.sp has it, from the kit's PCells (SG13_dev).
+# Run by make layout: klayout -zz -r layout/power_cell.py -rd out=build/gds/power_cell.gds
+import pya
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
+    "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "tgo": (44, 0), "via3": (49, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1"}
+# cut size, spacing in an array, enclosure by the metal below and by the one above
+CUT_RULES = {"via1": (0.19, 0.29, 0.05, 0.05), "via2": (0.19, 0.29, 0.05, 0.05),
+             "via3": (0.19, 0.29, 0.05, 0.05), "via4": (0.19, 0.29, 0.05, 0.05),
+             "topvia1": (0.42, 0.42, 0.10, 0.42)}
+GRID = 0.005
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("power_cell")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(name, x1, y1, x2, y2):
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layout.layer(*LAYERS[name])).insert(box)
+
+
+def cut_array(name, x1, y1, x2, y2, size, space):
+    """Centres as many cuts as fit in the box."""
+    count_x = max(1, int((x2 - x1 + space + 1e-6) // (size + space)))
+    count_y = max(1, int((y2 - y1 + space + 1e-6) // (size + space)))
+    start_x = snap(x1 + (x2 - x1 - count_x * size - (count_x - 1) * space) / 2)
+    start_y = snap(y1 + (y2 - y1 - count_y * size - (count_y - 1) * space) / 2)
+    for i in range(count_x):
+        for j in range(count_y):
+            x = start_x + i * (size + space)
+            y = start_y + j * (size + space)
+            rect(name, x, y, x + size, y + size)
+
+
+def stack(x1, y1, x2, y2, bottom, upper):
+    """Metal on every layer from bottom to upper over the box, with full via arrays between."""
+    low, high = METALS.index(bottom), METALS.index(upper)
+    for metal in METALS[low:high + 1]:
+        rect(metal, x1, y1, x2, y2)
+    for metal in METALS[low:high]:
+        cut = CUTS[metal]
+        size, space, below, above = CUT_RULES[cut]
+        inset = max(below, above)
+        cut_array(cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
+
+
+def label(metal, text, x1, y1, x2, y2):
+    number = LAYERS[metal][0]
+    top.shapes(layout.layer(number, 2)).insert(pya.DBox(x1, y1, x2, y2))
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
+
+
+def place(pcell, x, y, mirror=False, **params):
+    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise SystemExit(f"power_cell.py: the kit has no PCell {pcell}; is KLAYOUT_PATH set?")
+    transform = pya.DTrans(pya.DTrans.M90, x, y) if mirror else pya.DTrans(x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    return cell
+
+
+# Device units
+
+def finger_unit(pcell, x, y, fingers, finger_w, length, mirror=False, gate="below", m1_w=0.30, m2_w=None):
+    """A multi-finger PCell at x (left edge of its active) and y, with its S/D strips widened
+    and its poly fingers joined by a contacted bar. Returns the strip centres, in the PCell's
+    order (even strips on one terminal, odd on the other), and the gate bar's extent."""
+    pitch = length + 0.38
+    width = fingers * pitch + 0.30
+    if mirror:
+        place(pcell, x + width, y, mirror=True, w=f"{fingers * finger_w:.3f}u", l=f"{length}u", ng=fingers)
+        strips = [x + width - (k * pitch + 0.15) for k in range(fingers + 1)]
+    else:
+        place(pcell, x, y, w=f"{fingers * finger_w:.3f}u", l=f"{length}u", ng=fingers)
+        strips = [x + k * pitch + 0.15 for k in range(fingers + 1)]
+
+    for centre in strips:
+        rect("m1", centre - m1_w / 2, y, centre + m1_w / 2, y + finger_w)
+        if m2_w:
+            rect("m2", centre - m2_w / 2, y, centre + m2_w / 2, y + finger_w)
+            cut_array("via1", centre - 0.095, y + 0.1, centre + 0.095, y + finger_w - 0.1, 0.19, 0.29)
+
+    # gate bar, 1.1 um of contacted poly across every finger's end
+    poly_x1, poly_x2 = x + 0.34, x + width - 0.34
+    if gate == "below":
+        bar = (y - 1.30, y - 0.18)
+        metal = (y - 1.35, y - 0.25)
+    else:
+        bar = (y + finger_w + 0.18, y + finger_w + 1.30)
+        metal = (y + finger_w + 0.25, y + finger_w + 1.35)
+    rect("poly", poly_x1, bar[0], poly_x2, bar[1])
+    cut_array("cont", poly_x1 + 0.07, bar[0] + 0.07, poly_x2 - 0.07, bar[1] - 0.07, 0.16, 0.20)
+    rect("m1", poly_x1 - 0.05, metal[0], poly_x2 + 0.05, metal[1])
+    return strips, (poly_x1 - 0.05, metal[0], poly_x2 + 0.05, metal[1])
+
+
+def gate_to_m2(bar):
+    x1, y1, x2, y2 = bar
+    rect("m2", x1, y1, x2, y2)
+    cut_array("via1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05, 0.19, 0.29)
+
+
+def strap(strips, x1, y1, x2, y2):
+    """M3 strap over a device row, tied to the given strips' M2 by via2 columns."""
+    rect("m3", x1, y1, x2, y2)
+    for centre in strips:
+        cut_array("via2", centre - 0.095, y1 + 0.05, centre + 0.095, y2 - 0.05, 0.19, 0.29)
+
+
+def via3_between(x1, y1, x2, y2):
+    cut_array("via3", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05, 0.19, 0.29)
+
+
+def tie_dummy(strips, bar, finger_y, reach_x=None):
+    """Shorts a dummy's strips and gate in Metal1, optionally out to reach_x."""
+    x_first, x_last = min(strips), max(strips)
+    bar_x1, bar_y1, bar_x2, bar_y2 = bar
+    rect("m1", min(x_first - 0.15, bar_x1), bar_y1, max(x_last + 0.15, bar_x2), bar_y2)
+    for centre in strips:
+        rect("m1", centre - 0.15, min(bar_y2, finger_y), centre + 0.15, max(bar_y1, finger_y))
+    if reach_x is not None:
+        rect("m1", min(reach_x, x_first), bar_y1, max(reach_x, x_last), bar_y2)
+
+
+# Floorplan, in um. Rows from the bottom: the comp pmos, the INP and INN buses, the CS row
+# with the VSS bus over it, CG1, CG2, then the OUTP and OUTN buses.
+CS = dict(fingers=15, finger_w=7.1, length=0.45)    # 6 units a side, 90 fingers of xm1/xm2
+CG = dict(fingers=8, finger_w=10.0, length=0.6)     # 6 units a side, 48 fingers of xm3..xm6
+PMOS = dict(fingers=35, finger_w=5.0, length=0.5)   # 2 units a side, 70 fingers of xmcp/xmcn
+SLICE = 14.0
+CS_OFFSET, CG_OFFSET = 0.625, 2.9
+CENTRE = 9.0
+
+Y_CS, Y_CG1, Y_CG2 = 0.0, 9.0, 21.0
+CS_LOW, CS_HIGH = (0.4, 3.25), (3.85, 7.0)
+CG_LOW, CG_HIGH = (0.3, 4.7), (5.3, 9.9)
+VSS_BUS = (-1.0, 3.25)
+CSD_BUS = {"p": (4.0, 5.5), "n": (6.2, 7.7)}
+IN_BUS = {"n": (-7.5, -3.5), "p": (-13.5, -9.5)}
+OUT_BUS = {"p": (32.0, 36.0), "n": (38.0, 42.0)}
+Y_PMOS = -21.5
+
+# Common centroid: the sides of the twelve slices read the same from either end, so each
+# side's centroid sits on the replica. Slices right of the centre are mirror images.
+SIDES = "pnnppn" + "nppnnp"
+slice_x = [k * SLICE for k in range(6)] + [6 * SLICE + CENTRE + k * SLICE for k in range(6)]
+array_x1, array_x2 = slice_x[0], slice_x[-1] + SLICE
+centre_x = (slice_x[5] + SLICE + slice_x[6]) / 2
+
+tabs = []
+for k, (side, x) in enumerate(zip(SIDES, slice_x)):
+    mirror = k >= 6
+
+    def local(a, b):
+        return (x + SLICE - b, x + SLICE - a) if mirror else (x + a, x + b)
+
+    # CS unit: even strips are sources, odd strips drains
+    cs_strips, cs_bar = finger_unit("nmosHV", x + CS_OFFSET, Y_CS, **CS, mirror=mirror, m2_w=0.50)
+    cs_x1, cs_x2 = x + CS_OFFSET - 0.2, x + CS_OFFSET + 12.95
+    strap(cs_strips[0::2], cs_x1, Y_CS + CS_LOW[0], cs_x2, Y_CS + CS_LOW[1])
+    strap(cs_strips[1::2], cs_x1, Y_CS + CS_HIGH[0], cs_x2, Y_CS + CS_HIGH[1])
+    gate_to_m2(cs_bar)
+
+    # CG1 and CG2 units: even strips on csd, odd strips on the drain
+    cg_x = x + (SLICE - CG_OFFSET - 8.14 if mirror else CG_OFFSET)
+    for row_y in (Y_CG1, Y_CG2):
+        cg_strips, cg_bar = finger_unit("nmosHV", cg_x, row_y, **CG, mirror=mirror, m2_w=0.60)
+        strap(cg_strips[0::2], cg_x - 0.2, row_y + CG_LOW[0], cg_x + 8.34, row_y + CG_LOW[1])
+        strap(cg_strips[1::2], cg_x - 0.2, row_y + CG_HIGH[0], cg_x + 8.34, row_y + CG_HIGH[1])
+        gate_to_m2(cg_bar)
+
+    # VSS: CS sources up to the TopMetal1 bus
+    stack(cs_x1, Y_CS + CS_LOW[0], cs_x2, Y_CS + CS_LOW[1], "m3", "tm1")
+
+    # csd: CS drains to both CG sources, and to this side's csd bus
+    csd_x1, csd_x2 = local(3.1, 6.6)
+    rect("m4", csd_x1, Y_CS + CS_HIGH[0] + 0.1, csd_x2, Y_CG2 + CG_LOW[1])
+    for low, high in [(Y_CS + CS_HIGH[0], Y_CS + CS_HIGH[1]), (Y_CG1 + CG_LOW[0], Y_CG1 + CG_LOW[1]),
+                      (Y_CG2 + CG_LOW[0], Y_CG2 + CG_LOW[1])]:
+        via3_between(csd_x1, max(low, Y_CS + CS_HIGH[0] + 0.1), csd_x2, high)
+    stack(csd_x1, CSD_BUS[side][0], csd_x2, CSD_BUS[side][1], "m4", "m5")
+
+    # drain: both CG drains up to this side's output bus
+    out_x1, out_x2 = local(7.3, 10.8)
+    rect("m4", out_x1, Y_CG1 + CG_HIGH[0], out_x2, OUT_BUS[side][1])
+    for row_y in (Y_CG1, Y_CG2):
+        via3_between(out_x1, row_y + CG_HIGH[0], out_x2, row_y + CG_HIGH[1])
+    stack(out_x1, OUT_BUS[side][0], out_x2, OUT_BUS[side][1], "m4", "tm1")
+
+    # gate: down from the CS gate bar to this side's input bus
+    tab_x1, tab_x2 = x + SLICE / 2 - 1.5, x + SLICE / 2 + 1.5
+    tabs.append((tab_x1, tab_x2))
+    stack(tab_x1, cs_bar[1], tab_x2, cs_bar[3], "m2", "m4")
+    rect("m4", tab_x1, IN_BUS[side][0], tab_x2, cs_bar[3])
+    stack(tab_x1, IN_BUS[side][0], tab_x2, IN_BUS[side][1], "m4", "tm1")
+
+LEFT, RIGHT = array_x1 - 6.0, array_x2 + 7.0
+BOTTOM, TOP = -86.0, 44.3
+
+
+def ptap(x1, y1, x2, y2):
+    rect("activ", x1, y1, x2, y2)
+    rect("psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    rect("m1", x1, y1, x2, y2)
+    cut_array("cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.20)
+
+
+def ntap(x1, y1, x2, y2):
+    rect("activ", x1, y1, x2, y2)
+    rect("m1", x1, y1, x2, y2)
+    cut_array("cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.20)
+
+
+# VSS strap across the CS row, tied to the TopMetal1 bus by each slice's stack
+rect("m3", LEFT, Y_CS + CS_LOW[0], RIGHT, Y_CS + CS_LOW[1])
+rect("tm1", LEFT, VSS_BUS[0], RIGHT, VSS_BUS[1])
+
+# substrate ties between slices, at most 7 um from any nmos, and tied to the VSS strap
+for x in slice_x + [slice_x[5] + SLICE, array_x2]:
+    ptap(x - 0.18, Y_CS - 1.35, x + 0.18, Y_CG2 + 10.0)
+    stack(x - 0.18, Y_CS + CS_LOW[0], x + 0.18, Y_CS + CS_LOW[1], "m1", "m3")
+
+# centre column: the replica between two dummies, on the CS row
+dummy_cs = dict(fingers=2, finger_w=7.1, length=0.45)
+for x in (centre_x - 3.6, centre_x + 1.64):
+    strips, bar = finger_unit("nmosHV", x, Y_CS, **dummy_cs, m2_w=0.50)
+    tie_dummy(strips, bar, Y_CS)
+    strap(strips, x, Y_CS + CS_LOW[0], x + 1.96, Y_CS + CS_LOW[1])
+replica_strips, replica_bar = finger_unit("nmosHV", centre_x - 0.98, Y_CS, fingers=2, finger_w=7.0, length=0.45,
+                                          m2_w=0.50)
+strap(replica_strips[0::2], centre_x - 0.98, Y_CS + CS_LOW[0], centre_x + 0.98, Y_CS + CS_LOW[1])
+strap(replica_strips[1:2], centre_x - 0.5, Y_CS + CS_HIGH[0], centre_x + 0.5, Y_CS + CS_HIGH[1])
+gate_to_m2(replica_bar)
+stack(replica_bar[0], replica_bar[1], replica_bar[2], replica_bar[3], "m2", "m3")
+
+# IBCS trunk: replica drain and gate, down to the gate feeds and the replica's capacitor
+TRUNK = (centre_x - 1.0, centre_x + 1.0)
+rect("m4", TRUNK[0], -44.2, TRUNK[1], Y_CS + CS_HIGH[1])
+via3_between(centre_x - 0.5, Y_CS + CS_HIGH[0], centre_x + 0.5, Y_CS + CS_HIGH[1])
+via3_between(replica_bar[0], replica_bar[1], replica_bar[2], replica_bar[3])
+
+# centre column on the CG rows: one dummy each, tied down to the VSS strap
+dummy_cg = dict(fingers=6, finger_w=10.0, length=0.6)
+for row_y in (Y_CG1, Y_CG2):
+    strips, bar = finger_unit("nmosHV", centre_x - 3.09, row_y, **dummy_cg, m2_w=0.60)
+    tie_dummy(strips, bar, row_y)
+    strap(strips, centre_x - 3.29, row_y + CG_LOW[0], centre_x + 3.29, row_y + CG_HIGH[1])
+    via3_between(centre_x + 2.0, row_y + CG_LOW[0], centre_x + 3.29, row_y + CG_HIGH[1])
+rect("m4", centre_x + 2.0, Y_CS + CS_LOW[0], centre_x + 3.29, Y_CG2 + CG_HIGH[1])
+via3_between(centre_x + 2.0, Y_CS + CS_LOW[0], centre_x + 3.29, Y_CS + CS_LOW[1])
+
+# dummies where the rows end, tied out to the substrate ties
+for x, reach in ((array_x1 - 0.625 - 1.96, array_x1), (array_x2 + 0.625, array_x2)):
+    strips, bar = finger_unit("nmosHV", x, Y_CS, **dummy_cs, m2_w=0.50)
+    tie_dummy(strips, bar, Y_CS, reach_x=reach)
+    strap(strips, x, Y_CS + CS_LOW[0], x + 1.96, Y_CS + CS_LOW[1])
+for x, reach in ((array_x1 - 0.625 - 2.26, array_x1), (array_x2 + 0.625, array_x2)):
+    for row_y in (Y_CG1, Y_CG2):
+        strips, bar = finger_unit("nmosHV", x, row_y, fingers=2, finger_w=10.0, length=0.6)
+        tie_dummy(strips, bar, row_y, reach_x=reach)
+
+# thick gate oxide over the whole nmos array
+rect("tgo", array_x1 - 3.6, Y_CS - 2.0, array_x2 + 3.6, Y_CG2 + 10.7)
+
+# buses across the array
+for row_y in (Y_CG1, Y_CG2):
+    rect("m2", LEFT, row_y - 1.35, array_x2 + 0.4, row_y - 0.25)
+for side in "pn":
+    rect("m5", array_x1, CSD_BUS[side][0], array_x2, CSD_BUS[side][1])
+    rect("tm1", LEFT, IN_BUS[side][0], RIGHT, IN_BUS[side][1])
+    rect("tm1", LEFT, OUT_BUS[side][0], RIGHT, OUT_BUS[side][1])
+
+# Compensation pmos: four units in one row, INP INN INN INP, with S, D and well on ICOMP.
+# Their gate tabs rise at slice boundaries, clear of the CS gate tabs.
+pmos_width = PMOS["fingers"] * 0.88 + 0.30
+pmos_x = [centre_x - 7.0 - 2 * pmos_width - 2.0, centre_x - 7.0 - pmos_width,
+          centre_x + 7.0, centre_x + 7.0 + pmos_width + 2.0]
+boundaries = slice_x + [array_x2]
+for side, x in zip("pnnp", pmos_x):
+    strips, bar = finger_unit("pmosHV", x, Y_PMOS, **PMOS, gate="above")
+    gate_to_m2(bar)
+    rect("m1", x, Y_PMOS - 1.7, x + pmos_width, Y_PMOS)
+    ntap(x + 0.3, Y_PMOS - 1.6, x + pmos_width - 0.3, Y_PMOS - 1.1)
+    rect("nwell", x - 0.62, Y_PMOS - 2.3, x + pmos_width + 0.62, Y_PMOS + PMOS["finger_w"] + 0.62)
+    tab = min((b for b in boundaries if x + 2 < b < x + pmos_width - 2), key=lambda b: abs(b - x - pmos_width / 2))
+    stack(tab - 1.5, bar[1], tab + 1.5, bar[3], "m2", "m4")
+    rect("m4", tab - 1.5, bar[1], tab + 1.5, IN_BUS[side][1])
+    stack(tab - 1.5, IN_BUS[side][0], tab + 1.5, IN_BUS[side][1], "m4", "tm1")
+    via1_row = (Y_PMOS - 1.7, Y_PMOS - 0.9)
+    cut_array("via1", x + 0.3, via1_row[0] + 0.05, x + pmos_width - 0.3, via1_row[1] - 0.05, 0.19, 0.29)
+ICOMP_BAR = (Y_PMOS - 1.7, Y_PMOS - 0.9)
+for x1, x2 in ((pmos_x[0], pmos_x[1] + pmos_width), (pmos_x[2], pmos_x[3] + pmos_width)):
+    rect("tgo", x1 - 0.9, Y_PMOS - 2.0, x2 + 0.9, Y_PMOS + PMOS["finger_w"] + 1.6)
+rect("m2", pmos_x[0], ICOMP_BAR[0], pmos_x[3] + pmos_width, ICOMP_BAR[1])
+
+# Gate feeds: 3 kohm from the IBCS trunk up to each input bus
+for side, x in (("p", centre_x - 3.5), ("n", centre_x + 2.5)):
+    place("rppd", x, -26.0, w="1u", l="11.2u", b=0)
+    rect("m1", x + 0.02, -14.67, x + 0.98, -13.9)
+    stack(x - 0.15, -14.67, x + 1.15, -13.9, "m1", "m4")
+    rect("m4", x - 0.15, -14.67, x + 1.15, IN_BUS[side][1])
+    stack(x - 0.15, IN_BUS[side][0], x + 1.15, IN_BUS[side][1], "m4", "tm1")
+    rect("m1", x + 0.02, -27.2, x + 0.98, -26.13)
+    stack(x + 0.02, -27.2, x + 0.98, -26.4, "m1", "m4")
+    rect("m4", min(x + 0.02, TRUNK[0]), -27.2, max(x + 0.98, TRUNK[1]), -26.4)
+
+# Replica bypass, 2 pF: IBCS on the top plate, VSS below
+place("cmim", centre_x - 18.25, -82.0, w="36.5u", l="36.5u")
+stack(TRUNK[0] - 0.2, -44.2, TRUNK[1] + 0.2, -42.8, "m4", "tm1")
+rect("tm1", TRUNK[0] - 0.2, -45.6, TRUNK[1] + 0.2, -42.8)
+
+# Compensation bypass, 4 pF: ICOMP on the top plate, VSS below
+place("cmim", 10.0, -82.0, w="52u", l="52u")
+stack(30.0, ICOMP_BAR[0] - 0.4, 34.0, ICOMP_BAR[1] + 0.2, "m2", "tm1")
+rect("tm1", 30.0, -30.2, 34.0, ICOMP_BAR[1])
+
+# Compensation bias: 5 kohm from ICOMP, a pmos diode in its own well, an nmos diode to VSS
+RCOMP_X, DIODE_Y = 112.0, -58.0
+place("rppd", RCOMP_X, -46.0, w="1u", l="19.2u", b=0)
+rect("m1", RCOMP_X + 0.02, -26.67, RCOMP_X + 0.98, Y_PMOS - 1.7)
+rect("m1", RCOMP_X + 0.02, DIODE_Y - 0.9, RCOMP_X + 0.98, -46.13)
+
+pdiode = dict(fingers=4, finger_w=10.0, length=0.5)
+strips_p, bar_p = finger_unit("pmosHV", 116.0, DIODE_Y, **pdiode, gate="above")
+rect("m1", RCOMP_X + 0.02, DIODE_Y - 0.9, strips_p[0] + 0.15, DIODE_Y - 0.3)
+rect("m1", strips_p[0] - 0.15, DIODE_Y - 1.9, strips_p[-1] + 0.15, DIODE_Y - 0.3)
+ntap(strips_p[0], DIODE_Y - 1.8, strips_p[-1], DIODE_Y - 1.3)
+rect("nwell", 116.0 - 0.62, DIODE_Y - 2.5, 116.0 + 3.82 + 0.62, DIODE_Y + 10.62)
+
+strips_n, bar_n = finger_unit("nmosHV", 124.0, DIODE_Y, **pdiode, gate="above")
+rect("m1", strips_n[0] - 0.15, DIODE_Y - 0.9, 129.1, DIODE_Y - 0.3)
+rect("m1", strips_n[2] - 0.4, BOTTOM, strips_n[2] + 0.4, DIODE_Y - 0.3)
+ptap(128.6, DIODE_Y - 0.3, 129.1, DIODE_Y + 10.0)
+rect("tgo", 115.0, DIODE_Y - 1.0, 129.0, DIODE_Y + 11.6)
+for strips, bar in ((strips_p, bar_p), (strips_n, bar_n)):
+    for centre in strips[1::2]:
+        rect("m1", centre - 0.15, DIODE_Y + 10.0, centre + 0.15, bar[1])
+    for centre in strips[0::2]:
+        rect("m1", centre - 0.15, DIODE_Y - 0.3, centre + 0.15, DIODE_Y)
+    gate_to_m2(bar)
+rect("m2", bar_p[0], bar_p[1], bar_n[2], bar_p[3])
+
+# guard ring, tied to the VSS strap on both sides and to both bottom plates
+ring = 0.8
+for x1, y1, x2, y2 in ((LEFT, BOTTOM, RIGHT, BOTTOM + ring), (LEFT, TOP - ring, RIGHT, TOP),
+                       (LEFT, BOTTOM + ring, LEFT + ring, TOP - ring), (RIGHT - ring, BOTTOM + ring, RIGHT, TOP - ring)):
+    ptap(x1, y1, x2, y2)
+for x in (LEFT, RIGHT - ring):
+    stack(x, Y_CS + CS_LOW[0], x + ring, Y_CS + CS_LOW[1], "m1", "m3")
+for x1, x2 in ((20.0, 52.0), (centre_x - 8.0, centre_x + 8.0)):
+    stack(x1, BOTTOM, x2, BOTTOM + ring, "m1", "m5")
+    rect("m5", x1, BOTTOM, x2, -82.0)
+
+# ports, on the outermost metal of each net
+label("tm1", "INP", LEFT, IN_BUS["p"][0], LEFT + 4.0, IN_BUS["p"][1])
+label("tm1", "INN", LEFT, IN_BUS["n"][0], LEFT + 4.0, IN_BUS["n"][1])
+label("tm1", "OUTP", LEFT, OUT_BUS["p"][0], LEFT + 4.0, OUT_BUS["p"][1])
+label("tm1", "OUTN", LEFT, OUT_BUS["n"][0], LEFT + 4.0, OUT_BUS["n"][1])
+label("tm1", "VSS", LEFT, VSS_BUS[0], LEFT + 4.0, VSS_BUS[1])
+label("m2", "VCG1", LEFT, Y_CG1 - 1.35, LEFT + 2.0, Y_CG1 - 0.25)
+label("m2", "VCG2", LEFT, Y_CG2 - 1.35, LEFT + 2.0, Y_CG2 - 0.25)
+label("m4", "IBCS", TRUNK[0], -40.0, TRUNK[1], -38.0)
+label("tm1", "ICOMP", 30.0, -29.0, 34.0, -26.0)
+label("m5", "csdp", array_x1, CSD_BUS["p"][0], array_x1 + 2.0, CSD_BUS["p"][1])
+label("m5", "csdn", array_x1, CSD_BUS["n"][0], array_x1 + 2.0, CSD_BUS["n"][1])
+
+try:
+    target = out  # noqa: F821, given by klayout -rd out=PATH
+except NameError:
+    raise SystemExit("power_cell.py: give the GDS path, as in klayout -zz -r layout/power_cell.py -rd out=FILE.gds")
+layout.write(target)
