@@ -151,6 +151,14 @@ The measurements (I/Q demodulation over whole periods, P1dB, AM-PM, PAE,
 K and delta through scikit-rf, ringing growth, start-up settling) live in the
 Python package `padriver/`, with tests in `tests/`.
 
+The power cell has a configuration of its own, `signoff/power_cell.toml` of
+kind analog, which runs DRC, LVS and extraction on the cell once it is drawn.
+Its one row, cell_gain, is the small-signal voltage gain from the CS gates to
+the drains at 0.85 GHz, from `benches/unit/power_cell_gain.sp`. That deck feeds
+IBCS (140 uA) and ICOMP (10 uA) from the supply, holds VCG1 and VCG2 at the
+levels cg_bias makes at tt through 1 kohm and 10 pF, and loads the drains with
+balun_out into 50 ohm. It also prints the idle current per side (idle_ma).
+
 ## Running it
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11
