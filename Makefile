@@ -11,7 +11,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := drive band sparam startup ringing quiescent
 CORNER ?= tt
 
-.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout
+.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -42,11 +42,20 @@ pytest: $(PYTHON)
 KLAYOUT_PATH := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/gds/power_cell.gds
+layout: build/extracted/power_cell_merged.spice
 
 build/gds/power_cell.gds: layout/power_cell.py
 	@mkdir -p $(@D)
 	klayout -zz -r layout/power_cell.py -rd out=$@
+
+# the committed picture of the drawn cell
+layout-png: build/gds/power_cell.gds
+	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd png=doc/power_cell_layout.png
+
+# Magic's netlist with its fingers merged, which the benches simulate
+build/extracted/power_cell_merged.spice: build/gds/power_cell.gds tools/merge_fingers.py $(PYTHON)
+	signoff extract signoff/power_cell.toml -D merged= --out build/signoff/extract power_cell
+	$(PYTHON) tools/merge_fingers.py build/extracted/power_cell.spice $@
 
 signoff: $(PYTHON) layout
 	@for config in $(SIGNED); do \

@@ -57,10 +57,4 @@ xmcdn cmid cmid VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4
 * 4 pF takes the gate caps' even-order current
 xccomp ICOMP VSS cap_cmim w=52u l=52u
 
-* wire loads
-xcw1 csdp VSS cparasitic c=30f
-xcw2 csdn VSS cparasitic c=30f
-xcw3 OUTP VSS cparasitic c=50f
-xcw4 OUTN VSS cparasitic c=50f
-xcw5 ICOMP VSS cparasitic c=30f
 .ends power_cell

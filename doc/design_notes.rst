@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each note is a failure met while building the circuit, with its cause and the
-change that answered it. Figures come from the runs named beside them, all on the
-schematic (no block is drawn yet). A name in code type without a path is a unit
+change that answered it. Figures come from the runs named beside them, on the
+schematic unless a note says that the power cell was drawn and extracted (the
+last note). A name in code type without a path is a unit
 bench in ``benches/unit``, run with ``make unit``; the others are benches of
 ``signoff/pa_driver.toml``.
 
@@ -1031,3 +1032,106 @@ at least 0.52 mA in each device against 1.17 mA at ff_cold (interpolated
 between the bench's levels). That is still class A near the P1dB swing, so we
 keep no row for it. The devices come within about 0.1 mA of cut-off only at a
 0.99 V peak swing.
+
+Drawing the power cell
+----------------------
+
+The cell is drawn by ``layout/power_cell.py`` and checked by
+``signoff run signoff/power_cell.toml``. Each check below was run on the GDS of
+the script as it stood, and each fix was checked by the next run.
+
+*First DRC run* (the twelve slices alone). Three rules failed. TGO.e: every unit
+had its own thick-oxide marker, 1.25 um from its neighbour's, under the 0.86 um
+merge distance. One marker now covers the whole nmos array. LU.b: the CG2 row
+was more than 20 um from any substrate tie, since the only ties were the ring.
+A tie stripe now runs between every two slices, so no nmos is more than 7 um
+from one. TM1.b: each slice's VSS stack had its own TopMetal1 piece, 0.85 um
+from the next, under the 1.64 um space. One TopMetal1 bus now spans the row.
+
+*Second DRC run* (with the compensation pmos, the bias stack and the ring).
+TGO.e again between the pmos units, 0.2 um apart, now under one marker a pair.
+LU.b at the nmos diode of the compensation bias, more than 20 um from the ring, now with a
+tie stripe beside it. TV1.d at the ICOMP stack, whose TopMetal1 was 0.8 um tall
+and could not enclose a TopVia1 by 0.42 um on both sides. The stack is 1.4 um
+tall now.
+
+*First LVS run.* The layout had one sg13_hv_nmos and one sg13_hv_pmos fewer
+than the schematic, and the nets cstack and cmid were missing. The Metal1 bars
+that join the diodes' sources ran under every strip, drains too, so both diodes
+were shorted and netgen dropped them as dummies. The bars now sit 0.3 um below
+the fingers and only the source strips reach down to them. The next run
+matched.
+
+*The cascode node.* The first floorplan kept each slice's CS drain and CG
+sources local to the slice, which is what the current needs. netgen merges
+parallel devices but not parallel series stacks, so six separate cascodes a
+side would not match the schematic's one. A Metal5 bus for each side now joins
+the six csd lines. It first ran along the top of the CS row, next to the VSS
+stacks, and Magic gave csdp 206 fF to VSS against 193 fF for csdn. Moved into
+the CG1 row, where both buses cross the same lines, the two read 194.0 and
+194.7 fF.
+
+*Finger by finger.* Magic writes one MOS line a finger (550 for this cell) and
+gives a junction shared by two fingers to one of them, with as = 0 on the other.
+The kit's subcircuit computes the areas from w and ng whenever as is zero, so
+every shared junction is counted twice. sparam at tt on that netlist gave k_min
+= -3796, with the output reflection reaching 1.08 at 3 GHz, and a pre-driver
+stage gain of 19.55 dB at 850 MHz against 15.15 dB on the schematic. The run
+took 39 CPU seconds against 5 on the schematic. ``tools/merge_fingers.py``
+joins the fingers into one device each, with ng and the summed areas. On the
+merged netlist the same run gives k_min = 365.7 and a pre-driver stage gain of
+16.08 dB in 13 CPU seconds (sparam at tt, 2026-12-22, csd buses in their first
+place).
+
+*What extraction moved.* The extracted devices carry ``pre_layout=0``, with
+which the kit's models leave out the overlap and fringe capacitance that an
+extraction is expected to add. Magic then puts 523 and 530 fF on the two
+cascode nodes, 316 and 323 fF on the drains and 205 and 210 fF on the gates,
+against the schematic's estimated 30 fF, 50 fF and none. drive at tt moved as
+follows (schematic: the sign-off run of 2026-12-22 with the estimated wire
+loads; extracted: ``signoff sim ... drive --corner tt`` on the drawn cell, the
+same day):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+   * - op1db_dbm
+     - 16.62
+     - 15.94
+   * - gain_db
+     - 24.21
+     - 25.25
+   * - ampm_deg (tied)
+     - 2.76 (4.01)
+     - 2.03 (2.83)
+   * - pae_pct
+     - 28.07
+     - 26.34
+   * - ampm_interstage_deg
+     - 0.99
+     - 1.84
+   * - ampm_cell_deg
+     - 3.49
+     - 3.97
+   * - gain_cell_cg_p1db_db
+     - -0.24
+     - -0.88
+   * - vds_peak_v
+     - 4.39
+     - 3.84
+
+The gain rose in the pre-driver stage, by 0.6 to 0.9 dB across the band
+(sparam at tt, 16.08 against 15.15 dB at 850 MHz). On the schematic,
+``pre_layout=0`` alone lowers that stage to 14.83 dB at 850 MHz and raises it to
+15.91 dB at 928 MHz, a tank tuned higher, so the rise comes with the extracted
+gate capacitance and not with the device change. We have not split it further.
+With more gain the chain reaches the cell's compression at a smaller gate swing
+(0.55 V against 0.61 V), and the cell's cascode transfer compresses sooner,
+which costs 0.7 dB of P1dB and 1.7 points of PAE and lowers the peak drain
+voltage. The extra drain capacitance suggested retuning the 0.1 pF across the
+drains. With it at 0.05 pF, drive at tt gave 16.05 dBm, 2.52 degrees and 26.75%,
+and without it 16.2 dBm, 3.19 degrees and 27.26% (``signoff sim`` on edited
+copies, same day). AM-PM is the row still open, so the 0.1 pF stays.

@@ -133,6 +133,19 @@ def tie_dummy(strips, bar, finger_y, reach_x=None):
         rect("m1", min(reach_x, x_first), bar_y1, max(reach_x, x_last), bar_y2)
 
 
+def ptap(x1, y1, x2, y2):
+    rect("activ", x1, y1, x2, y2)
+    rect("psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    rect("m1", x1, y1, x2, y2)
+    cut_array("cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.20)
+
+
+def ntap(x1, y1, x2, y2):
+    rect("activ", x1, y1, x2, y2)
+    rect("m1", x1, y1, x2, y2)
+    cut_array("cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.20)
+
+
 # Floorplan, in um. Rows from the bottom: the comp pmos, the INP and INN buses, the CS row
 # with the VSS bus over it, CG1, CG2, then the OUTP and OUTN buses.
 CS = dict(fingers=15, finger_w=7.1, length=0.45)    # 6 units a side, 90 fingers of xm1/xm2
@@ -146,7 +159,7 @@ Y_CS, Y_CG1, Y_CG2 = 0.0, 9.0, 21.0
 CS_LOW, CS_HIGH = (0.4, 3.25), (3.85, 7.0)
 CG_LOW, CG_HIGH = (0.3, 4.7), (5.3, 9.9)
 VSS_BUS = (-1.0, 3.25)
-CSD_BUS = {"p": (4.0, 5.5), "n": (6.2, 7.7)}
+CSD_BUS = {"p": (Y_CG1 + 2.0, Y_CG1 + 3.5), "n": (Y_CG1 + 4.5, Y_CG1 + 6.0)}
 IN_BUS = {"n": (-7.5, -3.5), "p": (-13.5, -9.5)}
 OUT_BUS = {"p": (32.0, 36.0), "n": (38.0, 42.0)}
 Y_PMOS = -21.5
@@ -207,19 +220,6 @@ for k, (side, x) in enumerate(zip(SIDES, slice_x)):
 
 LEFT, RIGHT = array_x1 - 6.0, array_x2 + 7.0
 BOTTOM, TOP = -86.0, 44.3
-
-
-def ptap(x1, y1, x2, y2):
-    rect("activ", x1, y1, x2, y2)
-    rect("psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-    rect("m1", x1, y1, x2, y2)
-    cut_array("cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.20)
-
-
-def ntap(x1, y1, x2, y2):
-    rect("activ", x1, y1, x2, y2)
-    rect("m1", x1, y1, x2, y2)
-    cut_array("cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.20)
 
 
 # VSS strap across the CS row, tied to the TopMetal1 bus by each slice's stack
@@ -287,6 +287,7 @@ pmos_width = PMOS["fingers"] * 0.88 + 0.30
 pmos_x = [centre_x - 7.0 - 2 * pmos_width - 2.0, centre_x - 7.0 - pmos_width,
           centre_x + 7.0, centre_x + 7.0 + pmos_width + 2.0]
 boundaries = slice_x + [array_x2]
+ICOMP_BAR = (Y_PMOS - 1.7, Y_PMOS - 0.9)
 for side, x in zip("pnnp", pmos_x):
     strips, bar = finger_unit("pmosHV", x, Y_PMOS, **PMOS, gate="above")
     gate_to_m2(bar)
@@ -297,9 +298,7 @@ for side, x in zip("pnnp", pmos_x):
     stack(tab - 1.5, bar[1], tab + 1.5, bar[3], "m2", "m4")
     rect("m4", tab - 1.5, bar[1], tab + 1.5, IN_BUS[side][1])
     stack(tab - 1.5, IN_BUS[side][0], tab + 1.5, IN_BUS[side][1], "m4", "tm1")
-    via1_row = (Y_PMOS - 1.7, Y_PMOS - 0.9)
-    cut_array("via1", x + 0.3, via1_row[0] + 0.05, x + pmos_width - 0.3, via1_row[1] - 0.05, 0.19, 0.29)
-ICOMP_BAR = (Y_PMOS - 1.7, Y_PMOS - 0.9)
+    cut_array("via1", x + 0.3, ICOMP_BAR[0] + 0.05, x + pmos_width - 0.3, ICOMP_BAR[1] - 0.05, 0.19, 0.29)
 for x1, x2 in ((pmos_x[0], pmos_x[1] + pmos_width), (pmos_x[2], pmos_x[3] + pmos_width)):
     rect("tgo", x1 - 0.9, Y_PMOS - 2.0, x2 + 0.9, Y_PMOS + PMOS["finger_w"] + 1.6)
 rect("m2", pmos_x[0], ICOMP_BAR[0], pmos_x[3] + pmos_width, ICOMP_BAR[1])

@@ -47,6 +47,7 @@ rload rfout 0 50
 .options method=gear reltol=1e-4
 .control
 save v(level) v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(rfout) v(vcg1) v(vcg2) v(xpc.csdp) v(xpc.csdn) i(vsupply)
++ @n.xpc.xm1.nsg13_hv_nmos[ids] @n.xpc.xm3.nsg13_hv_nmos[ids] @n.xpc.xm5.nsg13_hv_nmos[ids]
 
 * split
 op
@@ -55,6 +56,8 @@ print idle_op_ma v(inp) v(xpc.csdp) v(outp) v(vcg1) v(vcg2)
 tran 24.5098ps 1415.2941ns 0 24.5098ps
 linearize
 wrdata power_cell_drive_split.txt v(level) v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(rfout) v(vcg1) v(vcg2) v(xpc.csdp) v(xpc.csdn) i(vsupply)
+* drain currents of CS, CG1 and CG2, for sizing the drawn cell's wires
+wrdata power_cell_drive_currents.txt v(level) @n.xpc.xm1.nsg13_hv_nmos[ids] @n.xpc.xm3.nsg13_hv_nmos[ids] @n.xpc.xm5.nsg13_hv_nmos[ids]
 
 * tied
 alterparam tie=1

@@ -94,7 +94,8 @@ sign-off run.
 
 Each block is one hand-written SPICE subcircuit in `circuits/`, and
 `circuits/pa_driver.sp` wires them with the supply decoupling and estimated wire
-loads. The kit has no inductor model, so `models/magnetics.lib` holds one lumped
+loads. The power cell is drawn, and every bench simulates its extracted layout
+in place of its schematic (see Layout). The kit has no inductor model, so `models/magnetics.lib` holds one lumped
 model for every winding (series L and R for Q = 10 at 0.85 GHz, oxide C and
 substrate R, k = 0.75 between windings). A centre-tapped winding is two halves
 coupled by 0.5, each coupled to the other winding by 0.65.
@@ -110,6 +111,72 @@ coupled by 0.5, each coupled to the other winding by 0.65.
 
 `doc/design_review.rst` keeps the plan's review findings and the bench that
 covers each, and `doc/design_notes.rst` the failures met while building.
+
+## Layout
+
+The power cell and its bias devices are drawn by `layout/power_cell.py`, a
+klayout.db script that places the kit's PCells (library SG13_dev) one at a time
+and draws the wiring as straight stripes. `make layout` writes the GDS to
+`build/gds/`, extracts it with `signoff extract` and merges the extracted fingers
+(below). The GDS is never committed.
+
+![The drawn power cell](doc/power_cell_layout.png)
+
+The picture is drawn by `tools/plot_layout.py` (`make layout-png`) from the GDS
+of `make layout`. The cell is 190 um by 130 um (24,776 um2 by signoff's area
+figure).
+
+The output devices sit in twelve vertical slices, six a side, in the order
+P N N P P N | N P P N N P, so each side's centroid falls on the centre of the
+array. Slices right of the centre are mirror images of those on the left. A
+slice holds one CS unit (15 fingers of 7.1 um, L = 0.45 um) with a CG1 and a CG2
+unit (8 fingers of 10 um each, L = 0.6 um) stacked above it, and the replica sits
+in the centre column between two dummies, with a dummy on each CG row above it.
+Every row ends in a dummy. Substrate-tie stripes run between the slices, so no
+nmos is more than 7 um from a tie, and a guard ring closes the cell. Below the
+input buses, the four compensation pmos units (35 fingers of 5 um each) are
+placed INP INN INN INP, with the two 3 kohm gate feeds and the IBCS trunk in the
+gap between them. The two MIM capacitors and the compensation bias stack take
+the lower part.
+
+Each wire carrying a side's output current is sized for the 40 mA class-AB peak
+by the kit's DC current densities (1 mA/um on Metal1, 2 mA/um on Metal2 to
+Metal5, 15 mA/um on TopMetal1, 0.4 mA a via and 1.4 mA a TopVia1):
+
+| Net | Wire | Rating | Peak current |
+|---|---|---|---|
+| OUTP, OUTN | TopMetal1 bus, 4 um | 60 mA | 40 mA |
+| VSS | TopMetal1 bus over the CS row, 4.25 um | 64 mA | both sides' sum |
+| INP, INN | TopMetal1 bus, 4 um | 60 mA | gate charging current |
+| drain, csd | Metal4 line in each slice, 3.5 um | 7 mA | 6.7 mA |
+| drain stack | 12 TopVia1 a slice | 16.8 mA | 6.7 mA |
+| CS finger | Metal1 0.3 um with Metal2 0.5 um | 1.3 mA | 0.83 mA |
+| CG finger | Metal1 0.3 um with Metal2 0.6 um | 1.5 mA | 1.13 mA |
+
+The finger figures take the split of the peak between the devices from
+`power_cell_drive` at tt (schematic, 2026-12-22): at 40 mA a side, CG1 carries
+27 mA and CG2 13 mA.
+
+The cascode nodes of each side are joined by a Metal5 bus across the CG1 row,
+since netgen would not take six separate cascodes for the schematic's one.
+Magic's extraction (capacitance only) puts the following wiring and junction
+capacitance on each net, summed over the capacitors that touch it. The two
+sides agree within 2.5%:
+
+| Net | P side (fF) | N side (fF) | Schematic estimate (fF) |
+|---|---|---|---|
+| csd | 523 | 530 | 30 |
+| OUT | 316 | 323 | 50 |
+| IN | 205 | 210 | none |
+
+Magic writes one MOS line a finger, about 550 for this cell, and gives the
+junction area of a diffusion shared by two fingers to one of them and zero to
+the other. The kit's subcircuits read a zero area as "compute it from w and
+ng", so the shared junctions are counted twice, and the chain's transients run
+about eight times slower. `tools/merge_fingers.py` joins fingers with the same
+terminals, model and size into one device with ng set and the areas summed. It
+keeps every capacitor, and signoff checks that the merged netlist still matches
+the schematic (`extracted` in both configurations).
 
 ## Benches
 
@@ -152,18 +219,23 @@ K and delta through scikit-rf, ringing growth, start-up settling) live in the
 Python package `padriver/`, with tests in `tests/`.
 
 The power cell has a configuration of its own, `signoff/power_cell.toml` of
-kind analog, which runs DRC, LVS and extraction on the cell once it is drawn.
+kind analog, which runs DRC (the kit's KLayout deck), LVS (Magic and netgen) and
+extraction on the drawn cell.
 Its one row, cell_gain, is the small-signal voltage gain from the CS gates to
 the drains at 0.85 GHz, from `benches/unit/power_cell_gain.sp`. That deck feeds
 IBCS (140 uA) and ICOMP (10 uA) from the supply, holds VCG1 and VCG2 at the
 levels cg_bias makes at tt through 1 kohm and 10 pF, and loads the drains with
 balun_out into 50 ohm. It also prints the idle current per side (idle_ma).
+The configuration's planted fault, `tests/faults/csd_line_unmirrored.patch`,
+draws the right half's csd lines at the left half's x, where the mirrored slices
+have their drain lines, and LVS must catch it.
 
 ## Running it
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11
-and `signoff`, the sign-off tool installed on these machines. Set-up is two
-commands, which `make` runs by itself on a fresh clone:
+The project needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit
+under `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off tool installed on
+these machines. Set-up is two commands, which `make` runs by itself on a fresh
+clone:
 
 ```
 python3 -m venv .venv
@@ -175,6 +247,8 @@ python3 -m venv .venv
 | `make sim` | every bench at tt, then the results table |
 | `make bench BENCH=drive CORNER=ss_hot` | one bench at one corner |
 | `make test` | the test command: pytest, `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make layout` | draws the power cell, extracts it and merges its fingers (`build/gds/`, `build/extracted/`) |
+| `make layout-png` | redraws `doc/power_cell_layout.png` from the GDS |
 | `make drive-long` | drive at tt with 250 ns levels, outside CI |
 | `make unit UNIT=balun_out_z CORNER=tt` | a block's unit bench from `benches/unit/` in plain ngspice (the pre-driver's take `PARAMS=ibpd=200u`), at a corner or at a crossing of `benches/crossings.toml` |
 | `make crossings` | each block's shortest unit bench and the chain's sparam at the four corners and the crossings, outside CI (logs in `build/crossings/`) |
