@@ -4,9 +4,12 @@ PA driver quiescent bench: undriven supply current at the corner's supply and at
 .include benches/nodeset.inc
 
 * supplies and controls
-vsup_vdd vdd_src 0 {vdd}
-vsup_vddpa vddpa_src 0 {vdd}
-ven en_src 0 {vdd}
+* The supplies and EN step down to 90.5% after 300 ns and settle for 950 ns. A
+* fresh operating point at the lower supply once landed on a non-physical
+* solution (drains near 46 V) with the extracted power cell in one sample.
+vsup_vdd vdd_src 0 pwl(0 {vdd} 300n {vdd} 350n {0.905*vdd} 1300n {0.905*vdd})
+vsup_vddpa vddpa_src 0 pwl(0 {vdd} 300n {vdd} 350n {0.905*vdd} 1300n {0.905*vdd})
+ven en_src 0 pwl(0 {vdd} 300n {vdd} 350n {0.905*vdd} 1300n {0.905*vdd})
 vtie tie_src 0 0
 
 * RF ports terminated
@@ -18,15 +21,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs) v(vdd_src)
-tran 1n 300n 0 1n
-wrdata quiescent.txt i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
-
-* the same at 90.5% of the supply
-let low = 0.905 * v(vdd_src)[0]
-alter vsup_vdd = low
-alter vsup_vddpa = low
-alter ven = low
-tran 1n 300n 0 1n
-wrdata quiescent_low.txt i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
+tran 1n 1300n 0 1n
+wrdata quiescent.txt i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs) v(vdd_src)
 .endc
 .end

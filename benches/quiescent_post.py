@@ -5,12 +5,14 @@ from padriver import bias, post
 from padriver.waveforms import read_wrdata
 
 SETTLED = (200e-9, 300e-9)
+SETTLED_LOW = (1200e-9, 1300e-9)
 
 
 def measure():
     folder = post.run_folder()
-    idle, reference = bias.verify_window(read_wrdata(folder / "quiescent.txt"), SETTLED)
-    idle_low, _ = bias.verify_window(read_wrdata(folder / "quiescent_low.txt"), SETTLED)
+    waves = read_wrdata(folder / "quiescent.txt")
+    idle, reference = bias.verify_window(waves, SETTLED)
+    idle_low, _ = bias.verify_window(waves, SETTLED_LOW)
     post.emit("iq_ma", 1e3 * idle)
     post.emit("iref_ua", 1e6 * reference)
     post.emit("iq_low_ma", 1e3 * idle_low)

@@ -1135,3 +1135,25 @@ voltage. The extra drain capacitance suggested retuning the 0.1 pF across the
 drains. With it at 0.05 pF, drive at tt gave 16.05 dBm, 2.52 degrees and 26.75%,
 and without it 16.2 dBm, 3.19 degrees and 27.26% (``signoff sim`` on edited
 copies, same day). AM-PM is the row still open, so the 0.1 pF stays.
+
+*Quiescent at 90.5% of the supply.* The first whole run on the extracted cell
+voided mismatch sample 4 of the iq row (tt). The bench solved a fresh operating
+point after altering the supplies to 90.5%, and that solution put the drains
+near 46 V and the pre-driver tank near 59 V, with the supplies sourcing 0.23 A.
+No DC state of the circuit can hold volts across an inductor, so this was a
+false solution. The transient that followed swung the CS gates to -53 V and left
+the cell off. The bench now steps the supplies and EN from 100% to 90.5% within
+one transient (ramp of 50 ns at 300 ns) and reads the current over the last
+100 ns of 950 ns at the low supply, by which time it has settled to 0.1 uA
+(quiescent at tt on the schematic: 24.815 mA from 1000 ns on). All 20 samples
+then ran (22.56 to 25.95 mA, ``signoff sim ... quiescent --samples 20`` at tt,
+extracted cell). On the schematic the stepped bench reads iq_supply = 0.26% at
+tt against 0.31% from the separate operating point.
+
+*The void-run test case.* With the estimated wire loads gone from the power
+cell's schematic, the operating point of ``tests/cases/bias_zero.inc``, which
+held only the beta multiplier's nodes at zero current, was released into a live
+bias at tt, and both void-run tests saw 24.88 mA. The case now also holds the
+mirror outputs and their cascode nodes at zero current, and both tests void
+their runs again (pytest, 2026-12-22).
+

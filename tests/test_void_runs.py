@@ -3,7 +3,8 @@
 Each case runs a copy of the project with the start-up fault patched in and the
 beta multiplier held at zero current through the operating point (.ic in place of
 the running-point .nodeset). The drive copy uses 25 ns levels to save time, since
-the bias is checked before the first level.
+the bias is checked before the first level. The copy has no drawn power cell, so
+it runs on the schematic.
 """
 
 import shutil
@@ -30,7 +31,7 @@ def dead_bias_copy(tmp_path):
 
 @pytest.mark.parametrize("bench", ["quiescent", "drive"])
 def test_unbiased_run_is_voided(dead_bias_copy, bench):
-    run = subprocess.run(["signoff", "sim", "signoff/pa_driver.toml", bench, "--corner", "tt", "--samples", "0"],
+    run = subprocess.run(["signoff", "sim", "signoff/pa_driver.toml", bench, "--corner", "tt", "--samples", "0", "--schematic"],
                          cwd=dead_bias_copy, capture_output=True, text=True, timeout=1800)
     log = dead_bias_copy / f"build/signoff/pa_driver.sim.{bench}/spec/{bench}/tt/post.log"
     assert log.is_file(), run.stdout + run.stderr
