@@ -74,9 +74,10 @@ clean:
 	rm -rf build
 
 # drive at tt with 250 ns levels beside the 50 ns run, kept out of CI for its length
-drive-long: $(PYTHON)
-	rm -rf build/drive_long && mkdir -p build/drive_long
+drive-long: $(PYTHON) layout
+	rm -rf build/drive_long && mkdir -p build/drive_long/build
 	cp -r circuits benches models signoff pyproject.toml build/drive_long/
+	cp -r build/gds build/extracted build/drive_long/build/
 	sed -i 's/^\.param level=50n/.param level=250n/' build/drive_long/benches/drive_levels.inc
 	sed -i '/^deck = "benches\/drive.sp"/a minutes = 180' build/drive_long/signoff/pa_driver.toml
 	cd build/drive_long && signoff sim signoff/pa_driver.toml drive --corner tt
@@ -111,9 +112,10 @@ build/crossings/%.log:
 # The crossings go into a copy of the limits file as corners, since signoff
 # takes corners from its configuration alone. The copy is no sign-off. Each
 # corner gets its own --out, because signoff refuses a second run in a folder.
-$(CROSSING_CHAIN)/signoff/pa_driver.toml:
-	@mkdir -p $(CROSSING_CHAIN)
+$(CROSSING_CHAIN)/signoff/pa_driver.toml: build/extracted/power_cell_merged.spice
+	@mkdir -p $(CROSSING_CHAIN)/build
 	@cp -r circuits benches models signoff pyproject.toml $(CROSSING_CHAIN)/
+	@cp -r build/gds build/extracted $(CROSSING_CHAIN)/build/
 	@sed 's/^\[\[crossing\]\]$$/[[corner]]/' benches/crossings.toml >> $(CROSSING_CHAIN)/signoff/pa_driver.limits.toml
 
 build/crossings/%/sparam.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml

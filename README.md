@@ -22,59 +22,75 @@ EN --------------- bias_ref: beta multiplier, start-up        cg_bias: self-bias
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pa_driver.toml` of these
-circuits on 2026-12-22, simulated from the schematic (no block is drawn yet),
-and the table was printed from that run by `tools/readme_table.py`. The tt column
-is the typical corner (3.3 V, 27 C); the worst column is the worst of tt, ss_hot
-(3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). The verdict of
-that run is SIGNOFF OPEN: every row that misses, and every part not built yet,
-stands in `signoff/pending` with its reason.
+Every figure below comes from a `signoff run signoff/pa_driver.toml`, and the
+table is printed by `tools/readme_table.py` from two runs. The schematic columns
+are the sign-off run of 2026-12-22 at commit ef41361, with every block simulated
+from its schematic and estimated wire loads. The extracted columns are the run
+inside `.ci/run` on a clean clone of commit 1e7c663 (2026-12-22), in which the
+power cell is its drawn layout, extracted by Magic (capacitance only) with its
+fingers merged, and the other five blocks are schematics. signoff calls the
+figures of both runs "schematic", since five of the six blocks are, and the
+status column is the extracted run's. The tt columns are the typical corner
+(3.3 V, 27 C); the worst columns are the worst of tt, ss_hot (3.0 V, 85 C),
+ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). The verdict of the extracted
+run is SIGNOFF OPEN: every row that misses, and every part not built yet, stands
+in `signoff/pending` with its reason.
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| function_tt | at least 13 dBm | 16.62 | 16.62 (tt) | met on the schematic |
-| op1db | at least 13 dBm | 16.62 | 15.35 (ss_hot) | met on the schematic |
-| op1db_band | at least 13 dBm | 16.84 | 15.06 (ss_hot) | met on the schematic |
-| gain | at least 18 dB | 21.13 | 19.38 (ss_hot) | met on the schematic |
-| ampm | at most 3 deg | 2.76 | 6.238 (ff_cold) | missed on the schematic |
-| vds_peak | at most 5.3 V | not a tt row | 5.011 (ff_cold) | met on the schematic |
-| im3 | at most -35 dBc | not measured |  | not measured |
-| model_p1db | at most 1 dB | not measured |  | not measured |
-| k_factor | at least 1 | 1328 | 994.5 (ff_cold) | met on the schematic |
-| delta | at most 1 | 0.8287 | 0.83 (ff_cold) | met on the schematic |
-| startup_bias | at least 10 mA | 24.88 | 18.32 (ss_cold) | met on the schematic |
-| startup_time | at most 5 us | 0.3745 | 0.5938 (ss_cold) | met on the schematic |
-| undriven | at most 0.5 | 0.0003022 | 0.001493 (ss_hot) | met on the schematic |
-| iq | at most 30 mA | 23.24 to 26.8 (20 samples) | 26.8 (tt sample 4) | met on the schematic |
-| pae | at least 25 % | 28.07 | 28.07 (tt) | met on the schematic (stretch) |
-| ampm_split | at least 1.5 deg | 1.25 | -1.022 (ss_cold) | missed on the schematic (stretch) |
-| tie_error | at most 10 mV | 0.001157 | 0.001362 (ff_cold) | met on the schematic |
-| drive_settling_gain | at most 0.02 dB | 0.001971 | 0.00369 (ss_cold) | met on the schematic |
-| drive_settling_phase | at most 0.1 deg | 0.02029 | 0.03486 (ff_cold) | met on the schematic |
-| cm_resistance | at least 0 ohm | 0.118 | 0.1162 (ff_cold) | met on the schematic |
-| vcg1_drop | at least 0.45 and at most 0.75 V | 0.5574 | 0.4753 to 0.6416 | met on the schematic |
-| vcg2_drop | at least 0.7 and at most 1.1 V | 0.8589 | 0.7318 to 0.9897 | met on the schematic |
-| vcg_split | at least 0.2 V | 0.3015 | 0.2564 (ss_hot) | met on the schematic |
-| iq_supply | at least -3 and at most 3 % | 0.3122 | 0.1687 to 0.6399 | met on the schematic |
-| ringing_floor | at most 100 uV | 0.03022 | 0.1493 (ss_hot) | met on the schematic |
+| Row | Limit | Schematic tt | Schematic worst (corner) | Extracted tt | Extracted worst (corner) | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at least 13 dBm | 16.62 | 16.62 (tt) | 15.94 | 15.94 (tt) | met on the schematic |
+| op1db | at least 13 dBm | 16.62 | 15.35 (ss_hot) | 15.94 | 14.72 (ss_hot) | met on the schematic |
+| op1db_band | at least 13 dBm | 16.84 | 15.06 (ss_hot) | 16.1 | 14.91 (ss_hot) | met on the schematic |
+| gain | at least 18 dB | 21.13 | 19.38 (ss_hot) | 21.91 | 20.23 (ss_hot) | met on the schematic |
+| ampm | at most 3 deg | 2.76 | 6.238 (ff_cold) | 2.034 | 4.866 (ff_cold) | missed on the schematic |
+| vds_peak | at most 5.3 V | not a tt row | 5.011 (ff_cold) | not a tt row | 4.428 (ff_cold) | met on the schematic |
+| im3 | at most -35 dBc | not measured |  | not measured |  | not measured |
+| model_p1db | at most 1 dB | not measured |  | not measured |  | not measured |
+| k_factor | at least 1 | 1328 | 994.5 (ff_cold) | 376.6 | 292.5 (ff_cold) | met on the schematic |
+| delta | at most 1 | 0.8287 | 0.83 (ff_cold) | 0.8287 | 0.83 (ff_cold) | met on the schematic |
+| startup_bias | at least 10 mA | 24.88 | 18.32 (ss_cold) | 24.88 | 18.32 (ss_cold) | met on the schematic |
+| startup_time | at most 5 us | 0.3745 | 0.5938 (ss_cold) | 0.3697 | 0.5789 (ss_cold) | met on the schematic |
+| undriven | at most 0.5 | 0.0003022 | 0.001493 (ss_hot) | 0.0003453 | 0.001682 (ss_hot) | met on the schematic |
+| iq | at most 30 mA | 23.24 to 26.8 (20 samples) | 26.8 (tt sample 4) | 22.56 to 25.95 (20 samples) | 25.95 (tt sample 4) | met on the schematic |
+| pae | at least 25 % | 28.07 | 28.07 (tt) | 26.34 | 26.34 (tt) | met on the schematic (stretch) |
+| ampm_split | at least 1.5 deg | 1.25 | -1.022 (ss_cold) | 0.7989 | -0.9137 (ss_cold) | missed on the schematic (stretch) |
+| tie_error | at most 10 mV | 0.001157 | 0.001362 (ff_cold) | 0.001157 | 0.001362 (ff_cold) | met on the schematic |
+| drive_settling_gain | at most 0.02 dB | 0.001971 | 0.00369 (ss_cold) | 0.001564 | 0.002963 (ss_cold) | met on the schematic |
+| drive_settling_phase | at most 0.1 deg | 0.02029 | 0.03486 (ff_cold) | 0.01435 | 0.03514 (ss_hot) | met on the schematic |
+| cm_resistance | at least 0 ohm | 0.118 | 0.1162 (ff_cold) | 0.118 | 0.1162 (ff_cold) | met on the schematic |
+| vcg1_drop | at least 0.45 and at most 0.75 V | 0.5574 | 0.4753 to 0.6416 | 0.5574 | 0.4753 to 0.6416 | met on the schematic |
+| vcg2_drop | at least 0.7 and at most 1.1 V | 0.8589 | 0.7318 to 0.9897 | 0.8589 | 0.7318 to 0.9897 | met on the schematic |
+| vcg_split | at least 0.2 V | 0.3015 | 0.2564 (ss_hot) | 0.3015 | 0.2564 (ss_hot) | met on the schematic |
+| iq_supply | at least -3 and at most 3 % | 0.3122 | 0.1687 to 0.6399 | 0.2647 | 0.05591 to 0.6244 | met on the schematic |
+| ringing_floor | at most 100 uV | 0.03022 | 0.1493 (ss_hot) | 0.03453 | 0.1682 (ss_hot) | met on the schematic |
 
 The rows down to ampm_split are the specification's, and the rows from tie_error
 on are the project's own. The model rows (im3, model_p1db) wait for the
-envelope model. AM-PM meets its 3 degrees at tt (2.76) and ss_hot (0.77) and
-misses at ss_cold (4.30) and ff_cold (6.24). drive prints the chain's stages
-apart. A pmos on each power-cell gate cancels the fall of the CS gate
-capacitance, so the interstage (RFIN to the CS gates) stays within 1.4 degrees
-at every corner but ss_cold (3.2). The split power cell's own phase stays
-within 1.5 degrees only at ss_hot: it falls 3.5 degrees at tt and 7.3 at
-ff_cold, where the drains reach the knee near P1dB and the CG devices enter
-triode. At ss_cold the constant-gm reference idles the CS at three quarters of
-its tt current and the cell's class-AB expansion leads instead. The design
-notes give the stage figures and every variant tried.
+envelope model. The quiescent bench changed between the two runs (see Benches),
+so the two iq_supply columns come from different methods.
+
+With the drawn cell, AM-PM meets its 3 degrees at tt (2.03) and ss_hot (0.74)
+and misses at ss_cold (3.51) and ff_cold (4.87), against 4.30 and 6.24 on the
+schematic. drive prints the chain's stages apart. A pmos on each power-cell gate
+cancels the fall of the CS gate capacitance, so the interstage (RFIN to the CS
+gates) stays within 1.9 degrees at every corner but ss_cold (3.8). The split
+power cell's own phase stays within 1.7 degrees only at ss_hot: it falls 4.0
+degrees at tt and 6.8 at ff_cold, where the drains reach the knee near P1dB and
+the CG devices enter triode. At ss_cold the constant-gm reference idles the CS
+at three quarters of its tt current and the cell's class-AB expansion leads
+instead. Extraction raised the gain by about 0.8 dB and cost 0.6 to 0.7 dB of
+P1dB at 0.85 GHz and 1.7 points of PAE. The design notes give the stage figures, what
+extraction moved and every variant tried.
+
+The power cell's own configuration, `signoff/power_cell.toml`, ends SIGNOFF
+PASS in the same `.ci/run`: DRC, LVS and extraction pass, the planted layout
+fault is caught by LVS, and cell_gain is 11.66 dB at its worst corner (ss_hot,
+limit 11.1 dB), against 11.45 dB on the schematic.
 
 ![Gain and AM-PM against output power, drive at tt](doc/drive_tt.png)
 
-The plot is drawn by `tools/plot_drive.py` from the drive run at tt of the same
-sign-off run.
+The plot is drawn by `tools/plot_drive.py` from the drive run at tt of the
+schematic sign-off run (commit ef41361), before the cell was drawn.
 
 ## Ports
 
@@ -146,16 +162,17 @@ Metal5, 15 mA/um on TopMetal1, 0.4 mA a via and 1.4 mA a TopVia1):
 | Net | Wire | Rating | Peak current |
 |---|---|---|---|
 | OUTP, OUTN | TopMetal1 bus, 4 um | 60 mA | 40 mA |
-| VSS | TopMetal1 bus over the CS row, 4.25 um | 64 mA | both sides' sum |
+| VSS | TopMetal1 bus over the CS row, 4.25 um | 64 mA | 40 mA (both sides) |
 | INP, INN | TopMetal1 bus, 4 um | 60 mA | gate charging current |
 | drain, csd | Metal4 line in each slice, 3.5 um | 7 mA | 6.7 mA |
 | drain stack | 12 TopVia1 a slice | 16.8 mA | 6.7 mA |
 | CS finger | Metal1 0.3 um with Metal2 0.5 um | 1.3 mA | 0.83 mA |
 | CG finger | Metal1 0.3 um with Metal2 0.6 um | 1.5 mA | 1.13 mA |
 
-The finger figures take the split of the peak between the devices from
-`power_cell_drive` at tt (schematic, 2026-12-22): at 40 mA a side, CG1 carries
-27 mA and CG2 13 mA.
+The split of the current comes from `power_cell_drive` at tt (schematic,
+2026-12-22), which writes the three drain currents of one side. At 40 mA a side,
+CG1 carries 27 mA and CG2 13 mA, and the two sides together peak at about the
+same 40 mA, since one side is near cut-off while the other peaks.
 
 The cascode nodes of each side are joined by a Metal5 bus across the CG1 row,
 since netgen would not take six separate cascodes for the schematic's one.
@@ -194,7 +211,7 @@ current is under 10 mA or the reference current under half of 50 uA.
 | sparam | S-parameters 0.1 to 3 GHz split and tied, stage gains, common-mode impedance | gain_min_db, k_min, delta_max, cm_rmin_ohm, vcg_tie_error_mv |
 | startup | power-up with EN following VDD on 1 us and 1 ms ramps, then an EN restart | iq_min_ma, settle_max_us, ioff_ua |
 | ringing | one drain kicked by a 200 ps pulse and VDDPA stepped 10 mV, split and tied | growth |
-| quiescent | undriven current at the corner's supply and at 90.5% of it, 20 mismatch samples at tt | iq_ma, iq_supply_pct |
+| quiescent | undriven current at the corner's supply, then with the supplies and EN stepped to 90.5% in the same run, 20 mismatch samples at tt | iq_ma, iq_supply_pct |
 
 A drive level lasts 50 ns, about two time constants of the 3 kohm gate feed
 and five of the first cut's 1.5 kohm. To check that this is long enough, drive
@@ -261,27 +278,35 @@ which CI prints.
 
 CPU seconds of each bench at tt, one `signoff sim ... --corner tt --samples 0`
 each, timed with `/usr/bin/time` on this machine (8 cores, one ngspice thread a
-run, six runs side by side) on 2026-12-22, on the circuits of the results table:
+run, six runs side by side) on 2026-12-22, on the schematic circuits of commit
+ef41361, with drive also timed on the extracted power cell:
 
 | Bench | CPU (s) | Budget in the plan (s) |
 |---|---|---|
-| drive (two sweeps of 32 levels) | 646 | 300 |
+| drive (two sweeps of 32 levels) | 646, 732 with the extracted cell | 300 |
 | band (two sweeps of 32 levels) | 638 | 300 |
-| sparam | 5 | 60, with quiescent |
+| sparam | 5, 13 with the extracted cell | 60, with quiescent |
 | startup | 57 | 120 |
 | ringing | 49 | 180 |
-| quiescent (one sample at two supplies; the iq row runs 20) | 4 | with sparam |
+| quiescent (one sample; the iq row runs 20) | 4 | with sparam |
 
-Drive and band take about 320 s a sweep, twice the plan's 150 s, because
-ngspice's step averages about 16 ps against the 25 ps ceiling and the sweep now
-runs to +4 dBm so that it reaches 3 dB past P1dB at every corner. The whole
-`signoff run` of the results table, with four corners, 20 quiescent samples and
-the start-up fault at every corner, took 103 CPU minutes and 14 minutes 30
-seconds of wall time on 8 cores (`signoff run -j 8`), against the plan's budget
-of about 120 CPU minutes once the model bench is added. On a 2-core machine the
-same run would take roughly 55 minutes, inside CI's 120 but over the 30-minute
-aim. The whole of `.ci/run` (apt, virtual environment, pytest with its two
-void-run simulations, `signoff run` and the pending list) took 17 minutes 11
-seconds of wall time and 111 CPU minutes on a clean clone of commit 8a1f8a5 on
-this machine, with an empty HOME. It passed 96 tests and ended SIGNOFF OPEN
-with the figures above.
+drive on the extracted cell ran alone beside the power cell's own sign-off run.
+Magic's netlist, one device a finger, made sparam 39 CPU seconds against 13 for
+the merged one, so the merge is what keeps the extracted chain near the
+schematic's cost. Drive and band take about 320 s a sweep on the schematic,
+twice the plan's 150 s, because ngspice's step averages about 16 ps against the
+25 ps ceiling and the sweep runs to +4 dBm so that it reaches 3 dB past P1dB at
+every corner.
+
+The whole of `.ci/run` on a clean clone of commit 1e7c663, with a read-only
+copy of the shared documents beside it and an empty HOME, took 17 minutes 44
+seconds of wall time and 114 CPU minutes (6,815 s) on this machine. That holds
+apt, the virtual environment, pytest (100 tests, with the two void-run
+simulations), drawing and extracting the power cell, `signoff run` of
+signoff/pa_driver.toml on the extracted cell (four corners, 20 quiescent
+samples, the start-up fault at every corner), `signoff run` of
+signoff/power_cell.toml (DRC, LVS, extraction, its row at four corners and the
+layout fault) and the pending list. The plan's budget is about 120 CPU minutes
+once the model bench is added, which leaves about 6 for it against the plan's
+16. On a 2-core machine the same run would take roughly an hour, inside CI's
+120 minutes but over the 30-minute aim.
