@@ -148,7 +148,7 @@ array. Slices right of the centre are mirror images of those on the left. A
 slice holds one CS unit (15 fingers of 7.1 um, L = 0.45 um) with a CG1 and a CG2
 unit (8 fingers of 10 um each, L = 0.6 um) stacked above it, and the replica sits
 in the centre column between two dummies, with a dummy on each CG row above it.
-Every row ends in a dummy. Substrate-tie stripes run between the slices, so no
+Each nmos row ends in a dummy. Substrate-tie stripes run between the slices, so no
 nmos is more than 7 um from a tie, and a guard ring closes the cell. Below the
 input buses, the four compensation pmos units (35 fingers of 5 um each) are
 placed INP INN INN INP, with the two 3 kohm gate feeds and the IBCS trunk in the
@@ -298,15 +298,17 @@ twice the plan's 150 s, because ngspice's step averages about 16 ps against the
 25 ps ceiling and the sweep runs to +4 dBm so that it reaches 3 dB past P1dB at
 every corner.
 
-The whole of `.ci/run` on a clean clone of commit 1e7c663, with a read-only
-copy of the shared documents beside it and an empty HOME, took 17 minutes 44
-seconds of wall time and 114 CPU minutes (6,815 s) on this machine. That holds
+The whole of `.ci/run` on a clean clone of commit 3a73e42, with a read-only
+copy of the shared documents beside it and an empty HOME, took 17 minutes 8
+seconds of wall time and 111 CPU minutes (6,660 s) on this machine, and the run
+on commit 1e7c663 before it 17 minutes 44 seconds and 114 CPU minutes. Both
+printed the same results table. That holds
 apt, the virtual environment, pytest (100 tests, with the two void-run
 simulations), drawing and extracting the power cell, `signoff run` of
 signoff/pa_driver.toml on the extracted cell (four corners, 20 quiescent
 samples, the start-up fault at every corner), `signoff run` of
 signoff/power_cell.toml (DRC, LVS, extraction, its row at four corners and the
 layout fault) and the pending list. The plan's budget is about 120 CPU minutes
-once the model bench is added, which leaves about 6 for it against the plan's
+once the model bench is added, which leaves about 9 for it against the plan's
 16. On a 2-core machine the same run would take roughly an hour, inside CI's
 120 minutes but over the 30-minute aim.
