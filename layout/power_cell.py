@@ -72,7 +72,7 @@ def place(pcell, x, y, mirror=False, **params):
 
 # Device units
 
-def finger_unit(pcell, x, y, fingers, finger_w, length, mirror=False, gate="below", m1_w=0.30, m2_w=None):
+def finger_unit(pcell, x, y, fingers, finger_w, length, mirror=False, gate="below", m2_w=None):
     """A multi-finger PCell at x (left edge of its active) and y, with its S/D strips widened
     and its poly fingers joined by a contacted bar. Returns the strip centres, in the PCell's
     order (even strips on one terminal, odd on the other), and the gate bar's extent."""
@@ -86,7 +86,7 @@ def finger_unit(pcell, x, y, fingers, finger_w, length, mirror=False, gate="belo
         strips = [x + k * pitch + 0.15 for k in range(fingers + 1)]
 
     for centre in strips:
-        rect("m1", centre - m1_w / 2, y, centre + m1_w / 2, y + finger_w)
+        rect("m1", centre - 0.15, y, centre + 0.15, y + finger_w)
         if m2_w:
             rect("m2", centre - m2_w / 2, y, centre + m2_w / 2, y + finger_w)
             cut_array("via1", centre - 0.095, y + 0.1, centre + 0.095, y + finger_w - 0.1, 0.19, 0.29)
@@ -105,21 +105,11 @@ def finger_unit(pcell, x, y, fingers, finger_w, length, mirror=False, gate="belo
     return strips, (poly_x1 - 0.05, metal[0], poly_x2 + 0.05, metal[1])
 
 
-def gate_to_m2(bar):
-    x1, y1, x2, y2 = bar
-    rect("m2", x1, y1, x2, y2)
-    cut_array("via1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05, 0.19, 0.29)
-
-
 def strap(strips, x1, y1, x2, y2):
     """M3 strap over a device row, tied to the given strips' M2 by via2 columns."""
     rect("m3", x1, y1, x2, y2)
     for centre in strips:
         cut_array("via2", centre - 0.095, y1 + 0.05, centre + 0.095, y2 - 0.05, 0.19, 0.29)
-
-
-def via3_between(x1, y1, x2, y2):
-    cut_array("via3", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05, 0.19, 0.29)
 
 
 def tie_dummy(strips, bar, finger_y, reach_x=None):
@@ -171,7 +161,6 @@ slice_x = [k * SLICE for k in range(6)] + [6 * SLICE + CENTRE + k * SLICE for k 
 array_x1, array_x2 = slice_x[0], slice_x[-1] + SLICE
 centre_x = (slice_x[5] + SLICE + slice_x[6]) / 2
 
-tabs = []
 for k, (side, x) in enumerate(zip(SIDES, slice_x)):
     mirror = k >= 6
 
@@ -183,7 +172,7 @@ for k, (side, x) in enumerate(zip(SIDES, slice_x)):
     cs_x1, cs_x2 = x + CS_OFFSET - 0.2, x + CS_OFFSET + 12.95
     strap(cs_strips[0::2], cs_x1, Y_CS + CS_LOW[0], cs_x2, Y_CS + CS_LOW[1])
     strap(cs_strips[1::2], cs_x1, Y_CS + CS_HIGH[0], cs_x2, Y_CS + CS_HIGH[1])
-    gate_to_m2(cs_bar)
+    stack(*cs_bar, "m1", "m2")
 
     # CG1 and CG2 units: even strips on csd, odd strips on the drain
     cg_x = x + (SLICE - CG_OFFSET - 8.14 if mirror else CG_OFFSET)
@@ -191,7 +180,7 @@ for k, (side, x) in enumerate(zip(SIDES, slice_x)):
         cg_strips, cg_bar = finger_unit("nmosHV", cg_x, row_y, **CG, mirror=mirror, m2_w=0.60)
         strap(cg_strips[0::2], cg_x - 0.2, row_y + CG_LOW[0], cg_x + 8.34, row_y + CG_LOW[1])
         strap(cg_strips[1::2], cg_x - 0.2, row_y + CG_HIGH[0], cg_x + 8.34, row_y + CG_HIGH[1])
-        gate_to_m2(cg_bar)
+        stack(*cg_bar, "m1", "m2")
 
     # VSS: CS sources up to the TopMetal1 bus
     stack(cs_x1, Y_CS + CS_LOW[0], cs_x2, Y_CS + CS_LOW[1], "m3", "tm1")
@@ -201,19 +190,18 @@ for k, (side, x) in enumerate(zip(SIDES, slice_x)):
     rect("m4", csd_x1, Y_CS + CS_HIGH[0] + 0.1, csd_x2, Y_CG2 + CG_LOW[1])
     for low, high in [(Y_CS + CS_HIGH[0], Y_CS + CS_HIGH[1]), (Y_CG1 + CG_LOW[0], Y_CG1 + CG_LOW[1]),
                       (Y_CG2 + CG_LOW[0], Y_CG2 + CG_LOW[1])]:
-        via3_between(csd_x1, max(low, Y_CS + CS_HIGH[0] + 0.1), csd_x2, high)
+        stack(csd_x1, max(low, Y_CS + CS_HIGH[0] + 0.1), csd_x2, high, "m3", "m4")
     stack(csd_x1, CSD_BUS[side][0], csd_x2, CSD_BUS[side][1], "m4", "m5")
 
     # drain: both CG drains up to this side's output bus
     out_x1, out_x2 = local(7.3, 10.8)
     rect("m4", out_x1, Y_CG1 + CG_HIGH[0], out_x2, OUT_BUS[side][1])
     for row_y in (Y_CG1, Y_CG2):
-        via3_between(out_x1, row_y + CG_HIGH[0], out_x2, row_y + CG_HIGH[1])
+        stack(out_x1, row_y + CG_HIGH[0], out_x2, row_y + CG_HIGH[1], "m3", "m4")
     stack(out_x1, OUT_BUS[side][0], out_x2, OUT_BUS[side][1], "m4", "tm1")
 
     # gate: down from the CS gate bar to this side's input bus
     tab_x1, tab_x2 = x + SLICE / 2 - 1.5, x + SLICE / 2 + 1.5
-    tabs.append((tab_x1, tab_x2))
     stack(tab_x1, cs_bar[1], tab_x2, cs_bar[3], "m2", "m4")
     rect("m4", tab_x1, IN_BUS[side][0], tab_x2, cs_bar[3])
     stack(tab_x1, IN_BUS[side][0], tab_x2, IN_BUS[side][1], "m4", "tm1")
@@ -241,14 +229,12 @@ replica_strips, replica_bar = finger_unit("nmosHV", centre_x - 0.98, Y_CS, finge
                                           m2_w=0.50)
 strap(replica_strips[0::2], centre_x - 0.98, Y_CS + CS_LOW[0], centre_x + 0.98, Y_CS + CS_LOW[1])
 strap(replica_strips[1:2], centre_x - 0.5, Y_CS + CS_HIGH[0], centre_x + 0.5, Y_CS + CS_HIGH[1])
-gate_to_m2(replica_bar)
-stack(replica_bar[0], replica_bar[1], replica_bar[2], replica_bar[3], "m2", "m3")
 
 # IBCS trunk: replica drain and gate, down to the gate feeds and the replica's capacitor
 TRUNK = (centre_x - 1.0, centre_x + 1.0)
 rect("m4", TRUNK[0], -44.2, TRUNK[1], Y_CS + CS_HIGH[1])
-via3_between(centre_x - 0.5, Y_CS + CS_HIGH[0], centre_x + 0.5, Y_CS + CS_HIGH[1])
-via3_between(replica_bar[0], replica_bar[1], replica_bar[2], replica_bar[3])
+stack(centre_x - 0.5, Y_CS + CS_HIGH[0], centre_x + 0.5, Y_CS + CS_HIGH[1], "m3", "m4")
+stack(*replica_bar, "m1", "m4")
 
 # centre column on the CG rows: one dummy each, tied down to the VSS strap
 dummy_cg = dict(fingers=6, finger_w=10.0, length=0.6)
@@ -256,9 +242,9 @@ for row_y in (Y_CG1, Y_CG2):
     strips, bar = finger_unit("nmosHV", centre_x - 3.09, row_y, **dummy_cg, m2_w=0.60)
     tie_dummy(strips, bar, row_y)
     strap(strips, centre_x - 3.29, row_y + CG_LOW[0], centre_x + 3.29, row_y + CG_HIGH[1])
-    via3_between(centre_x + 2.0, row_y + CG_LOW[0], centre_x + 3.29, row_y + CG_HIGH[1])
+    stack(centre_x + 2.0, row_y + CG_LOW[0], centre_x + 3.29, row_y + CG_HIGH[1], "m3", "m4")
 rect("m4", centre_x + 2.0, Y_CS + CS_LOW[0], centre_x + 3.29, Y_CG2 + CG_HIGH[1])
-via3_between(centre_x + 2.0, Y_CS + CS_LOW[0], centre_x + 3.29, Y_CS + CS_LOW[1])
+stack(centre_x + 2.0, Y_CS + CS_LOW[0], centre_x + 3.29, Y_CS + CS_LOW[1], "m3", "m4")
 
 # dummies where the rows end, tied out to the substrate ties
 for x, reach in ((array_x1 - 0.625 - 1.96, array_x1), (array_x2 + 0.625, array_x2)):
@@ -290,7 +276,7 @@ boundaries = slice_x + [array_x2]
 ICOMP_BAR = (Y_PMOS - 1.7, Y_PMOS - 0.9)
 for side, x in zip("pnnp", pmos_x):
     strips, bar = finger_unit("pmosHV", x, Y_PMOS, **PMOS, gate="above")
-    gate_to_m2(bar)
+    stack(*bar, "m1", "m2")
     rect("m1", x, Y_PMOS - 1.7, x + pmos_width, Y_PMOS)
     ntap(x + 0.3, Y_PMOS - 1.6, x + pmos_width - 0.3, Y_PMOS - 1.1)
     rect("nwell", x - 0.62, Y_PMOS - 2.3, x + pmos_width + 0.62, Y_PMOS + PMOS["finger_w"] + 0.62)
@@ -347,7 +333,7 @@ for strips, bar in ((strips_p, bar_p), (strips_n, bar_n)):
         rect("m1", centre - 0.15, DIODE_Y + 10.0, centre + 0.15, bar[1])
     for centre in strips[0::2]:
         rect("m1", centre - 0.15, DIODE_Y - 0.3, centre + 0.15, DIODE_Y)
-    gate_to_m2(bar)
+    stack(*bar, "m1", "m2")
 rect("m2", bar_p[0], bar_p[1], bar_n[2], bar_p[3])
 
 # guard ring, tied to the VSS strap on both sides and to both bottom plates

@@ -49,7 +49,6 @@ def parse_mos(line):
 
 def merge(lines):
     groups = {}
-    order = []
     kept = []
     for line in lines:
         fields = line.split()
@@ -63,11 +62,10 @@ def merge(lines):
                 drain, source = source, drain
                 sizes["as"], sizes["ad"] = sizes["ad"], sizes["as"]
                 sizes["ps"], sizes["pd"] = sizes["pd"], sizes["ps"]
-            others = tuple(sorted((key, text) for key, text in params.items() if key not in SUMMED))
+            others = tuple(sorted((key, text) for key, text in params.items() if key not in SUMMED + ("ng",)))
             key = (model, drain, gate, source, body, f"{sizes['w']:.4e}", others)
             if key not in groups:
                 groups[key] = {"name": name, "count": 0, **{k: 0.0 for k in SUMMED}}
-                order.append(key)
                 kept.append(key)
             group = groups[key]
             group["count"] += 1
