@@ -133,7 +133,9 @@ First review
        budget left out.
      - minor
      - Added to the CPU table.
-     - the recorded CPU time of a whole CI run (no layout exists yet).
+     - the recorded CPU time of a whole CI run. The layout fault, drawn
+       since, is judged by LVS alone and took 8 s of the 111 CPU minutes of
+       ``.ci/run`` on a clean clone of commit 3a73e42 (README, CPU time).
 
 Second review
 -------------
@@ -242,5 +244,8 @@ first cut's measured figures.
      - The same configuration simulates the extracted cell in place of the
        schematic, so nothing is run twice. The extracted netlist's own cost
        is measured once the cell is drawn.
-     - the README's CPU table, recorded on this schematic run. No cell is
-       drawn yet.
+     - the README's CPU table. With the power cell drawn, drive at tt on the
+       extracted cell took 732 CPU s against 646 on the schematic, once
+       Magic's fingers are merged (39 against 13 CPU s for sparam unmerged),
+       and the whole ``.ci/run`` on a clean clone of commit 3a73e42 took 111
+       CPU minutes.

@@ -85,7 +85,8 @@ extraction moved and every variant tried.
 The power cell's own configuration, `signoff/power_cell.toml`, ends SIGNOFF
 PASS in the same `.ci/run`: DRC, LVS and extraction pass, the planted layout
 fault is caught by LVS, and cell_gain is 11.66 dB at its worst corner (ss_hot,
-limit 11.1 dB), against 11.45 dB on the schematic.
+limit 11.1 dB, extracted), against 11.45 dB on the schematic (`signoff run
+signoff/power_cell.toml` before the cell was drawn, 2026-12-22).
 
 ![Gain and AM-PM against output power, drive at tt](doc/drive_tt.png)
 
@@ -139,8 +140,8 @@ and draws the wiring as straight stripes. `make layout` writes the GDS to
 ![The drawn power cell](doc/power_cell_layout.png)
 
 The picture is drawn by `tools/plot_layout.py` (`make layout-png`) from the GDS
-of `make layout`. The cell is 190 um by 130 um (24,776 um2 by signoff's area
-figure).
+of `make layout`. The cell is 190 um by 130 um (24,776 um2, the area figure of
+the `.ci/run` at commit 3a73e42).
 
 The output devices sit in twelve vertical slices, six a side, in the order
 P N N P P N | N P P N N P, so each side's centroid falls on the centre of the
@@ -176,9 +177,10 @@ same 40 mA, since one side is near cut-off while the other peaks.
 
 The cascode nodes of each side are joined by a Metal5 bus across the CG1 row,
 since netgen would not take six separate cascodes for the schematic's one.
-Magic's extraction (capacitance only) puts the following wiring and junction
-capacitance on each net, summed over the capacitors that touch it. The two
-sides agree within 2.5%:
+Magic's extraction (capacitance only, `make layout` on 2026-12-22 at commit
+1e7c663, whose geometry later commits keep) puts the following wiring and
+junction capacitance on each net, summed over the capacitors that touch it. The
+two sides agree within 2.5%:
 
 | Net | P side (fF) | N side (fF) | Schematic estimate (fF) |
 |---|---|---|---|
