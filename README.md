@@ -303,8 +303,10 @@ every corner.
 The whole of `.ci/run` on a clean clone of commit 3a73e42, with a read-only
 copy of the shared documents beside it and an empty HOME, took 17 minutes 8
 seconds of wall time and 111 CPU minutes (6,660 s) on this machine, and the run
-on commit 1e7c663 before it 17 minutes 44 seconds and 114 CPU minutes. Both
-printed the same results table. That holds
+on commit 1e7c663 before it 17 minutes 44 seconds and 114 CPU minutes. The
+last run, on commit e1c9875 (the layout script simplified, same geometry and
+netlist), took 18 minutes 26 seconds and 120 CPU minutes. All three printed
+the same results table. That holds
 apt, the virtual environment, pytest (100 tests, with the two void-run
 simulations), drawing and extracting the power cell, `signoff run` of
 signoff/pa_driver.toml on the extracted cell (four corners, 20 quiescent
