@@ -1,0 +1,189 @@
+"""Memoryless complex-envelope model of the whole chain, fitted to a stepped CW drive sweep.
+
+Envelopes are in sqrt(mW): a complex envelope x carries the power |x|^2 mW
+(a CW of available input power P has |x| = sqrt(P)). The output envelope is
+
+    y = x G(|x|),    G(r) = a_0 + a_1 r^2 + a_2 r^4 + ... + a_K r^(2K),
+
+an odd polynomial in the envelope (y = sum_k a_k x |x|^(2k)) with complex a_k, so that
+|G| is the AM-AM characteristic (power gain |G|^2) and arg G the AM-PM characteristic.
+The a_k are found by least squares on the complex gain G = sqrt(Pout / Pin) exp(j phi)
+measured at each level of the sweep.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+from .waveforms import MeasurementError
+
+ORDER = 4
+TABLE_HEADER = "pin_dbm,pout_dbm,phase_deg"
+
+
+def dbm_to_envelope(dbm):
+    """Envelope magnitude sqrt(mW) of a CW of this power."""
+    return np.sqrt(10 ** (np.asarray(dbm, dtype=float) / 10))
+
+
+def envelope_to_dbm(magnitude):
+    power = np.abs(np.asarray(magnitude)) ** 2
+    if np.any(power <= 0):
+        raise MeasurementError("zero envelope: no power to express in dBm")
+    return 10 * np.log10(power)
+
+
+def check_table(pin_dbm, pout_dbm, phase_deg, least=3):
+    """A drive table: finite, strictly rising input levels, one output power and phase each."""
+    pin = np.asarray(pin_dbm, dtype=float)
+    pout = np.asarray(pout_dbm, dtype=float)
+    phase = np.asarray(phase_deg, dtype=float)
+    if pin.ndim != 1 or pin.shape != pout.shape or pin.shape != phase.shape:
+        raise MeasurementError("a drive table needs one output power and one phase for each input level")
+    if pin.size < least:
+        raise MeasurementError(f"a drive table needs at least {least} levels, got {pin.size}")
+    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(pout)) and np.all(np.isfinite(phase))):
+        raise MeasurementError("non-finite value in the drive table")
+    if np.any(np.diff(pin) <= 0):
+        raise MeasurementError("input levels of a drive table must rise strictly")
+    return pin, pout, phase
+
+
+def measured_gain(pin_dbm, pout_dbm, phase_deg):
+    """Complex gain at each level, with the phase taken against the first level."""
+    pin, pout, phase = check_table(pin_dbm, pout_dbm, phase_deg)
+    phase = np.unwrap(np.radians(phase))
+    return 10 ** ((pout - pin) / 20) * np.exp(1j * (phase - phase[0]))
+
+
+class EnvelopeModel:
+    """y = x G(|x|) with G(r) = sum_k a_k r^(2k), valid from 0 to r_max (the highest fitted level)."""
+
+    def __init__(self, coefficients, r_max, r_reference):
+        self.coefficients = np.asarray(coefficients, dtype=complex)
+        self.r_max = float(r_max)
+        self.r_reference = float(r_reference)
+
+    @classmethod
+    def fit(cls, pin_dbm, pout_dbm, phase_deg, order=ORDER):
+        """Least squares on the complex gain, with each level weighted by 1/|G| (a relative error)."""
+        pin, pout, phase = check_table(pin_dbm, pout_dbm, phase_deg, least=order + 2)
+        gain = measured_gain(pin, pout, phase)
+        r = dbm_to_envelope(pin)
+        scale = r.max()
+        basis = (r[:, None] / scale) ** (2 * np.arange(order + 1))[None, :]
+        weight = 1 / np.abs(gain)
+        solution, *_ = np.linalg.lstsq(basis * weight[:, None], gain * weight, rcond=None)
+        coefficients = solution / scale ** (2 * np.arange(order + 1))
+        return cls(coefficients, r.max(), r[0])
+
+    def gain(self, r):
+        """G(r): complex gain at envelope magnitude r (sqrt(mW))."""
+        r = np.abs(np.asarray(r, dtype=float))
+        return np.polynomial.polynomial.polyval(r ** 2, self.coefficients)
+
+    def __call__(self, x):
+        """Output envelope of the input envelope x."""
+        x = np.asarray(x, dtype=complex)
+        if np.max(np.abs(x), initial=0) > self.r_max * (1 + 1e-9):
+            raise MeasurementError(
+                f"input envelope {envelope_to_dbm(np.max(np.abs(x))):.2f} dBm lies beyond the fitted "
+                f"{envelope_to_dbm(self.r_max):.2f} dBm")
+        return x * self.gain(np.abs(x))
+
+    def am_am_db(self, pin_dbm):
+        return 20 * np.log10(np.abs(self.gain(dbm_to_envelope(pin_dbm))))
+
+    def am_pm_deg(self, pin_dbm):
+        """Phase of G against its value at the reference (first fitted) level."""
+        return np.degrees(np.angle(self.gain(dbm_to_envelope(pin_dbm)) / self.gain(self.r_reference)))
+
+    def p1db(self, drop_db=1.0, points=4001):
+        """(input, output) dBm where |G| has fallen drop_db below its value at the reference level.
+
+        Found on a fine grid of input power up to the highest fitted level and refined linearly,
+        as the sweep's own compression point is.
+        """
+        pin = np.linspace(envelope_to_dbm(self.r_reference), envelope_to_dbm(self.r_max), points)
+        gain = self.am_am_db(pin)
+        mark = gain[0] - drop_db
+        below = np.nonzero(gain < mark)[0]
+        if below.size == 0:
+            raise MeasurementError(f"the model's gain never falls {drop_db} dB within its fitted range")
+        after = below[0]
+        before = after - 1
+        share = (gain[before] - mark) / (gain[before] - gain[after])
+        pin_point = pin[before] + share * (pin[after] - pin[before])
+        return float(pin_point), float(pin_point + mark)
+
+
+def two_tone(model, tone_envelope, samples=512):
+    """Two tones of envelope amplitude tone_envelope each, at -spacing/2 and +spacing/2.
+
+    One period of the two-tone envelope holds bins at multiples of half the spacing:
+    the tones sit in bins +-1 and the third-order products in bins +-3. Returns the
+    output powers (dBm) of the lower and upper tone and of the lower and upper IM3 product.
+    """
+    if samples < 16 or samples % 2:
+        raise MeasurementError("two_tone needs an even number of at least 16 samples")
+    phase = 2 * np.pi * np.arange(samples) / samples
+    x = tone_envelope * (np.exp(-1j * phase) + np.exp(1j * phase))
+    spectrum = np.fft.fft(model(x)) / samples
+    tones = envelope_to_dbm(spectrum[[-1, 1]])
+    products = envelope_to_dbm(spectrum[[-3, 3]])
+    return tones, products
+
+
+def im3_dbc(model, total_output_dbm, iterations=60):
+    """Worse IM3 product against the weaker tone when both tones together give total_output_dbm.
+
+    The tone amplitude is found by bisection on the model's own total output, which rises
+    monotonically up to compression.
+    """
+    def total(amplitude):
+        tones, _ = two_tone(model, amplitude)
+        return 10 * np.log10(np.sum(10 ** (tones / 10)))
+
+    low, high = 1e-6 * model.r_max, model.r_max / 2
+    if total(high) < total_output_dbm:
+        raise MeasurementError(f"two tones within the fitted range never give {total_output_dbm:.2f} dBm in total")
+    if total(low) > total_output_dbm:
+        raise MeasurementError(f"{total_output_dbm:.2f} dBm in total lies below the model's smallest tone")
+    for _ in range(iterations):
+        middle = np.sqrt(low * high)
+        if total(middle) < total_output_dbm:
+            low = middle
+        else:
+            high = middle
+    tones, products = two_tone(model, np.sqrt(low * high))
+    return float(np.max(products) - np.min(tones)), tones, products
+
+
+def write_table(path, pin_dbm, pout_dbm, phase_deg, note):
+    """The drive table that a model is fitted to, as CSV with a comment line saying what made it."""
+    pin, pout, phase = check_table(pin_dbm, pout_dbm, phase_deg)
+    rows = "\n".join(f"{a:.4f},{b:.6f},{c:.5f}" for a, b, c in zip(pin, pout, phase))
+    Path(path).write_text(f"# {note}\n{TABLE_HEADER}\n{rows}\n")
+
+
+def read_table(path):
+    """(pin_dbm, pout_dbm, phase_deg) from a table that write_table wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such drive table")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].replace(" ", "") != TABLE_HEADER:
+        raise MeasurementError(f"{path}: the first line is not the header {TABLE_HEADER}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != 3:
+            raise MeasurementError(f"{path}: row {number} has {len(fields)} fields, not 3")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}: row {number} is not numbers: {line[:60]!r}") from None
+    if not rows:
+        raise MeasurementError(f"{path}: the table has no rows")
+    table = np.array(rows)
+    return check_table(table[:, 0], table[:, 1], table[:, 2])

@@ -1,0 +1,92 @@
+import numpy as np
+import pytest
+
+from padriver.envelope import EnvelopeModel, im3_dbc, read_table, two_tone, write_table
+from padriver.waveforms import MeasurementError
+
+
+def rapp_table(gain_db=25.0, psat_dbm=17.0, smooth=2.0, phase_slope=0.0, pin=None):
+    """Rapp AM-AM with an AM-PM of phase_slope degrees per mW of output."""
+    pin = np.arange(-30.0, -1.9, 1.0) if pin is None else pin
+    linear = 10 ** ((pin + gain_db) / 10)
+    psat = 10 ** (psat_dbm / 10)
+    pout_mw = linear / (1 + (linear / psat) ** smooth) ** (1 / smooth)
+    return pin, 10 * np.log10(pout_mw), phase_slope * pout_mw
+
+
+def rapp_p1db(gain_db=25.0, psat_dbm=17.0, smooth=2.0):
+    """Closed form: (1 + u^s)^(-1/(2s)) = 10^(-1/20) with u the linear output over Psat."""
+    u = (10 ** (smooth / 10) - 1) ** (1 / smooth)
+    return psat_dbm + 10 * np.log10(u) - 1.0
+
+
+def test_p1db_of_a_rapp_characteristic():
+    model = EnvelopeModel.fit(*rapp_table(), order=6)
+    _, pout_point = model.p1db()
+    assert pout_point == pytest.approx(rapp_p1db(), abs=0.1)
+
+
+def test_am_pm_follows_the_table():
+    pin, pout, phase = rapp_table(phase_slope=0.05)
+    model = EnvelopeModel.fit(pin, pout, phase, order=6)
+    assert model.am_pm_deg(pin[-3]) == pytest.approx(phase[-3] - phase[0], abs=0.05)
+
+
+def test_cubic_two_tone_im3_in_closed_form():
+    """y = a1 x + a3 x|x|^2: tones a1 A + 3 a3 A^3, products a3 A^3."""
+    a1, a3 = 10.0 * np.exp(0.3j), -4.0 * np.exp(-0.2j)
+    model = EnvelopeModel([a1, a3], r_max=1.0, r_reference=0.01)
+    amplitude = 0.1
+    tones, products = two_tone(model, amplitude)
+    expected = 20 * np.log10(abs(a3 * amplitude ** 3) / abs(a1 * amplitude + 3 * a3 * amplitude ** 3))
+    assert products - tones == pytest.approx([expected, expected], abs=1e-6)
+
+
+def test_im3_meets_its_total_output():
+    a1, a3 = 10.0, -4.0
+    model = EnvelopeModel([a1, a3], r_max=1.0, r_reference=0.01)
+    worst, tones, _ = im3_dbc(model, 5.0)
+    assert 10 * np.log10(np.sum(10 ** (tones / 10))) == pytest.approx(5.0, abs=1e-6)
+    tone = np.sqrt(10 ** (tones[0] / 10))
+    amplitude = min(root.real for root in np.roots([3 * a3, 0, a1, -tone]) if abs(root.imag) < 1e-12 and root.real > 0)
+    expected = 20 * np.log10(abs(a3) * amplitude ** 3 / tone)
+    assert worst == pytest.approx(expected, abs=1e-4)
+
+
+def test_fit_needs_more_levels_than_coefficients():
+    pin, pout, phase = rapp_table()
+    with pytest.raises(MeasurementError, match="at least"):
+        EnvelopeModel.fit(pin[:5], pout[:5], phase[:5], order=4)
+
+
+def test_input_beyond_the_fitted_range_is_refused():
+    model = EnvelopeModel.fit(*rapp_table(), order=4)
+    with pytest.raises(MeasurementError, match="beyond"):
+        model(np.array([2 * model.r_max]))
+
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "sweep.csv"
+    pin, pout, phase = rapp_table()
+    write_table(path, pin, pout, phase, "test table")
+    again = read_table(path)
+    assert np.allclose(again[0], pin) and np.allclose(again[1], pout, atol=1e-5)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such drive table"):
+        read_table(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("body, message", [
+    ("pin_dbm,pout_dbm,phase_deg\n-20,5,1\n-18,7\n-16,9,1\n", "fields"),
+    ("pin_dbm,pout_dbm,phase_deg\n-20,5,1\n-18,seven,1\n-16,9,1\n", "not numbers"),
+    ("pin_dbm,pout_dbm,phase_deg\n-20,5,1\n-22,7,1\n-16,9,1\n", "rise strictly"),
+    ("pin,pout\n-20,5\n", "header"),
+    ("pin_dbm,pout_dbm,phase_deg\n", "no rows"),
+])
+def test_garbled_table_fails(tmp_path, body, message):
+    path = tmp_path / "sweep.csv"
+    path.write_text(body)
+    with pytest.raises(MeasurementError, match=message):
+        read_table(path)
