@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := drive band sparam startup ringing quiescent
+BENCHES := drive band sparam startup ringing quiescent model
 CORNER ?= tt
 
 .PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png
@@ -21,14 +21,17 @@ $(PYTHON): pyproject.toml
 
 venv: $(PYTHON)
 
-# every bench at tt, then the results table; signoff sim exits 1 on a missed row too,
-# so every bench runs and the ones that did not end cleanly are named at the end
+# every bench at tt side by side, one ngspice at a time each, then the results
+# table; signoff sim exits 1 on a missed row too, so -k lets every bench finish
+# and the ones that did not end cleanly are named at the end
 sim: $(PYTHON) layout
-	@missed=""; for bench in $(BENCHES); do \
-	  signoff sim signoff/pa_driver.toml $$bench --corner tt || missed="$$missed $$bench"; \
-	done; \
+	@rm -f build/sim-missed; \
+	$(MAKE) --no-print-directory -k -j$(words $(BENCHES)) $(addprefix sim-,$(BENCHES)); \
 	$(PYTHON) tools/results_table.py build/signoff || exit 1; \
-	if [ -n "$$missed" ]; then echo "sim: a row missed or a run failed in:$$missed (see above)"; exit 1; fi
+	if [ -s build/sim-missed ]; then echo "sim: a row missed or a run failed in:$$(cat build/sim-missed) (see above)"; exit 1; fi
+
+sim-%:
+	@signoff sim signoff/pa_driver.toml $* --corner tt -j 1 || { echo " $*" >> build/sim-missed; exit 1; }
 
 bench: $(PYTHON) layout
 	@test -n "$(BENCH)" || { echo "usage: make bench BENCH=drive CORNER=tt"; exit 2; }

@@ -134,11 +134,10 @@ def two_tone(model, tone_envelope, samples=512):
     return tones, products
 
 
-def im3_dbc(model, total_output_dbm, iterations=60):
-    """Worse IM3 product against the weaker tone when both tones together give total_output_dbm.
+def two_tone_drive(model, total_output_dbm, iterations=60):
+    """Envelope amplitude of each tone for which both tones together give total_output_dbm.
 
-    The tone amplitude is found by bisection on the model's own total output, which rises
-    monotonically up to compression.
+    Found by bisection on the model's own total output, which rises monotonically up to compression.
     """
     def total(amplitude):
         tones, _ = two_tone(model, amplitude)
@@ -155,7 +154,12 @@ def im3_dbc(model, total_output_dbm, iterations=60):
             low = middle
         else:
             high = middle
-    tones, products = two_tone(model, np.sqrt(low * high))
+    return float(np.sqrt(low * high))
+
+
+def im3_dbc(model, total_output_dbm):
+    """Worse IM3 product against the weaker tone when both tones together give total_output_dbm."""
+    tones, products = two_tone(model, two_tone_drive(model, total_output_dbm))
     return float(np.max(products) - np.min(tones)), tones, products
 
 

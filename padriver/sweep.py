@@ -40,7 +40,7 @@ class Level:
         # differential phasors along the chain, for the stage figures of the benches that save them
         self.stages = {}
         for name, (positive, negative) in STAGES.items():
-            if positive in waves or negative in waves:
+            if positive in waves and negative in waves:
                 signal = column(waves, positive) - column(waves, negative)
                 self.stages[name] = fundamental.phasor(time, signal, frequency, stop - PERIODS * period, PERIODS)
 
@@ -73,6 +73,14 @@ def split_levels(waves, selector, threshold, frequencies):
     if len(low) < 3 or len(high) < 3:
         raise MeasurementError(f"found {len(low)} and {len(high)} levels in the two sweeps")
     return low, high
+
+
+def single_levels(waves, frequency):
+    """Levels of a bench that runs one sweep."""
+    found = [item for item in levels.plateaus(waves["time"], column(waves, "v(ampctl)"), 20e-9) if item[2] > 0]
+    if len(found) < 3:
+        raise MeasurementError(f"found {len(found)} levels in the sweep")
+    return [Level(waves, start, stop, amplitude, frequency) for start, stop, amplitude in found]
 
 
 def compress(sweep):
