@@ -11,7 +11,8 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := drive band sparam startup ringing quiescent
 CORNER ?= tt
 
-.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png
+.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png \
+	touchstone
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -124,3 +125,19 @@ build/crossings/%/sparam.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
 	@cd $(CROSSING_CHAIN) && signoff sim signoff/pa_driver.toml sparam --corner $* -j 1 --out build/sparam_$* \
 	  > $(CURDIR)/$@ 2>&1; \
 	  status=$$?; grep '^sparam' $(CURDIR)/$@; exit $$status
+
+# Touchstone files of the sparam bench at the corners of the limits file, split and tied,
+# two runs at a time and kept out of CI; one log a run in build/touchstone
+LIMIT_CORNERS := tt ss_hot ss_cold ff_cold
+
+touchstone: $(PYTHON) layout
+	rm -rf build/touchstone
+	$(MAKE) --no-print-directory -k -j2 $(LIMIT_CORNERS:%=build/touchstone/%.log)
+	$(PYTHON) tools/touchstone.py $(foreach corner,$(LIMIT_CORNERS),build/touchstone/$(corner)/spec/sparam/$(corner)) \
+	  --out build/touchstone
+
+build/touchstone/%.log:
+	@mkdir -p $(@D)
+	@echo "== sparam at $*"
+	@signoff sim signoff/pa_driver.toml sparam --corner $* --samples 0 -j 1 --out build/touchstone/$* > $@ 2>&1 \
+	  || { tail -n 20 $@; exit 1; }
