@@ -12,7 +12,7 @@ BENCHES := drive band sparam startup ringing quiescent
 CORNER ?= tt
 
 .PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png \
-	touchstone
+	touchstone sparams-png
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -141,3 +141,7 @@ build/touchstone/%.log:
 	@echo "== sparam at $*"
 	@signoff sim signoff/pa_driver.toml sparam --corner $* --samples 0 -j 1 --out build/touchstone/$* > $@ 2>&1 \
 	  || { tail -n 20 $@; exit 1; }
+
+# the datasheet's plot of the Touchstone files above
+sparams-png: $(PYTHON)
+	$(PYTHON) tools/plot_sparams.py build/touchstone doc/sparams.png --corners $(LIMIT_CORNERS)
