@@ -12,7 +12,7 @@ BENCHES := drive band sparam startup ringing quiescent
 CORNER ?= tt
 
 .PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png \
-	touchstone sparams-png
+	touchstone sparams-png drive-png
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -145,3 +145,11 @@ build/touchstone/%.log:
 # the datasheet's plot of the Touchstone files above
 sparams-png: $(PYTHON)
 	$(PYTHON) tools/plot_sparams.py build/touchstone doc/sparams.png --corners $(LIMIT_CORNERS)
+
+# the datasheet's drive plots, at tt and the four corners, from the drive runs
+# that make signoff leaves; DRIVE_RUNS=... draws those of another run
+DRIVE_RUNS ?= build/signoff/pa_driver/spec/drive
+
+drive-png: $(PYTHON)
+	$(PYTHON) tools/plot_drive.py $(DRIVE_RUNS)/tt --modes split tied --out doc/drive_tt.png
+	$(PYTHON) tools/plot_drive.py $(LIMIT_CORNERS:%=$(DRIVE_RUNS)/%) --modes split --out doc/drive_corners.png
