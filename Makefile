@@ -11,7 +11,8 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := drive band sparam startup ringing quiescent model
 CORNER ?= tt
 
-.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png
+.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png \
+	touchstone sparams-png drive-png
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -127,3 +128,31 @@ build/crossings/%/sparam.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
 	@cd $(CROSSING_CHAIN) && signoff sim signoff/pa_driver.toml sparam --corner $* -j 1 --out build/sparam_$* \
 	  > $(CURDIR)/$@ 2>&1; \
 	  status=$$?; grep '^sparam' $(CURDIR)/$@; exit $$status
+
+# Touchstone files of the sparam bench at the corners of the limits file, split and tied,
+# two runs at a time and kept out of CI; one log a run in build/touchstone
+LIMIT_CORNERS := tt ss_hot ss_cold ff_cold
+
+touchstone: $(PYTHON) layout
+	rm -rf build/touchstone
+	$(MAKE) --no-print-directory -k -j2 $(LIMIT_CORNERS:%=build/touchstone/%.log)
+	$(PYTHON) tools/touchstone.py $(foreach corner,$(LIMIT_CORNERS),build/touchstone/$(corner)/spec/sparam/$(corner)) \
+	  --out build/touchstone
+
+build/touchstone/%.log:
+	@mkdir -p $(@D)
+	@echo "== sparam at $*"
+	@signoff sim signoff/pa_driver.toml sparam --corner $* --samples 0 -j 1 --out build/touchstone/$* > $@ 2>&1 \
+	  || { tail -n 20 $@; exit 1; }
+
+# the datasheet's plot of the Touchstone files above
+sparams-png: $(PYTHON)
+	$(PYTHON) tools/plot_sparams.py build/touchstone doc/sparams.png --corners $(LIMIT_CORNERS)
+
+# the datasheet's drive plots, at tt and the four corners, from the drive runs
+# that make signoff leaves; DRIVE_RUNS=... draws those of another run
+DRIVE_RUNS ?= build/signoff/pa_driver/spec/drive
+
+drive-png: $(PYTHON)
+	$(PYTHON) tools/plot_drive.py $(DRIVE_RUNS)/tt --modes split tied --out doc/drive_tt.png
+	$(PYTHON) tools/plot_drive.py $(LIMIT_CORNERS:%=$(DRIVE_RUNS)/%) --modes split --out doc/drive_corners.png
