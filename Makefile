@@ -11,7 +11,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := drive band sparam startup ringing quiescent
 CORNER ?= tt
 
-.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png
+.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png ofdm
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -124,3 +124,22 @@ build/crossings/%/sparam.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
 	@cd $(CROSSING_CHAIN) && signoff sim signoff/pa_driver.toml sparam --corner $* -j 1 --out build/sparam_$* \
 	  > $(CURDIR)/$@ 2>&1; \
 	  status=$$?; grep '^sparam' $(CURDIR)/$@; exit $$status
+
+# the 802.11ah OFDM record through the envelope model, from the model bench's own
+# drive table at each corner, two runs at a time and kept out of CI. A failed or
+# missed model run is named at the end; the record still needs every table.
+OFDM_CORNERS := tt ss_hot ss_cold ff_cold
+
+ofdm: $(PYTHON) layout
+	rm -rf build/ofdm
+	@$(MAKE) --no-print-directory -k -j2 $(foreach corner,$(OFDM_CORNERS),build/ofdm/$(corner).log); \
+	  status=$$?; \
+	  $(PYTHON) tools/ofdm_record.py $(foreach corner,$(OFDM_CORNERS),--table $(corner)=build/ofdm/$(corner)/spec/model/$(corner)/sweep.csv) \
+	    --out build/ofdm --plot doc/ofdm_spectrum.png || exit 1; \
+	  if [ $$status -ne 0 ]; then echo "ofdm: a model run failed or missed a row (see build/ofdm/CORNER.log)"; exit 1; fi
+
+build/ofdm/%.log:
+	@mkdir -p $(@D)
+	@echo "== model at $*"
+	@signoff sim signoff/pa_driver.toml model --corner $* --samples 0 -j 1 --out build/ofdm/$* > $@ 2>&1; \
+	  status=$$?; tail -n 8 $@; exit $$status
