@@ -12,7 +12,7 @@ BENCHES := drive band sparam startup ringing quiescent model
 CORNER ?= tt
 
 .PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png \
-	touchstone sparams-png drive-png
+	touchstone sparams-png drive-png ofdm
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -156,3 +156,21 @@ DRIVE_RUNS ?= build/signoff/pa_driver/spec/drive
 drive-png: $(PYTHON)
 	$(PYTHON) tools/plot_drive.py $(DRIVE_RUNS)/tt --modes split tied --out doc/drive_tt.png
 	$(PYTHON) tools/plot_drive.py $(LIMIT_CORNERS:%=$(DRIVE_RUNS)/%) --modes split --out doc/drive_corners.png
+
+# the 802.11ah OFDM record through the envelope model, from the model bench's own
+# drive table at each corner, two runs at a time and kept out of CI. A failed or
+# missed model run is named at the end; the record still needs every table.
+
+ofdm: $(PYTHON) layout
+	rm -rf build/ofdm
+	@$(MAKE) --no-print-directory -k -j2 $(foreach corner,$(LIMIT_CORNERS),build/ofdm/$(corner).log); \
+	  status=$$?; \
+	  $(PYTHON) tools/ofdm_record.py $(foreach corner,$(LIMIT_CORNERS),--table $(corner)=build/ofdm/$(corner)/spec/model/$(corner)/sweep.csv) \
+	    --out build/ofdm --plot doc/ofdm_spectrum.png || exit 1; \
+	  if [ $$status -ne 0 ]; then echo "ofdm: a model run failed or missed a row (see build/ofdm/CORNER.log)"; exit 1; fi
+
+build/ofdm/%.log:
+	@mkdir -p $(@D)
+	@echo "== model at $*"
+	@signoff sim signoff/pa_driver.toml model --corner $* --samples 0 -j 1 --out build/ofdm/$* > $@ 2>&1; \
+	  status=$$?; tail -n 8 $@; exit $$status
