@@ -22,8 +22,12 @@ def schedule():
 
 
 def model_schedule():
-    """Levels of the model bench: 2 dB steps up to -10 dBm, then 1 dB steps to 3 dB past the slowest P1dB."""
-    return np.concatenate((np.arange(-20.0, -10.5, 2.0), np.arange(-10.0, -2.9, 1.0)))
+    """Levels of the model bench, an odd count so that every other level ends on the last.
+
+    The low levels fix the gain's slope in input power, which sets the two-tone IM3 at 10 dB
+    below P1dB; 1 dB steps then run to 3 dB past the slowest corner's P1dB.
+    """
+    return np.concatenate(([-34.0, -30.0, -26.0, -23.0], np.arange(-20.0, -10.5, 2.0), np.arange(-10.0, -2.9, 1.0)))
 
 
 def amplitude(dbm):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from padriver import compression, envelope, post
-from padriver.sweep import compress, single_levels, verify_lead_in
+from padriver.sweep import single_levels, verify_lead_in
 from padriver.waveforms import MeasurementError, read_wrdata
 
 FREQUENCY = 850e6
@@ -64,17 +64,24 @@ def measure():
     sweep = single_levels(waves, FREQUENCY)
     verify_lead_in(waves, sweep)
 
-    pin, pout, phase, _, p1db_sweep = compress(sweep)
+    pin, pout, phase = (np.array(values) for values in zip(*((level.pin_dbm, level.pout_dbm, level.phase_deg) for level in sweep)))
     envelope.write_table(folder / "sweep.csv", pin, pout, phase,
                          f"model bench at {os.environ.get('SIGNOFF_CORNER', '?')}, CG biases split")
+    if pin.size % 2 == 0:
+        raise MeasurementError(f"the sweep has {pin.size} levels; every other level must end on the last")
+    counted = pin >= envelope.REFERENCE_DBM - 0.01
+    if abs(pin[counted][0] - envelope.REFERENCE_DBM) > 0.01:
+        raise MeasurementError(f"the sweep has no level at {envelope.REFERENCE_DBM:g} dBm, P1dB's reference")
+    _, p1db_sweep = compression.compression_point(pin[counted], pout[counted])
 
-    # fitted on every other level, judged on all of them
-    model = envelope.EnvelopeModel.fit(pin[::2], pout[::2], phase[::2])
+    # the model takes every other level and is judged on all of them
+    model = envelope.EnvelopeModel(pin[::2], pout[::2], phase[::2])
     _, p1db_model = model.p1db()
-    fitted = model(envelope.dbm_to_envelope(pin))
-    gain_error = envelope.envelope_to_dbm(fitted) - pout
-    phase_error = np.degrees(np.angle(fitted * np.exp(-1j * np.radians(phase - phase[0]))))
+    gain = model.gain(envelope.dbm_to_envelope(pin))
+    measured = envelope.measured_gain(pin, pout, phase)
     held = np.arange(pin.size) % 2 == 1
+    gain_error = 20 * np.log10(np.abs(gain[held] / measured[held]))
+    phase_error = np.degrees(np.angle(gain[held] / measured[held]))
 
     im3, tones, _ = envelope.im3_dbc(model, p1db_sweep - 10)
     tone_in = envelope.envelope_to_dbm(envelope.two_tone_drive(model, p1db_sweep - 10))
@@ -85,10 +92,9 @@ def measure():
     post.emit("im3_dbc", im3)
     post.emit("im3_tone_out_dbm", tones.min())
     post.emit("im3_tone_in_dbm", tone_in)
-    post.emit("gain_db", pout[0] - pin[0])
-    post.emit("ampm_sweep_deg", compression.am_pm(pin, phase, compression.compression_point(pin, pout)[0]))
-    post.emit("model_gain_error_db", np.max(np.abs(gain_error[held])))
-    post.emit("model_phase_error_deg", np.max(np.abs(phase_error[held])))
+    post.emit("gain_db", pout[counted][0] - pin[counted][0])
+    post.emit("model_gain_error_db", np.max(np.abs(gain_error)))
+    post.emit("model_phase_error_deg", np.max(np.abs(phase_error)))
 
 
 if __name__ == "__main__":

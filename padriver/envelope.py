@@ -1,14 +1,16 @@
-"""Memoryless complex-envelope model of the whole chain, fitted to a stepped CW drive sweep.
+"""Memoryless complex-envelope model of the whole chain, taken from a stepped CW drive table.
 
 Envelopes are in sqrt(mW): a complex envelope x carries the power |x|^2 mW
 (a CW of available input power P has |x| = sqrt(P)). The output envelope is
 
-    y = x G(|x|),    G(r) = a_0 + a_1 r^2 + a_2 r^4 + ... + a_K r^(2K),
+    y = x G(|x|^2),
 
-an odd polynomial in the envelope (y = sum_k a_k x |x|^(2k)) with complex a_k, so that
-|G| is the AM-AM characteristic (power gain |G|^2) and arg G the AM-PM characteristic.
-The a_k are found by least squares on the complex gain G = sqrt(Pout / Pin) exp(j phi)
-measured at each level of the sweep.
+where G(P) is the complex gain at input power P, |G| the AM-AM and arg G the AM-PM
+characteristic. The table gives G_k = sqrt(Pout_k / Pin_k) exp(j (phi_k - phi_ref)) at
+each level P_k. Between levels, G follows a monotone piecewise-cubic (Fritsch-Carlson)
+curve in P, for its real and imaginary parts each. Below the first level it follows the
+first interval's straight line, since a smooth characteristic is linear in P near zero
+(y = a1 x + a3 x|x|^2 + ...). Above the last level the model is undefined and refuses.
 """
 
 from pathlib import Path
@@ -17,8 +19,8 @@ import numpy as np
 
 from .waveforms import MeasurementError
 
-ORDER = 4
 TABLE_HEADER = "pin_dbm,pout_dbm,phase_deg"
+REFERENCE_DBM = -20.0
 
 
 def dbm_to_envelope(dbm):
@@ -56,60 +58,76 @@ def measured_gain(pin_dbm, pout_dbm, phase_deg):
     return 10 ** ((pout - pin) / 20) * np.exp(1j * (phase - phase[0]))
 
 
+def monotone_slopes(x, y):
+    """Fritsch-Carlson slopes: a weighted harmonic mean inside, zero at a local extremum."""
+    step = np.diff(x)
+    secant = np.diff(y) / step
+    slopes = np.zeros_like(y)
+    slopes[0], slopes[-1] = secant[0], secant[-1]
+    for k in range(1, x.size - 1):
+        if secant[k - 1] * secant[k] > 0:
+            left, right = 2 * step[k] + step[k - 1], step[k] + 2 * step[k - 1]
+            slopes[k] = (left + right) / (left / secant[k - 1] + right / secant[k])
+    return slopes
+
+
+def hermite(x, y, slopes, at):
+    """Cubic Hermite curve through (x, y) with the given slopes, evaluated at `at` inside [x0, xN]."""
+    k = np.clip(np.searchsorted(x, at) - 1, 0, x.size - 2)
+    step = x[k + 1] - x[k]
+    t = (at - x[k]) / step
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * step * slopes[k]
+            + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * step * slopes[k + 1])
+
+
 class EnvelopeModel:
-    """y = x G(|x|) with G(r) = sum_k a_k r^(2k), valid from 0 to r_max (the highest fitted level)."""
+    """y = x G(|x|^2), with G interpolated in input power P from a drive table."""
 
-    def __init__(self, coefficients, r_max, r_reference):
-        self.coefficients = np.asarray(coefficients, dtype=complex)
-        self.r_max = float(r_max)
-        self.r_reference = float(r_reference)
-
-    @classmethod
-    def fit(cls, pin_dbm, pout_dbm, phase_deg, order=ORDER):
-        """Least squares on the complex gain, with each level weighted by 1/|G| (a relative error)."""
-        pin, pout, phase = check_table(pin_dbm, pout_dbm, phase_deg, least=order + 2)
-        gain = measured_gain(pin, pout, phase)
-        r = dbm_to_envelope(pin)
-        scale = r.max()
-        basis = (r[:, None] / scale) ** (2 * np.arange(order + 1))[None, :]
-        weight = 1 / np.abs(gain)
-        solution, *_ = np.linalg.lstsq(basis * weight[:, None], gain * weight, rcond=None)
-        coefficients = solution / scale ** (2 * np.arange(order + 1))
-        return cls(coefficients, r.max(), r[0])
+    def __init__(self, pin_dbm, pout_dbm, phase_deg):
+        pin, pout, phase = check_table(pin_dbm, pout_dbm, phase_deg)
+        self.power = 10 ** (pin / 10)
+        self.table = measured_gain(pin, pout, phase)
+        self.slopes = [monotone_slopes(self.power, part) for part in (self.table.real, self.table.imag)]
+        self.r_min = float(np.sqrt(self.power[0]))
+        self.r_max = float(np.sqrt(self.power[-1]))
 
     def gain(self, r):
-        """G(r): complex gain at envelope magnitude r (sqrt(mW))."""
-        r = np.abs(np.asarray(r, dtype=float))
-        return np.polynomial.polynomial.polyval(r ** 2, self.coefficients)
+        """G(r^2): complex gain at envelope magnitude r (sqrt(mW)), r up to r_max."""
+        power = np.abs(np.asarray(r, dtype=float)) ** 2
+        if np.max(power, initial=0) > self.power[-1] * (1 + 1e-9):
+            raise MeasurementError(
+                f"input envelope {envelope_to_dbm(np.sqrt(np.max(power))):.2f} dBm lies beyond the "
+                f"table's last level, {envelope_to_dbm(self.r_max):.2f} dBm")
+        first = self.table[0] + (power - self.power[0]) * (self.table[1] - self.table[0]) / (self.power[1] - self.power[0])
+        inside = hermite(self.power, self.table.real, self.slopes[0], power) \
+            + 1j * hermite(self.power, self.table.imag, self.slopes[1], power)
+        return np.where(power < self.power[0], first, inside)
 
     def __call__(self, x):
         """Output envelope of the input envelope x."""
         x = np.asarray(x, dtype=complex)
-        if np.max(np.abs(x), initial=0) > self.r_max * (1 + 1e-9):
-            raise MeasurementError(
-                f"input envelope {envelope_to_dbm(np.max(np.abs(x))):.2f} dBm lies beyond the fitted "
-                f"{envelope_to_dbm(self.r_max):.2f} dBm")
         return x * self.gain(np.abs(x))
 
     def am_am_db(self, pin_dbm):
         return 20 * np.log10(np.abs(self.gain(dbm_to_envelope(pin_dbm))))
 
-    def am_pm_deg(self, pin_dbm):
-        """Phase of G against its value at the reference (first fitted) level."""
-        return np.degrees(np.angle(self.gain(dbm_to_envelope(pin_dbm)) / self.gain(self.r_reference)))
+    def am_pm_deg(self, pin_dbm, reference_dbm=REFERENCE_DBM):
+        """Phase of G against its value at the reference level."""
+        gain = self.gain(dbm_to_envelope(pin_dbm)) / self.gain(dbm_to_envelope(reference_dbm))
+        return np.degrees(np.angle(gain))
 
-    def p1db(self, drop_db=1.0, points=4001):
+    def p1db(self, drop_db=1.0, reference_dbm=REFERENCE_DBM, points=4001):
         """(input, output) dBm where |G| has fallen drop_db below its value at the reference level.
 
-        Found on a fine grid of input power up to the highest fitted level and refined linearly,
-        as the sweep's own compression point is.
+        Found on a fine grid of input power from the reference to the last level and refined
+        linearly, as the sweep's own compression point is.
         """
-        pin = np.linspace(envelope_to_dbm(self.r_reference), envelope_to_dbm(self.r_max), points)
+        pin = np.linspace(reference_dbm, envelope_to_dbm(self.r_max), points)
         gain = self.am_am_db(pin)
         mark = gain[0] - drop_db
         below = np.nonzero(gain < mark)[0]
         if below.size == 0:
-            raise MeasurementError(f"the model's gain never falls {drop_db} dB within its fitted range")
+            raise MeasurementError(f"the model's gain never falls {drop_db} dB within its table")
         after = below[0]
         before = after - 1
         share = (gain[before] - mark) / (gain[before] - gain[after])
@@ -143,7 +161,7 @@ def two_tone_drive(model, total_output_dbm, iterations=60):
         tones, _ = two_tone(model, amplitude)
         return 10 * np.log10(np.sum(10 ** (tones / 10)))
 
-    low, high = 1e-6 * model.r_max, model.r_max / 2
+    low, high = 1e-3 * model.r_min, model.r_max / 2
     if total(high) < total_output_dbm:
         raise MeasurementError(f"two tones within the fitted range never give {total_output_dbm:.2f} dBm in total")
     if total(low) > total_output_dbm:

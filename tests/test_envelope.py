@@ -20,22 +20,35 @@ def rapp_p1db(gain_db=25.0, psat_dbm=17.0, smooth=2.0):
     return psat_dbm + 10 * np.log10(u) - 1.0
 
 
+def cubic_table(a1, a3, pin=None):
+    """Levels of y = a1 x + a3 x|x|^2, whose gain a1 + a3 P is a straight line in input power P."""
+    pin = np.arange(-30.0, 0.1, 2.0) if pin is None else pin
+    gain = a1 + a3 * 10 ** (pin / 10)
+    return pin, pin + 20 * np.log10(np.abs(gain)), np.degrees(np.angle(gain))
+
+
 def test_p1db_of_a_rapp_characteristic():
-    model = EnvelopeModel.fit(*rapp_table(), order=6)
+    model = EnvelopeModel(*rapp_table(pin=np.arange(-20.0, -1.9, 2.0)))
     _, pout_point = model.p1db()
-    assert pout_point == pytest.approx(rapp_p1db(), abs=0.1)
+    assert pout_point == pytest.approx(rapp_p1db(), abs=0.05)
 
 
-def test_am_pm_follows_the_table():
+def test_am_pm_between_levels():
     pin, pout, phase = rapp_table(phase_slope=0.05)
-    model = EnvelopeModel.fit(pin, pout, phase, order=6)
-    assert model.am_pm_deg(pin[-3]) == pytest.approx(phase[-3] - phase[0], abs=0.05)
+    model = EnvelopeModel(pin[::2], pout[::2], phase[::2])
+    assert model.am_pm_deg(pin[-2], reference_dbm=pin[0]) == pytest.approx(phase[-2] - phase[0], abs=0.02)
+
+
+def test_levels_of_the_table_are_kept():
+    pin, pout, phase = rapp_table()
+    model = EnvelopeModel(pin, pout, phase)
+    assert model.am_am_db(pin) == pytest.approx(pout - pin, abs=1e-9)
 
 
 def test_cubic_two_tone_im3_in_closed_form():
     """y = a1 x + a3 x|x|^2: tones a1 A + 3 a3 A^3, products a3 A^3."""
     a1, a3 = 10.0 * np.exp(0.3j), -4.0 * np.exp(-0.2j)
-    model = EnvelopeModel([a1, a3], r_max=1.0, r_reference=0.01)
+    model = EnvelopeModel(*cubic_table(a1, a3))
     amplitude = 0.1
     tones, products = two_tone(model, amplitude)
     expected = 20 * np.log10(abs(a3 * amplitude ** 3) / abs(a1 * amplitude + 3 * a3 * amplitude ** 3))
@@ -44,7 +57,7 @@ def test_cubic_two_tone_im3_in_closed_form():
 
 def test_im3_meets_its_total_output():
     a1, a3 = 10.0, -4.0
-    model = EnvelopeModel([a1, a3], r_max=1.0, r_reference=0.01)
+    model = EnvelopeModel(*cubic_table(a1, a3))
     worst, tones, _ = im3_dbc(model, 5.0)
     assert 10 * np.log10(np.sum(10 ** (tones / 10))) == pytest.approx(5.0, abs=1e-6)
     tone = np.sqrt(10 ** (tones[0] / 10))
@@ -53,14 +66,14 @@ def test_im3_meets_its_total_output():
     assert worst == pytest.approx(expected, abs=1e-4)
 
 
-def test_fit_needs_more_levels_than_coefficients():
+def test_table_needs_three_levels():
     pin, pout, phase = rapp_table()
     with pytest.raises(MeasurementError, match="at least"):
-        EnvelopeModel.fit(pin[:5], pout[:5], phase[:5], order=4)
+        EnvelopeModel(pin[:2], pout[:2], phase[:2])
 
 
-def test_input_beyond_the_fitted_range_is_refused():
-    model = EnvelopeModel.fit(*rapp_table(), order=4)
+def test_input_beyond_the_table_is_refused():
+    model = EnvelopeModel(*rapp_table())
     with pytest.raises(MeasurementError, match="beyond"):
         model(np.array([2 * model.r_max]))
 

@@ -96,17 +96,18 @@ def test_periodogram_keeps_the_power(signal):
 
 
 def test_linear_model_adds_no_distortion(signal):
-    model = EnvelopeModel([10 * np.exp(0.3j)], r_max=10.0, r_reference=0.01)
+    pin = np.array([-40.0, -20.0, 20.0])
+    model = EnvelopeModel(pin, pin + 20.0, np.zeros(3))
     output = model(signal.at_power(0.0))
     evm_db, _, gain = ofdm.evm(signal, output)
     assert evm_db < -45
-    assert gain == pytest.approx(10 * np.exp(0.3j), rel=1e-3)
+    assert gain == pytest.approx(10, rel=1e-3)
     assert ofdm.acpr_dbc(*spectrum(signal, output), signal.channel.width)[0] < -85
     assert 10 * np.log10(np.mean(np.abs(output) ** 2)) == pytest.approx(20.0, abs=1e-6)
 
 
 def test_compression_worsens_evm_and_acpr_with_drive(signal):
-    model = EnvelopeModel.fit(*rapp_table(), order=6)
+    model = EnvelopeModel(*rapp_table())
     figures = []
     for dbm in (-22.0, -18.0, -14.0):
         output = model(signal.at_power(dbm))
