@@ -11,7 +11,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := drive band sparam startup ringing quiescent
 CORNER ?= tt
 
-.PHONY: sim test bench pytest signoff pending venv clean drive-long unit crossings layout layout-png
+.PHONY: sim test bench pytest signoff pending venv clean drive-long twotone unit crossings layout layout-png
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -81,6 +81,23 @@ drive-long: $(PYTHON) layout
 	sed -i 's/^\.param level=50n/.param level=250n/' build/drive_long/benches/drive_levels.inc
 	sed -i '/^deck = "benches\/drive.sp"/a minutes = 180' build/drive_long/signoff/pa_driver.toml
 	cd build/drive_long && signoff sim signoff/pa_driver.toml drive --corner tt
+
+# Two-tone IM3 of the transistors at tt beside the envelope model's, kept out of CI.
+# The model bench's drive table sets the tone level for a model output 10 dB below
+# P1dB. The two-tone bench runs in a copy, since CI runs every bench the project lists.
+TWOTONE := build/twotone
+TWOTONE_TABLE := $(TWOTONE)/model/spec/model/tt/sweep.csv
+
+twotone: $(PYTHON) layout
+	rm -rf $(TWOTONE) && mkdir -p $(TWOTONE)/build
+	signoff sim signoff/pa_driver.toml model --corner tt --out $(TWOTONE)/model
+	cp -r circuits benches models signoff pyproject.toml $(TWOTONE)/
+	cp -r build/gds build/extracted $(TWOTONE)/build/
+	printf '\n[[bench]]\nname = "twotone"\ndeck = "benches/twotone.sp"\npost = "python3 benches/twotone_post.py"\n' \
+	  >> $(TWOTONE)/signoff/pa_driver.toml
+	$(PYTHON) tools/twotone_record.py level $(TWOTONE_TABLE) $(TWOTONE)/benches/twotone_tone.inc
+	cd $(TWOTONE) && signoff sim signoff/pa_driver.toml twotone --corner tt --out build/run
+	$(PYTHON) tools/twotone_record.py record $(TWOTONE_TABLE) $(TWOTONE)/build/run/spec/twotone/tt $(TWOTONE)/record.txt
 
 # a block's unit bench in plain ngspice, e.g. make unit UNIT=balun_out_z CORNER=ss_hot
 unit: $(PYTHON)

@@ -269,6 +269,7 @@ python3 -m venv .venv
 | `make layout` | draws the power cell, extracts it and merges its fingers (`build/gds/`, `build/extracted/`) |
 | `make layout-png` | redraws `doc/power_cell_layout.png` from the GDS |
 | `make drive-long` | drive at tt with 250 ns levels, outside CI |
+| `make twotone` | two-tone IM3 at tt on the transistors beside the envelope model's, outside CI (`build/twotone/record.txt`) |
 | `make unit UNIT=balun_out_z CORNER=tt` | a block's unit bench from `benches/unit/` in plain ngspice (the pre-driver's take `PARAMS=ibpd=200u`), at a corner or at a crossing of `benches/crossings.toml` |
 | `make crossings` | each block's shortest unit bench and the chain's sparam at the four corners and the crossings, outside CI (logs in `build/crossings/`) |
 
