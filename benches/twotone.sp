@@ -23,13 +23,15 @@ brf rf_src 0 v=v(ampctl)*(sin(2*3.14159265358979*849e6*time) + sin(2*3.141592653
 rsrc rf_src rfin_pad 50
 rload rfout_pad 0 50
 
+* The step is 8 ps, not the drive bench's 25 ps, because at 25 ps the third-order
+* products come out about 8 dB low while the tones agree. 8 and 4 ps agree within 0.05 dB.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(ampctl) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad) v(xdut.xbias.rs)
 + v(xdut.pcgp) v(xdut.pcgn) v(xdut.drp) v(xdut.drn)
-tran 25p 1450n 0 25p
+tran 8p 1450n 0 8p
 wrdata twotone.txt v(ampctl) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad) v(xdut.xbias.rs)
 + v(xdut.pcgp) v(xdut.pcgn) v(xdut.drp) v(xdut.drn)
 .endc
