@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from padriver import compression, envelope, post
+from padriver import envelope, post
 from padriver.sweep import single_levels, verify_lead_in
 from padriver.waveforms import MeasurementError, read_wrdata
 
@@ -67,15 +67,10 @@ def measure():
     pin, pout, phase = (np.array(values) for values in zip(*((level.pin_dbm, level.pout_dbm, level.phase_deg) for level in sweep)))
     envelope.write_table(folder / "sweep.csv", pin, pout, phase,
                          f"model bench at {os.environ.get('SIGNOFF_CORNER', '?')}, CG biases split")
-    if pin.size % 2 == 0:
-        raise MeasurementError(f"the sweep has {pin.size} levels; every other level must end on the last")
-    counted = pin >= envelope.REFERENCE_DBM - 0.01
-    if abs(pin[counted][0] - envelope.REFERENCE_DBM) > 0.01:
-        raise MeasurementError(f"the sweep has no level at {envelope.REFERENCE_DBM:g} dBm, P1dB's reference")
-    _, p1db_sweep = compression.compression_point(pin[counted], pout[counted])
+    _, p1db_sweep = envelope.sweep_p1db(pin, pout)
 
     # the model takes every other level and is judged on all of them
-    model = envelope.EnvelopeModel(pin[::2], pout[::2], phase[::2])
+    model = envelope.model_of_record(pin, pout, phase)
     _, p1db_model = model.p1db()
     gain = model.gain(envelope.dbm_to_envelope(pin))
     measured = envelope.measured_gain(pin, pout, phase)
@@ -92,7 +87,8 @@ def measure():
     post.emit("im3_dbc", im3)
     post.emit("im3_tone_out_dbm", tones.min())
     post.emit("im3_tone_in_dbm", tone_in)
-    post.emit("gain_db", pout[counted][0] - pin[counted][0])
+    reference = np.argmin(np.abs(pin - envelope.REFERENCE_DBM))
+    post.emit("gain_db", pout[reference] - pin[reference])
     post.emit("model_gain_error_db", np.max(np.abs(gain_error)))
     post.emit("model_phase_error_deg", np.max(np.abs(phase_error)))
 

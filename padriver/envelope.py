@@ -17,6 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import compression
 from .waveforms import MeasurementError
 
 TABLE_HEADER = "pin_dbm,pout_dbm,phase_deg"
@@ -133,6 +134,23 @@ class EnvelopeModel:
         share = (gain[before] - mark) / (gain[before] - gain[after])
         pin_point = pin[before] + share * (pin[after] - pin[before])
         return float(pin_point), float(pin_point + mark)
+
+
+def sweep_p1db(pin_dbm, pout_dbm):
+    """(input, output) P1dB of a drive table, with the gain at REFERENCE_DBM as its reference."""
+    pin, pout, _ = check_table(pin_dbm, pout_dbm, np.zeros(np.shape(pin_dbm)))
+    counted = pin >= REFERENCE_DBM - 0.01
+    if not counted.any() or abs(pin[counted][0] - REFERENCE_DBM) > 0.01:
+        raise MeasurementError(f"the table has no level at {REFERENCE_DBM:g} dBm, P1dB's reference")
+    return compression.compression_point(pin[counted], pout[counted])
+
+
+def model_of_record(pin_dbm, pout_dbm, phase_deg):
+    """The model that the model bench judges: every other level of its table, first and last included."""
+    pin, pout, phase = check_table(pin_dbm, pout_dbm, phase_deg)
+    if pin.size % 2 == 0:
+        raise MeasurementError(f"the table has {pin.size} levels; every other level must end on the last")
+    return EnvelopeModel(pin[::2], pout[::2], phase[::2])
 
 
 def two_tone(model, tone_envelope, samples=512):

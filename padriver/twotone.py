@@ -62,27 +62,6 @@ def im3_dbc(phasors):
     return float(20 * np.log10(magnitude[[0, 3]].max() / magnitude[1:3].min()))
 
 
-def model_total_dbm(model, tone_envelope):
-    tones, _ = envelope.two_tone(model, tone_envelope)
-    return float(10 * np.log10(np.sum(10 ** (tones / 10))))
-
-
-def model_tone_dbm(model, total_output_dbm, iterations=60):
-    """Available power of each input tone (dBm) at which the model's two tones give total_output_dbm."""
-    low, high = 1e-6 * model.r_max, model.r_max / 2
-    if model_total_dbm(model, high) < total_output_dbm:
-        raise MeasurementError(f"two tones within the fitted range never give {total_output_dbm:.2f} dBm in total")
-    if model_total_dbm(model, low) > total_output_dbm:
-        raise MeasurementError(f"{total_output_dbm:.2f} dBm in total lies below the model's smallest tone")
-    for _ in range(iterations):
-        middle = np.sqrt(low * high)
-        if model_total_dbm(model, middle) < total_output_dbm:
-            low = middle
-        else:
-            high = middle
-    return float(envelope.envelope_to_dbm(np.sqrt(low * high)))
-
-
 def model_im3(model, tone_dbm):
     """Lower and upper IM3 product against the weaker tone (dBc), and the total output (dBm), of the model."""
     tones, products = envelope.two_tone(model, envelope.dbm_to_envelope(tone_dbm))

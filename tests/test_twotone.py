@@ -59,8 +59,10 @@ def test_schedule_refuses_tones_without_lead_in():
 
 
 def test_model_tone_level_gives_the_total():
-    model = envelope.EnvelopeModel([10.0, -4.0 * np.exp(-0.2j)], r_max=0.5, r_reference=0.01)
-    tone_dbm = twotone.model_tone_dbm(model, 5.0)
+    pin = np.arange(-30.0, -2.9, 3.0)
+    gain = 10.0 - 4.0 * np.exp(-0.2j) * 10 ** (pin / 10)
+    model = envelope.EnvelopeModel(pin, pin + 20 * np.log10(np.abs(gain)), np.degrees(np.angle(gain)))
+    tone_dbm = float(envelope.envelope_to_dbm(envelope.two_tone_drive(model, 5.0)))
     lower, upper, total = twotone.model_im3(model, tone_dbm)
     assert total == pytest.approx(5.0, abs=1e-6)
     assert max(lower, upper) == pytest.approx(envelope.im3_dbc(model, 5.0)[0], abs=1e-6)

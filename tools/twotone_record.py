@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from padriver import compression, envelope, twotone  # noqa: E402
+from padriver import envelope, twotone  # noqa: E402
 from padriver.waveforms import MeasurementError, read_values  # noqa: E402
 
 BACKOFF_DB = 10.0
@@ -17,17 +17,17 @@ FIGURES = ("im3_dbc", "im3_lower_dbc", "im3_upper_dbc", "total_dbm", "tone_in_db
 
 
 class Fit:
-    """The model as the model bench fits it: every other level of the drive table, default order."""
+    """The model as the model bench takes it: every other level of the drive table."""
 
     def __init__(self, table):
         pin, pout, phase = envelope.read_table(table)
         self.table = table
         self.levels = pin.size
         self.note = table.read_text().splitlines()[0].lstrip("# ").strip()
-        self.model = envelope.EnvelopeModel.fit(pin[::2], pout[::2], phase[::2])
-        _, self.p1db_dbm = compression.compression_point(pin, pout)
+        self.model = envelope.model_of_record(pin, pout, phase)
+        _, self.p1db_dbm = envelope.sweep_p1db(pin, pout)
         self.total_dbm = self.p1db_dbm - BACKOFF_DB
-        self.tone_dbm = twotone.model_tone_dbm(self.model, self.total_dbm)
+        self.tone_dbm = float(envelope.envelope_to_dbm(envelope.two_tone_drive(self.model, self.total_dbm)))
 
 
 def run_figures(run):
@@ -89,7 +89,7 @@ def write_record(table, run, record):
         "|---|---|---|",
         *(f"| {name} | {measured} | {modelled} |" for name, measured, modelled in rows),
         "",
-        f"Model: fitted to every other level ({(fit.levels + 1) // 2} of {fit.levels}, order {envelope.ORDER}) "
+        f"Model: taken from every other level ({(fit.levels + 1) // 2} of {fit.levels}) "
         f"of the drive table {table}, which says: {fit.note}. P1dB from all its levels is {fit.p1db_dbm:.2f} dBm, "
         f"so the tones were set for a model output of {fit.total_dbm:.2f} dBm in total.",
         f"At the transistors' total output of {values['total_dbm']:.2f} dBm the model gives {same_output:.2f} dBc.",
