@@ -25,7 +25,8 @@ save v(ampctl) v(fsel) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad)
 + v(xdut.drp) v(xdut.drn) v(xdut.xpc.csdp) v(xdut.xpc.csdn) v(xdut.pcgp) v(xdut.pcgn)
 + v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs)
 + @n.xdut.xpd.xm1.nsg13_hv_nmos[ids] @n.xdut.xpd.xm2.nsg13_hv_nmos[ids]
-tran 25p $&sweep_end 0 25p
+* the drive bench's 8 ps ceiling, so that both sweeps are integrated alike
+tran 8p $&sweep_end 0 8p
 wrdata band.txt v(ampctl) v(fsel) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad)
 + v(xdut.drp) v(xdut.drn) v(xdut.xpc.csdp) v(xdut.xpc.csdn) v(xdut.pcgp) v(xdut.pcgn)
 + v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs)

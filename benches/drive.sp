@@ -24,7 +24,9 @@ save v(ampctl) v(tie_src) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad)
 + v(xdut.drp) v(xdut.drn) v(xdut.xpc.csdp) v(xdut.xpc.csdn) v(xdut.pcgp) v(xdut.pcgn)
 + v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs) v(xdut.xpd.tankp) v(xdut.xpd.tankn)
 + @n.xdut.xpd.xm1.nsg13_hv_nmos[ids] @n.xdut.xpd.xm2.nsg13_hv_nmos[ids]
-tran 25p $&sweep_end 0 25p
+* An 8 ps ceiling: at 25 ps the phase at low drive is off by about 3 degrees,
+* which read as AM-PM. 4 ps moves the figures by under 0.2 degree.
+tran 8p $&sweep_end 0 8p
 wrdata drive.txt v(ampctl) v(tie_src) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad)
 + v(xdut.drp) v(xdut.drn) v(xdut.xpc.csdp) v(xdut.xpc.csdn) v(xdut.pcgp) v(xdut.pcgn)
 + v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs) v(xdut.xpd.tankp) v(xdut.xpd.tankn)

@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(ampctl) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs) v(xdut.pcgp)
-* An 8 ps ceiling, because at 25 ps the phase at low drive is off by degrees and
+* An 8 ps ceiling: at 25 ps the phase at low drive is off by about 3 degrees and
 * the IM3 of a two-tone run by 8 dB. 4 ps moves neither.
 tran 8p $&sweep_end 0 8p
 wrdata model.txt v(ampctl) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs) v(xdut.pcgp)

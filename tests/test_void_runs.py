@@ -2,8 +2,8 @@
 
 Each case runs a copy of the project with the start-up fault patched in and the
 beta multiplier held at zero current through the operating point (.ic in place of
-the running-point .nodeset). The drive copy uses 25 ns levels to save time, since
-the bias is checked before the first level. The copy has no drawn power cell, so
+the running-point .nodeset). The drive copy uses 25 ns levels and a 25 ps step to
+save time, since the bias is checked before the first level. The copy has no drawn power cell, so
 it runs on the schematic.
 """
 
@@ -26,6 +26,9 @@ def dead_bias_copy(tmp_path):
     shutil.copy(tmp_path / "tests/cases/bias_zero.inc", tmp_path / "benches/nodeset.inc")
     levels = tmp_path / "benches/drive_levels.inc"
     levels.write_text(levels.read_text().replace(".param level=50n", ".param level=25n"))
+    deck = tmp_path / "benches/drive.sp"
+    deck.write_text(deck.read_text().replace("tran 8p $&sweep_end 0 8p", "tran 25p $&sweep_end 0 25p"))
+    assert "tran 25p" in deck.read_text()
     return tmp_path
 
 
