@@ -25,9 +25,10 @@ def model_schedule():
     """Levels of the model bench, an odd count so that every other level ends on the last.
 
     The low levels fix the gain's slope in input power, which sets the two-tone IM3 at 10 dB
-    below P1dB; 1 dB steps then run to 3 dB past the slowest corner's P1dB.
+    below P1dB. 1 dB steps then run to -1 dBm, about 6 dB past the slowest corner's P1dB, so
+    that a cell whose gain first expands still reaches its P1dB inside the sweep.
     """
-    return np.concatenate(([-34.0, -30.0, -26.0, -23.0], np.arange(-20.0, -10.5, 2.0), np.arange(-10.0, -2.9, 1.0)))
+    return np.concatenate(([-34.0, -30.0, -26.0, -23.0], np.arange(-20.0, -10.5, 2.0), np.arange(-10.0, -0.9, 1.0)))
 
 
 def amplitude(dbm):

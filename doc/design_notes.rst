@@ -1157,3 +1157,35 @@ bias at tt, and both void-run tests saw 24.88 mA. The case now also holds the
 mirror outputs and their cascode nodes at zero current, and both tests void
 their runs again (pytest, 2026-12-22).
 
+
+Integration step and the measured phase
+---------------------------------------
+
+The first two-tone run on the transistors (tt, power cell extracted, tones of
+-22.3 dBm each, total output 10 dB below P1dB) gave -50.3 dBc of IM3 with the
+drive bench's 25 ps step ceiling and -42.1 dBc with 8 ps. 4 ps gave -42.1 dBc
+again, so 8 ps had converged and 25 ps had not. Resampling the 8 ps output onto
+the 25 ps time grid gave -42.0 dBc, so the error was in the simulation and not
+in the demodulation.
+
+The same held for the CW sweep. A model-bench sweep at tt read the output phase
+at -20 dBm as -134.3 degrees with 25 ps and -130.9 with 8 ps (-130.6 with 4 ps),
+while the phase near P1dB moved by less than 1 degree. At low drive ngspice runs
+at the ceiling (23 ps on average), where gear's phase error across the high-Q
+windings is a few degrees. As drive rises the truncation-error control shortens
+the step, the error shrinks, and the difference reads as AM-PM. The gain was
+unaffected (within 0.02 dB, so P1dB moved by 0.02 dB).
+
+The drive, band and model benches now step at 8 ps, which costs drive 11% more
+CPU (814 s at tt against 732 s on the extracted cell). The AM-PM that 8 ps
+shows is larger than the figures that the earlier notes give, which were all
+measured at 25 ps: 5.0 degrees at tt and 7.6 at ff_cold on the extracted cell
+(``signoff sim ... drive`` on a copy with the 8 ps step, 2026-12-22), against
+2.0 and 4.9 at 25 ps. Most of it is now in the power cell (4.7 and 7.5 degrees
+from CS gate to drain, with the CS part alone at -8.7 and -9.0 and the cascode
+part at +4.0 and +1.5), while the interstage stays within 1.4 degrees. The
+stage figures and the attempts in the notes above (Gate-capacitance
+compensation, Power-cell levers at ff_cold, ss_cold and the reference current,
+Attempts on the AM-PM row) were therefore judged with a phase error that
+flattered the low levels, and their conclusions on the split cell need
+measuring again at 8 ps.

@@ -49,6 +49,13 @@ def figures_of(folder):
     return figures
 
 
+def merged(folders):
+    figures = {}
+    for folder in folders:
+        figures.update(figures_of(folder))
+    return figures
+
+
 def spread(found):
     """(least, typical, greatest) over corners and samples; typical is tt, or the samples' median."""
     if not found:
@@ -81,8 +88,10 @@ def table(schematic, extracted):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("schematic", type=Path, help="spec folder of the schematic run")
-    parser.add_argument("extracted", type=Path, help="spec folder of the run with the drawn power cell")
+    parser.add_argument("--schematic", type=Path, nargs="+", required=True,
+                        help="spec folders of the schematic runs; a later folder's rows replace an earlier one's")
+    parser.add_argument("--extracted", type=Path, nargs="+", required=True,
+                        help="spec folders of the runs with the drawn power cell, likewise")
     parser.add_argument("--schematic-run", required=True, help="words naming the schematic run")
     parser.add_argument("--extracted-run", required=True, help="words naming the extracted run")
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc/datasheet.md")
@@ -96,7 +105,7 @@ def main():
             "",
             f"Schematic columns: {args.schematic_run}. Extracted columns: {args.extracted_run}.",
             "",
-            table(figures_of(args.schematic), figures_of(args.extracted)),
+            table(merged(args.schematic), merged(args.extracted)),
             "",
             END,
         ])

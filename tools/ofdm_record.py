@@ -13,8 +13,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from padriver import ofdm  # noqa: E402
-from padriver.compression import compression_point  # noqa: E402
-from padriver.envelope import EnvelopeModel, envelope_to_dbm, read_table  # noqa: E402
+from padriver.envelope import EnvelopeModel, envelope_to_dbm, read_table, sweep_p1db  # noqa: E402
 from padriver.waveforms import MeasurementError  # noqa: E402
 
 WIDTHS = (1, 2)
@@ -62,7 +61,7 @@ class Corner:
         self.source = first.lstrip("#").strip() if first.startswith("#") else "no note"
         self.levels = pin.size
         self.model = EnvelopeModel(pin, pout, phase)
-        self.table_p1db_out = compression_point(pin, pout)[1]
+        self.table_p1db_out = sweep_p1db(pin, pout)[1]
         self.p1db_in, self.p1db_out = self.model.p1db()
         self.rows = []
         self.stops = {}

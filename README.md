@@ -208,12 +208,13 @@ current is under 10 mA or the reference current under half of 50 uA.
 
 | Bench | What it runs | Main figures |
 |---|---|---|
-| drive | CW at 0.85 GHz, 32 levels of 50 ns from -20 to +4 dBm, split then tied | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, the phase and gain change of each stage (interstage, pre-driver, coupling, cell, and the CS and cascode inside it), second harmonic at each drain and in the tank's common mode, pae_pct, vds and vgd of each stacked device, cs_vds_min_v, pd_imin_ma |
+| drive | CW at 0.85 GHz, 32 levels of 50 ns from -20 to +4 dBm, split then tied, 8 ps step ceiling | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, the phase and gain change of each stage (interstage, pre-driver, coupling, cell, and the CS and cascode inside it), second harmonic at each drain and in the tank's common mode, pae_pct, vds and vgd of each stacked device, cs_vds_min_v, pd_imin_ma |
 | band | the same at 755 MHz, then 928 MHz, split | op1db_min_dbm |
 | sparam | S-parameters 0.1 to 3 GHz split and tied, stage gains, common-mode impedance | gain_min_db, k_min, delta_max, cm_rmin_ohm, vcg_tie_error_mv |
 | startup | power-up with EN following VDD on 1 us and 1 ms ramps, then an EN restart | iq_min_ma, settle_max_us, ioff_ua |
 | ringing | one drain kicked by a 200 ps pulse and VDDPA stepped 10 mV, split and tied | growth |
 | quiescent | undriven current at the corner's supply, then with the supplies and EN stepped to 90.5% in the same run, 20 mismatch samples at tt | iq_ma, iq_supply_pct |
+| model | a command bench (`benches/model.py`): CW at 0.85 GHz, 19 levels of 50 ns from -34 to -1 dBm, split, 8 ps step ceiling, then the envelope model taken from every other level | p1db_sweep_dbm, p1db_model_dbm, p1db_error_db, im3_dbc, and the model's gain and phase error at the levels it left out |
 
 A drive level lasts 50 ns, about two time constants of the 3 kohm gate feed
 and five of the first cut's 1.5 kohm. To check that this is long enough, drive
@@ -249,6 +250,38 @@ The configuration's planted fault, `tests/faults/csd_line_unmirrored.patch`,
 draws the right half's csd lines at the left half's x, where the mirrored slices
 have their drain lines, and LVS must catch it.
 
+## Envelope model
+
+The envelope model in `padriver/envelope.py` is memoryless: an input envelope x
+(in sqrt(mW)) gives the output envelope y = x G(|x|^2), where G is the complex
+gain at input power P. The model bench's drive table gives G at each level, and
+between levels G follows a monotone piecewise-cubic curve in P (real and
+imaginary parts each). Below the first level it follows the first interval's
+straight line, as a smooth characteristic does near zero drive, and beyond the
+last level the model refuses. The model bench takes the table's every other
+level, so its P1dB (1 dB below the gain at -20 dBm input) is compared with the
+P1dB of all the levels, between the points that the model was given. Its IM3
+is that of two tones 2 MHz apart whose total output is the sweep's P1dB less
+10 dB, the worse product against the weaker tone.
+
+We first fitted an odd polynomial in the envelope by least squares. Its IM3
+moved with the polynomial's order and with the sweep's lowest level: -54.7 dBc
+at tt for order 4 on a sweep from -20 dBm, and -47.3 to -42.7 dBc for orders 3
+to 6 on one from -34 dBm (model bench at 8 ps on edited copies, power cell
+extracted, 2026-12-22), against -42.2 dBc on the transistors. The tones sit at
+-22 dBm each, where a polynomial's slope in P is set by the levels near
+compression. The table keeps the local slope, and the sweep starts at -34 dBm
+so that the slope at the tones' level is measured.
+`make twotone` runs the same two tones on the transistors at tt and compares
+(see the datasheet).
+
+A drive level lasts 50 ns, and the bias settles within that (see Benches), so the
+model holds for envelopes slower than about 15 MHz, which covers the 2 MHz tone
+spacing and the 802.11ah channels. The model's planted fault,
+`tests/faults/ibcs_mirror_half.patch`, draws the IBCS mirror with 7 fingers in
+place of 14. The power cell then idles at half its current, its gain expands
+before it compresses, and the model's IM3 must miss its -35 dBc.
+
 ## Running it
 
 The project needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit
@@ -263,13 +296,16 @@ python3 -m venv .venv
 
 | Command | What it does |
 |---|---|
-| `make sim` | every bench at tt, then the results table |
+| `make sim` | every bench at tt side by side, one ngspice each, then the results table |
 | `make bench BENCH=drive CORNER=ss_hot` | one bench at one corner |
 | `make test` | the test command: pytest, `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make layout` | draws the power cell, extracts it and merges its fingers (`build/gds/`, `build/extracted/`) |
 | `make layout-png` | redraws `doc/power_cell_layout.png` from the GDS |
 | `make drive-long` | drive at tt with 250 ns levels, outside CI |
 | `make twotone` | two-tone IM3 at tt on the transistors beside the envelope model's, outside CI (`build/twotone/record.txt`) |
+| `make ofdm` | 802.11ah OFDM in 1 and 2 MHz channels through the envelope model at the four corners, outside CI (`build/ofdm/record.md`, `doc/ofdm_spectrum.png`) |
+| `make touchstone` | S-parameters of the sparam bench at the four corners, split and tied, as Touchstone files, outside CI (`build/touchstone/`) |
+| `make sparams-png`, `make drive-png` | redraw the datasheet's S-parameter and drive plots from those runs |
 | `make unit UNIT=balun_out_z CORNER=tt` | a block's unit bench from `benches/unit/` in plain ngspice (the pre-driver's take `PARAMS=ibpd=200u`), at a corner or at a crossing of `benches/crossings.toml` |
 | `make crossings` | each block's shortest unit bench and the chain's sparam at the four corners and the crossings, outside CI (logs in `build/crossings/`) |
 
