@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: a drive sweep of the whole chain, the envelope model fitted to every other level, its P1dB and IM3."""
+"""Model bench: a drive sweep of the whole chain, the envelope model taken from every other level, its P1dB and IM3."""
 
 import os
 import re
@@ -64,7 +64,9 @@ def measure():
     sweep = single_levels(waves, FREQUENCY)
     verify_lead_in(waves, sweep)
 
-    pin, pout, phase = (np.array(values) for values in zip(*((level.pin_dbm, level.pout_dbm, level.phase_deg) for level in sweep)))
+    pin = np.array([level.pin_dbm for level in sweep])
+    pout = np.array([level.pout_dbm for level in sweep])
+    phase = np.array([level.phase_deg for level in sweep])
     envelope.write_table(folder / "sweep.csv", pin, pout, phase,
                          f"model bench at {os.environ.get('SIGNOFF_CORNER', '?')}, CG biases split")
     _, p1db_sweep = envelope.sweep_p1db(pin, pout)
@@ -78,15 +80,15 @@ def measure():
     gain_error = 20 * np.log10(np.abs(gain[held] / measured[held]))
     phase_error = np.degrees(np.angle(gain[held] / measured[held]))
 
-    im3, tones, _ = envelope.im3_dbc(model, p1db_sweep - 10)
-    tone_in = envelope.envelope_to_dbm(envelope.two_tone_drive(model, p1db_sweep - 10))
+    tone = envelope.two_tone_drive(model, p1db_sweep - 10)
+    tones, products = envelope.two_tone(model, tone)
 
     post.emit("p1db_sweep_dbm", p1db_sweep)
     post.emit("p1db_model_dbm", p1db_model)
     post.emit("p1db_error_db", abs(p1db_model - p1db_sweep))
-    post.emit("im3_dbc", im3)
+    post.emit("im3_dbc", products.max() - tones.min())
     post.emit("im3_tone_out_dbm", tones.min())
-    post.emit("im3_tone_in_dbm", tone_in)
+    post.emit("im3_tone_in_dbm", envelope.envelope_to_dbm(tone))
     reference = np.argmin(np.abs(pin - envelope.REFERENCE_DBM))
     post.emit("gain_db", pout[reference] - pin[reference])
     post.emit("model_gain_error_db", np.max(np.abs(gain_error)))

@@ -1183,7 +1183,8 @@ measured at 25 ps: 5.0 degrees at tt and 7.6 at ff_cold on the extracted cell
 (``signoff sim ... drive`` on a copy with the 8 ps step, 2026-12-22), against
 2.0 and 4.9 at 25 ps. Most of it is now in the power cell (4.7 and 7.5 degrees
 from CS gate to drain, with the CS part alone at -8.7 and -9.0 and the cascode
-part at +4.0 and +1.5), while the interstage stays within 1.4 degrees. The
+part at +4.0 and +1.5), while the interstage stays within 1.4 and 0.8
+degrees. The
 stage figures and the attempts in the notes above (Gate-capacitance
 compensation, Power-cell levers at ff_cold, ss_cold and the reference current,
 Attempts on the AM-PM row) were therefore judged with a phase error that
