@@ -1190,3 +1190,32 @@ compensation, Power-cell levers at ff_cold, ss_cold and the reference current,
 Attempts on the AM-PM row) were therefore judged with a phase error that
 flattered the low levels, and their conclusions on the split cell need
 measuring again at 8 ps.
+
+Envelope model: polynomial against table
+----------------------------------------
+
+The first model was an odd polynomial in the envelope, fitted by least squares
+to a sweep from -20 to -3 dBm. At tt (8 ps, extracted cell) its IM3 was -54.7
+dBc for order 4, against -42.1 dBc from the two tones on the transistors. The
+two tones sit at -22.3 dBm each, so the envelope stays below -16 dBm, where the
+gain is nearly flat but its phase already falls by about 1 degree per 10 uW of
+input. A polynomial over the whole sweep takes its slope there from the levels
+near compression. A sweep from -34 dBm showed the slope (phase -129.8 degrees at
+-34 dBm, -130.9 at -20), and on it orders 3 to 6 gave -47.3 to -42.7 dBc, still
+hanging on the order. The model is now the table itself, a monotone cubic in
+input power between levels, and gives -42.3 dBc against the transistors'
+-42.1 (``make twotone``, 2026-12-22).
+
+Model fault void at ss_hot
+--------------------------
+
+The model's fault halves IBCS. Its first run in ``signoff run`` (commit
+a3be9f5) failed the fault check: at tt IM3 went to -31.4 dBc, but at ss_hot the
+gain first expanded and had fallen only 0.45 dB below its -20 dBm value by the
+sweep's last level, -3 dBm, so the bench voided the run and the row gave no
+value. Faults with IBCS at 8/14 and with other slips (the ICOMP mirror lost,
+IBPD short by its trim fingers, a longer top resistor in the VCG ladder) either voided the
+same way or left IM3 inside -35 dBc. The model sweep now runs to -1 dBm, about
+6 dB past the slowest corner's P1dB, and the halved IBCS then gives -32.4 dBc
+at ss_hot and -26.6 dBc at ss_cold, with every run measured (model bench on
+edited copies, 2026-12-22). The design's own figures did not move.

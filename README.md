@@ -22,65 +22,66 @@ EN --------------- bias_ref: beta multiplier, start-up        cg_bias: self-bias
 
 ## Results
 
-Every figure below comes from a `signoff run signoff/pa_driver.toml`, and the
+The datasheet, `doc/datasheet.md`, gives every row with its least, typical
+and greatest value over the corners, the plots, the two-tone and OFDM records,
+and what changed from the technique's original.
+
+Every figure below comes from `signoff` runs of signoff/pa_driver.toml, and the
 table is printed by `tools/readme_table.py` from two runs. The schematic columns
-are the sign-off run of 2026-12-22 at commit ef41361, with every block simulated
-from its schematic and estimated wire loads. The extracted columns are the run
-inside `.ci/run` on a clean clone of commit 1e7c663 (2026-12-22), in which the
-power cell is its drawn layout, extracted by Magic (capacitance only) with its
-fingers merged, and the other five blocks are schematics. signoff calls the
-figures of both runs "schematic", since five of the six blocks are, and the
-status column is the extracted run's. The tt columns are the typical corner
-(3.3 V, 27 C); the worst columns are the worst of tt, ss_hot (3.0 V, 85 C),
-ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). The verdict of the extracted
-run is SIGNOFF OPEN: every row that misses, and every part not built yet, stands
-in `signoff/pending` with its reason.
+are `signoff sim signoff/pa_driver.toml drive band sparam startup ringing
+quiescent model --schematic` at commit 6bad7b0 (2026-12-22), with every block
+simulated from its schematic and estimated wire loads. The extracted columns
+are the run inside `.ci/run` on a clean clone of commit 2e160f9 (2026-12-22),
+in which the power cell is its drawn layout, extracted by Magic (capacitance
+only) with its fingers merged, and the other five blocks are schematics. signoff
+calls the figures of both runs "schematic", since five of the six blocks are,
+and the status column is the extracted run's. The tt columns are the typical
+corner (3.3 V, 27 C); the worst columns are the worst of tt, ss_hot (3.0 V,
+85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). The verdict of the
+extracted run is SIGNOFF OPEN: every row that misses stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | Schematic tt | Schematic worst (corner) | Extracted tt | Extracted worst (corner) | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 dBm | 16.62 | 16.62 (tt) | 15.94 | 15.94 (tt) | met on the schematic |
-| op1db | at least 13 dBm | 16.62 | 15.35 (ss_hot) | 15.94 | 14.72 (ss_hot) | met on the schematic |
-| op1db_band | at least 13 dBm | 16.84 | 15.06 (ss_hot) | 16.1 | 14.91 (ss_hot) | met on the schematic |
-| gain | at least 18 dB | 21.13 | 19.38 (ss_hot) | 21.91 | 20.23 (ss_hot) | met on the schematic |
-| ampm | at most 3 deg | 2.76 | 6.238 (ff_cold) | 2.034 | 4.866 (ff_cold) | missed on the schematic |
-| vds_peak | at most 5.3 V | not a tt row | 5.011 (ff_cold) | not a tt row | 4.428 (ff_cold) | met on the schematic |
-| im3 | at most -35 dBc | not measured |  | not measured |  | not measured |
-| model_p1db | at most 1 dB | not measured |  | not measured |  | not measured |
-| k_factor | at least 1 | 1328 | 994.5 (ff_cold) | 376.6 | 292.5 (ff_cold) | met on the schematic |
+| function_tt | at least 13 dBm | 16.66 | 16.66 (tt) | 15.92 | 15.92 (tt) | met on the schematic |
+| op1db | at least 13 dBm | 16.66 | 15.27 (ss_hot) | 15.92 | 14.61 (ss_hot) | met on the schematic |
+| op1db_band | at least 13 dBm | 16.57 | 15.15 (ss_hot) | 15.7 | 14.36 (ss_hot) | met on the schematic |
+| gain | at least 18 dB | 21.06 | 19.33 (ss_hot) | 21.91 | 20.23 (ss_hot) | met on the schematic |
+| ampm | at most 3 deg | 5.999 | 9.283 (ff_cold) | 5.024 | 7.591 (ff_cold) | missed on the schematic |
+| vds_peak | at most 5.3 V | not a tt row | 5.063 (ff_cold) | not a tt row | 4.428 (ff_cold) | met on the schematic |
+| im3 | at most -35 dBc | -42.35 | -39.93 (ff_cold) | -42.3 | -41.43 (ss_hot) | met on the schematic |
+| model_p1db | at most 1 dB | 0.0393 | 0.0393 (tt) | 0.05229 | 0.0654 (ff_cold) | met on the schematic |
+| k_factor | at least 1 | 1263 | 949.5 (ff_cold) | 376.6 | 292.5 (ff_cold) | met on the schematic |
 | delta | at most 1 | 0.8287 | 0.83 (ff_cold) | 0.8287 | 0.83 (ff_cold) | met on the schematic |
 | startup_bias | at least 10 mA | 24.88 | 18.32 (ss_cold) | 24.88 | 18.32 (ss_cold) | met on the schematic |
-| startup_time | at most 5 us | 0.3745 | 0.5938 (ss_cold) | 0.3697 | 0.5789 (ss_cold) | met on the schematic |
-| undriven | at most 0.5 | 0.0003022 | 0.001493 (ss_hot) | 0.0003453 | 0.001682 (ss_hot) | met on the schematic |
+| startup_time | at most 5 us | 0.3567 | 0.5823 (ss_cold) | 0.3697 | 0.5789 (ss_cold) | met on the schematic |
+| undriven | at most 0.5 | 0.0003037 | 0.001497 (ss_hot) | 0.0003453 | 0.001682 (ss_hot) | met on the schematic |
 | iq | at most 30 mA | 23.24 to 26.8 (20 samples) | 26.8 (tt sample 4) | 22.56 to 25.95 (20 samples) | 25.95 (tt sample 4) | met on the schematic |
-| pae | at least 25 % | 28.07 | 28.07 (tt) | 26.34 | 26.34 (tt) | met on the schematic (stretch) |
-| ampm_split | at least 1.5 deg | 1.25 | -1.022 (ss_cold) | 0.7989 | -0.9137 (ss_cold) | missed on the schematic (stretch) |
+| pae | at least 25 % | 28.22 | 28.22 (tt) | 26.29 | 26.29 (tt) | met on the schematic (stretch) |
+| ampm_split | at least 1.5 deg | 1.095 | 0.5874 (ff_cold) | 0.8744 | 0.6007 (ff_cold) | missed on the schematic (stretch) |
 | tie_error | at most 10 mV | 0.001157 | 0.001362 (ff_cold) | 0.001157 | 0.001362 (ff_cold) | met on the schematic |
-| drive_settling_gain | at most 0.02 dB | 0.001971 | 0.00369 (ss_cold) | 0.001564 | 0.002963 (ss_cold) | met on the schematic |
-| drive_settling_phase | at most 0.1 deg | 0.02029 | 0.03486 (ff_cold) | 0.01435 | 0.03514 (ss_hot) | met on the schematic |
+| drive_settling_gain | at most 0.02 dB | 0.001939 | 0.003545 (ss_cold) | 0.001683 | 0.00302 (ss_cold) | met on the schematic |
+| drive_settling_phase | at most 0.1 deg | 0.01585 | 0.0359 (ff_cold) | 0.01405 | 0.02758 (ff_cold) | met on the schematic |
 | cm_resistance | at least 0 ohm | 0.118 | 0.1162 (ff_cold) | 0.118 | 0.1162 (ff_cold) | met on the schematic |
 | vcg1_drop | at least 0.45 and at most 0.75 V | 0.5574 | 0.4753 to 0.6416 | 0.5574 | 0.4753 to 0.6416 | met on the schematic |
 | vcg2_drop | at least 0.7 and at most 1.1 V | 0.8589 | 0.7318 to 0.9897 | 0.8589 | 0.7318 to 0.9897 | met on the schematic |
 | vcg_split | at least 0.2 V | 0.3015 | 0.2564 (ss_hot) | 0.3015 | 0.2564 (ss_hot) | met on the schematic |
-| iq_supply | at least -3 and at most 3 % | 0.3122 | 0.1687 to 0.6399 | 0.2647 | 0.05591 to 0.6244 | met on the schematic |
-| ringing_floor | at most 100 uV | 0.03022 | 0.1493 (ss_hot) | 0.03453 | 0.1682 (ss_hot) | met on the schematic |
+| iq_supply | at least -3 and at most 3 % | 0.2647 | 0.05593 to 0.6244 | 0.2647 | 0.05591 to 0.6244 | met on the schematic |
+| ringing_floor | at most 100 uV | 0.03037 | 0.1497 (ss_hot) | 0.03453 | 0.1682 (ss_hot) | met on the schematic |
 
 The rows down to ampm_split are the specification's, and the rows from tie_error
-on are the project's own. The model rows (im3, model_p1db) wait for the
-envelope model. The quiescent bench changed between the two runs (see Benches),
-so the two iq_supply columns come from different methods.
+on are the project's own. im3 and model_p1db are judged on the envelope model
+(see Envelope model), whose table comes from the model bench's own sweep at the
+same corner.
 
-With the drawn cell, AM-PM meets its 3 degrees at tt (2.03) and ss_hot (0.74)
-and misses at ss_cold (3.51) and ff_cold (4.87), against 4.30 and 6.24 on the
-schematic. drive prints the chain's stages apart. A pmos on each power-cell gate
-cancels the fall of the CS gate capacitance, so the interstage (RFIN to the CS
-gates) stays within 1.9 degrees at every corner but ss_cold (3.8). The split
-power cell's own phase stays within 1.7 degrees only at ss_hot: it falls 4.0
-degrees at tt and 6.8 at ff_cold, where the drains reach the knee near P1dB and
-the CG devices enter triode. At ss_cold the constant-gm reference idles the CS
-at three quarters of its tt current and the cell's class-AB expansion leads
-instead. Extraction raised the gain by about 0.8 dB and cost 0.6 to 0.7 dB of
-P1dB at 0.85 GHz and 1.7 points of PAE. The design notes give the stage figures, what
-extraction moved and every variant tried.
+AM-PM misses its 3 degrees at tt, ss_cold and ff_cold. drive now steps at 8 ps,
+because at the earlier 25 ps ceiling the phase at low drive was off by about 3
+degrees, and that hid part of the AM-PM that every earlier figure in this
+project reported (Design notes, Integration step and the measured phase). drive
+prints the chain's stages apart. With the drawn cell the interstage (RFIN to the
+CS gates) stays within 2.1 degrees at every corner, while the power cell from
+CS gate to drain falls 4.7 degrees at tt and 7.5 at ff_cold by P1dB. The earlier
+attempts on this row were judged at 25 ps and need measuring again.
 
 The power cell's own configuration, `signoff/power_cell.toml`, ends SIGNOFF
 PASS in the same `.ci/run`: DRC, LVS and extraction pass, the planted layout
@@ -90,8 +91,9 @@ signoff/power_cell.toml` before the cell was drawn, 2026-12-22).
 
 ![Gain and AM-PM against output power, drive at tt](doc/drive_tt.png)
 
-The plot is drawn by `tools/plot_drive.py` from the drive run at tt of the
-schematic sign-off run (commit ef41361), before the cell was drawn.
+The plot is drawn by `tools/plot_drive.py` (`make drive-png`) from the drive
+run at tt of `signoff run signoff/pa_driver.toml` at commit a3be9f5, whose
+circuits and drive bench the later commits keep (power cell extracted, 8 ps).
 
 ## Ports
 
@@ -315,41 +317,39 @@ which CI prints.
 
 ## CPU time
 
-CPU seconds of each bench at tt, one `signoff sim ... --corner tt --samples 0`
-each, timed with `/usr/bin/time` on this machine (8 cores, one ngspice thread a
-run, six runs side by side) on 2026-12-22, on the schematic circuits of commit
-ef41361, with drive also timed on the extracted power cell:
+CPU seconds of single bench runs, timed with `/usr/bin/time` on this machine
+(8 cores, one ngspice thread a run) on 2026-12-22:
 
-| Bench | CPU (s) | Budget in the plan (s) |
-|---|---|---|
-| drive (two sweeps of 32 levels) | 646, 732 with the extracted cell | 300 |
-| band (two sweeps of 32 levels) | 638 | 300 |
-| sparam | 5, 13 with the extracted cell | 60, with quiescent |
-| startup | 57 | 120 |
-| ringing | 49 | 180 |
-| quiescent (one sample; the iq row runs 20) | 4 | with sparam |
+| Run | CPU (s) |
+|---|---|
+| drive at tt, extracted cell, 8 ps (two sweeps of 32 levels) | 814, 732 at 25 ps |
+| drive at ff_cold, extracted cell, 8 ps | 912 |
+| model at tt, extracted cell (19 levels of 50 ns) | 163 |
+| sparam at tt, extracted cell | 13 |
 
-drive on the extracted cell ran alone beside the power cell's own sign-off run.
-Magic's netlist, one device a finger, made sparam 39 CPU seconds against 13 for
-the merged one, so the merge is what keeps the extracted chain near the
-schematic's cost. Drive and band take about 320 s a sweep on the schematic,
-twice the plan's 150 s, because ngspice's step averages about 16 ps against the
-25 ps ceiling and the sweep runs to +4 dBm so that it reaches 3 dB past P1dB at
-every corner.
+The 8 ps step costs drive only 11% more than 25 ps, because near compression
+ngspice already stepped at about 16 ps. Magic's netlist, one device a finger,
+made sparam 39 CPU seconds against 13 for the merged one, so the merge is what
+keeps the extracted chain near the schematic's cost.
 
-The whole of `.ci/run` on a clean clone of commit 3a73e42, with a read-only
-copy of the shared documents beside it and an empty HOME, took 17 minutes 8
-seconds of wall time and 111 CPU minutes (6,660 s) on this machine, and the run
-on commit 1e7c663 before it 17 minutes 44 seconds and 114 CPU minutes. The
-last run, on commit e1c9875 (the layout script simplified, same geometry and
-netlist), took 18 minutes 26 seconds and 120 CPU minutes. All three printed
-the same results table. That holds
-apt, the virtual environment, pytest (100 tests, with the two void-run
-simulations), drawing and extracting the power cell, `signoff run` of
-signoff/pa_driver.toml on the extracted cell (four corners, 20 quiescent
-samples, the start-up fault at every corner), `signoff run` of
-signoff/power_cell.toml (DRC, LVS, extraction, its row at four corners and the
-layout fault) and the pending list. The plan's budget is about 120 CPU minutes
-once the model bench is added, which leaves about 9 for it against the plan's
-16. On a 2-core machine the same run would take roughly an hour, inside CI's
-120 minutes but over the 30-minute aim.
+`make sim` runs its seven benches at tt side by side, one ngspice at a time
+each. In the working copy at commit 6bad7b0, with the layout already drawn, it
+took 10 minutes 53 seconds of wall time and 26.5 CPU minutes (1,589 s), set by
+drive and band, the longest benches. The schematic run of the Results
+table (all seven benches at the four corners and 20 quiescent samples) took
+15 minutes 18 seconds and 109 CPU minutes (6,560 s).
+
+The whole of `.ci/run` on a clean clone of commit 2e160f9, with a read-only
+copy of the shared documents beside it and an empty HOME, took 21 minutes 14
+seconds of wall time and 135 CPU minutes (8,082 s user and system) on this
+machine, and exited 0. That holds apt, the virtual environment, pytest (163
+tests, with the two void-run simulations), drawing and extracting the power
+cell, `signoff run` of signoff/pa_driver.toml on the extracted cell (four
+corners, 20 quiescent samples, the start-up fault and the model fault at every
+corner; spec 911 s and faults 200 s of wall time), `signoff run` of
+signoff/power_cell.toml and the pending list. It is 15 CPU minutes over the
+plan's budget of 120: the model bench and its fault at four corners add about
+22, and the 8 ps step in drive and band about 10. The last run at the 25 ps step
+(commit e1c9875, no model bench) took 18 minutes 26 seconds and 120 CPU minutes.
+On a 2-core machine the run would take a little over an hour, inside CI's 120
+minutes but over the 30-minute aim.
