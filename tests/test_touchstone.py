@@ -67,20 +67,16 @@ def test_missing_folder_fails(tmp_path):
     assert "no such run folder" in result.stderr
 
 
-def test_garbled_sparameters_fail(run_folder, tmp_path):
-    path = run_folder / "sp_split.txt"
-    path.write_text(path.read_text().replace("-12.0", "x12"))
+@pytest.mark.parametrize("name, old, new, messages", [
+    ("sp_split.txt", "-12.0", "x12", ["sp_split.txt:3"]),
+    ("op_tied.txt", "1.3218224392e-01", "1.0e-03", ["op_tied.txt", "reference current"]),
+])
+def test_garbled_or_unbiased_run_fails(run_folder, tmp_path, name, old, new, messages):
+    path = run_folder / name
+    path.write_text(path.read_text().replace(old, new))
     result = run_tool(run_folder, out=tmp_path)
     assert result.returncode != 0
-    assert "sp_split.txt:3" in result.stderr
-
-
-def test_unbiased_run_fails(run_folder, tmp_path):
-    path = run_folder / "op_tied.txt"
-    path.write_text(path.read_text().replace("1.3218224392e-01", "1.0e-03"))
-    result = run_tool(run_folder, out=tmp_path)
-    assert result.returncode != 0
-    assert "op_tied.txt" in result.stderr and "reference current" in result.stderr
+    assert all(message in result.stderr for message in messages)
 
 
 def test_header_of_another_form_fails(run_folder, tmp_path):
