@@ -57,9 +57,9 @@ layout-png: build/gds/power_cell.gds
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd png=doc/power_cell_layout.png
 
 # Magic's netlist with its fingers merged, which the benches simulate
-build/extracted/power_cell_merged.spice: build/gds/power_cell.gds tools/merge_fingers.py $(PYTHON)
+build/extracted/power_cell_merged.spice: build/gds/power_cell.gds tools/merge_fingers.py circuits/power_cell.sp $(PYTHON)
 	signoff extract signoff/power_cell.toml -D merged= --out build/signoff/extract power_cell
-	$(PYTHON) tools/merge_fingers.py build/extracted/power_cell.spice $@
+	$(PYTHON) tools/merge_fingers.py build/extracted/power_cell.spice $@ --names circuits/power_cell.sp
 
 signoff: $(PYTHON) layout
 	@for config in $(SIGNED); do \

@@ -3,27 +3,27 @@
 
 * common source
 * 639 um for about 13.4 dB from gate to drain at 7 mA (13.5 dB budget)
-xm1 csdp INP VSS VSS sg13_hv_nmos w=639u l=0.45u ng=90
+xm1 csdp INP VSS VSS sg13_hv_nmos w=7.1u l=0.45u ng=1 m=90 as=1.42p ad=1.42p ps=7.97u pd=7.97u
 * 639 um for about 13.4 dB from gate to drain at 7 mA (13.5 dB budget)
-xm2 csdn INN VSS VSS sg13_hv_nmos w=639u l=0.45u ng=90
+xm2 csdn INN VSS VSS sg13_hv_nmos w=7.1u l=0.45u ng=1 m=90 as=1.42p ad=1.42p ps=7.97u pd=7.97u
 
 * common gate, high bias
 * 480 um, CG1 + CG2 at 1.5x the CS, carries the idle current
-xm3 OUTP VCG1 csdp VSS sg13_hv_nmos w=480u l=0.6u ng=48
+xm3 OUTP VCG1 csdp VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
 * 480 um, CG1 + CG2 at 1.5x the CS, carries the idle current
-xm4 OUTN VCG1 csdn VSS sg13_hv_nmos w=480u l=0.6u ng=48
+xm4 OUTN VCG1 csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
 
 * common gate, low bias
 * 480 um, same as CG1, turns on near the current peak
-xm5 OUTP VCG2 csdp VSS sg13_hv_nmos w=480u l=0.6u ng=48
+xm5 OUTP VCG2 csdp VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
 * 480 um, same as CG1, turns on near the current peak
-xm6 OUTN VCG2 csdn VSS sg13_hv_nmos w=480u l=0.6u ng=48
+xm6 OUTN VCG2 csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
 
 * replica bias
 * 1/46 of the CS (15 um less a finger's worth), so 140 uA sets about 7 mA per
 * side. More idle current flattens the cell's phase at the cold corners but
 * costs quiescent current at tt.
-xmb IBCS IBCS VSS VSS sg13_hv_nmos w=14u l=0.45u ng=2
+xmb IBCS IBCS VSS VSS sg13_hv_nmos w=7u l=0.45u ng=1 m=2 as=2.38p ad=1.33p ps=14.68u pd=7.38u
 * 2 pF holds the replica gate quiet against even-order gate current
 xcb IBCS VSS cap_cmim w=36.5u l=36.5u
 * 3 kohm against about 7.5 pF gives near 22 ns, and loads the pre-driver tank
@@ -41,9 +41,9 @@ xrbn IBCS INN VSS rppd w=1u l=11.2u
 * L = 0.5 um, since the models run quasi-static and a long channel would
 * look as good in simulation and fall short in silicon.
 * 350 um, 70 fingers of 5 um, sized on the whole chain's AM-PM over the corners
-xmcp ICOMP INP ICOMP ICOMP sg13_hv_pmos w=350u l=0.5u ng=70
+xmcp ICOMP INP ICOMP ICOMP sg13_hv_pmos w=5u l=0.5u ng=1 m=70 as=0.97p ad=0.97p ps=5.53u pd=5.53u
 * 350 um, as on the other gate
-xmcn ICOMP INN ICOMP ICOMP sg13_hv_pmos w=350u l=0.5u ng=70
+xmcn ICOMP INN ICOMP ICOMP sg13_hv_pmos w=5u l=0.5u ng=1 m=70 as=0.97p ad=0.97p ps=5.53u pd=5.53u
 
 * compensation bias
 * ICOMP sits on a pmos diode over an nmos diode, so it tracks Vtn + |Vtp| and the

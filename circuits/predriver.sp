@@ -3,18 +3,18 @@
 
 * common source pair
 * 150 um at 5 mA, which buys back the gain that the gate compensation costs
-xm1 pdp INP VSS VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xm1 pdp INP VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=30 as=1.0p ad=0.95p ps=5.73u pd=5.38u
 * 150 um at 5 mA, as on the other side
-xm2 pdn INN VSS VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xm2 pdn INN VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=30 as=1.0p ad=0.95p ps=5.73u pd=5.38u
 
 * cascode
 * The cascode holds the pair's drains near 0.8 V whatever VDD does, so the
 * pair's current no longer follows the supply and the replica sees nearly the
 * same drain voltage as the devices it copies.
 * 150 um, the pair's width
-xmc1 tankp casg pdp VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xmc1 tankp casg pdp VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=30 as=1.0p ad=0.95p ps=5.73u pd=5.38u
 * 150 um, as on the other side
-xmc2 tankn casg pdn VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xmc2 tankn casg pdn VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=30 as=1.0p ad=0.95p ps=5.73u pd=5.38u
 
 * tank
 * 38 nH end to end resonates with the compensated power-cell gates
