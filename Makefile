@@ -104,7 +104,7 @@ twotone: $(PYTHON) layout
 	$(PYTHON) tools/twotone_record.py record $(TWOTONE_TABLE) $(TWOTONE)/build/run/spec/twotone/tt $(TWOTONE)/record.txt
 
 # a block's unit bench in plain ngspice, e.g. make unit UNIT=balun_out_z CORNER=ss_hot
-unit: $(PYTHON)
+unit: $(PYTHON) layout
 	@test -n "$(UNIT)" || { echo "usage: make unit UNIT=balun_out_z CORNER=tt"; exit 2; }
 	$(PYTHON) tools/run_unit.py $(UNIT) --corner $(CORNER) $(foreach param,$(PARAMS),--param $(param))
 

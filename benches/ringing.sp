@@ -25,8 +25,9 @@ option method=trap
 save v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
 + i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
 
-* split, then tied, each from its own operating point
-tran 20p 550n 0 20p
+* split, then tied, each from its own operating point; 10 ps steps give ten
+* points a period at 10 GHz, well above where the cascode could ring
+tran 10p 550n 0 10p
 wrdata ringing_split.txt v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
 + i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
 * A plain alter of TIE let the second operating point land on a state with
@@ -36,7 +37,7 @@ reset
 option method=trap
 save v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
 + i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
-tran 20p 550n 0 20p
+tran 10p 550n 0 10p
 wrdata ringing_tied.txt v(rfout_pad) v(xdut.drp) v(xdut.drn) v(vddpa_pad) v(xdut.vcg1) v(xdut.vcg2)
 + i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs)
 .endc

@@ -1,4 +1,4 @@
-PA driver sparam bench: S-parameters from 0.1 to 3 GHz, CG biases split and tied
+PA driver sparam bench: S-parameters from 0.1 to 6 GHz, CG biases split and tied
 .include circuits/pa_driver.sp
 .include benches/board.inc
 .include benches/nodeset.inc
@@ -26,7 +26,7 @@ option numdgt=10
 * split
 op
 print i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs) v(xdut.vcg1) v(xdut.vcg2) > op_split.txt
-sp lin 2901 0.1e9 3e9
+sp lin 5901 0.1e9 6e9
 wrdata sp_split.txt S_1_1 S_1_2 S_2_1 S_2_2
 ac lin 174 755e6 928e6
 wrdata stages_split.txt v(rfin_pad) v(xdut.pdgp) v(xdut.pdgn) v(xdut.xpd.tankp) v(xdut.xpd.tankn)
@@ -52,7 +52,7 @@ alter vport1 ac=1
 alter vtie dc=$&vdd_tie
 op
 print i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs) v(xdut.vcg1) v(xdut.vcg2) > op_tied.txt
-sp lin 2901 0.1e9 3e9
+sp lin 5901 0.1e9 6e9
 wrdata sp_tied.txt S_1_1 S_1_2 S_2_1 S_2_2
 .endc
 .csparam vdd_tie={vdd}

@@ -7,6 +7,8 @@ from padriver import bias, design, post, sparams
 from padriver.waveforms import column, read_values, read_wrdata
 
 BAND = (755e6, 928e6)
+# the rows judge K and delta to 3 GHz; the sweep runs on to 6 GHz
+JUDGED = (0.1e9, 3e9)
 STAGE_POINTS = (755e6, 850e6, 928e6)
 
 
@@ -38,10 +40,17 @@ def measure():
     _, tied = operating_point(folder / "op_tied.txt")
 
     worst_k, worst_delta = np.inf, 0.0
+    wide_k, wide_delta = np.inf, 0.0
     for mode in ("split", "tied"):
         ntwk = network(folder / f"sp_{mode}.txt")
-        worst_k = min(worst_k, float(sparams.rollett_k(ntwk).min()))
-        worst_delta = max(worst_delta, float(sparams.delta(ntwk).max()))
+        k, mismatch = sparams.rollett_k(ntwk), sparams.delta(ntwk)
+        judged = sparams.band(ntwk, *JUDGED)
+        worst_k = min(worst_k, float(k[judged].min()))
+        worst_delta = max(worst_delta, float(mismatch[judged].max()))
+        wide_k = min(wide_k, float(k.min()))
+        wide_delta = max(wide_delta, float(mismatch.max()))
+        if k.min() < 1:
+            post.emit(f"k_below_1_from{'' if mode == 'split' else '_tied'}_ghz", ntwk.frequency.f[k < 1].min() / 1e9)
         inside = sparams.band(ntwk, *BAND)
         gain = sparams.gain_db(ntwk)[inside]
         s11 = 20 * np.log10(np.abs(ntwk.s[inside, 0, 0]))
@@ -51,6 +60,8 @@ def measure():
         post.emit(f"s11_max{suffix}_db", s11.max())
     post.emit("k_min", worst_k)
     post.emit("delta_max", worst_delta)
+    post.emit("k_min_6ghz", wide_k)
+    post.emit("delta_max_6ghz", wide_delta)
 
     stages = read_wrdata(folder / "stages_split.txt")
     for frequency in STAGE_POINTS:
