@@ -89,7 +89,9 @@ drive-long: $(PYTHON) layout
 # Two-tone IM3 of the transistors at tt beside the envelope model's, kept out of CI.
 # The model bench's drive table sets the tone level for a model output 10 dB below
 # P1dB. The two-tone bench runs in a copy, since CI runs every bench the project lists.
-TWOTONE := build/twotone
+# TWOTONE_SPACING=10e6 runs the tones 10 MHz apart, in a folder of its own.
+TWOTONE_SPACING ?= 2e6
+TWOTONE := build/twotone_$(TWOTONE_SPACING)
 TWOTONE_TABLE := $(TWOTONE)/model/spec/model/tt/sweep.csv
 
 twotone: $(PYTHON) layout
@@ -100,6 +102,7 @@ twotone: $(PYTHON) layout
 	printf '\n[[bench]]\nname = "twotone"\ndeck = "benches/twotone.sp"\npost = "python3 benches/twotone_post.py"\n' \
 	  >> $(TWOTONE)/signoff/pa_driver.toml
 	$(PYTHON) tools/twotone_record.py level $(TWOTONE_TABLE) $(TWOTONE)/benches/twotone_tone.inc
+	sed -i 's/^\.param tone_spacing=.*/.param tone_spacing=$(TWOTONE_SPACING)/' $(TWOTONE)/benches/twotone.sp
 	cd $(TWOTONE) && signoff sim signoff/pa_driver.toml twotone --corner tt --out build/run
 	$(PYTHON) tools/twotone_record.py record $(TWOTONE_TABLE) $(TWOTONE)/build/run/spec/twotone/tt $(TWOTONE)/record.txt
 

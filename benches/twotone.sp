@@ -1,8 +1,12 @@
-PA driver two-tone bench: tones at 849 and 851 MHz, CG biases split
+PA driver two-tone bench: two tones about 850 MHz, 2 MHz apart unless make twotone sets another spacing, CG biases split
 .include circuits/pa_driver.sp
 .include benches/board.inc
 .include benches/nodeset.inc
 .include benches/twotone_tone.inc
+
+* tone spacing; make twotone TWOTONE_SPACING=10e6 rewrites it in its copy
+.param tone_spacing=2e6
+.csparam spacing_hz={tone_spacing}
 
 * open-circuit peak of each tone from its available power into 50 ohm
 .param tone_amp={sqrt(0.4*pwr(10, tone_dbm/10))}
@@ -19,7 +23,8 @@ vtie tie_src 0 0
 bamp ampctl 0 v={tone_amp}*(time < 150n ? 0 : time < 200n ? 0.5 - 0.5*cos(3.14159265358979*(time - 150n)/50n) : 1)
 
 * RF source and load
-brf rf_src 0 v=v(ampctl)*(sin(2*3.14159265358979*849e6*time) + sin(2*3.14159265358979*851e6*time))
+brf rf_src 0 v=v(ampctl)*(sin(2*3.14159265358979*(850e6-tone_spacing/2)*time)
++ + sin(2*3.14159265358979*(850e6+tone_spacing/2)*time))
 rsrc rf_src rfin_pad 50
 rload rfout_pad 0 50
 
@@ -32,6 +37,7 @@ option numdgt=10
 save v(ampctl) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad) v(xdut.xbias.rs)
 + v(xdut.pcgp) v(xdut.pcgn) v(xdut.drp) v(xdut.drn)
 tran 8p 1450n 0 8p
+echo "spacing_hz = $&spacing_hz" > spacing.txt
 wrdata twotone.txt v(ampctl) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad) v(xdut.xbias.rs)
 + v(xdut.pcgp) v(xdut.pcgn) v(xdut.drp) v(xdut.drn)
 .endc

@@ -5,7 +5,7 @@ import numpy as np
 
 from padriver import bias, fundamental, levels, post, twotone
 from padriver.sweep import LOAD_OHM
-from padriver.waveforms import column, read_wrdata
+from padriver.waveforms import column, read_values, read_wrdata
 
 
 def differential(waves, node):
@@ -17,16 +17,18 @@ def measure():
     waves = read_wrdata(folder / "twotone.txt")
     time = waves["time"]
     control = column(waves, "v(ampctl)")
+    spacing = read_values(folder / "spacing.txt")["spacing_hz"]
     lead_in, start = twotone.schedule(time, control)
     idle_a, reference_a = bias.verify_window(waves, lead_in)
 
-    output = twotone.lines(time, column(waves, "v(rfout_pad)"), start)
-    gate = twotone.lines(time, differential(waves, "pcg"), start)
-    drain = twotone.lines(time, differential(waves, "dr"), start)
+    output = twotone.lines(time, column(waves, "v(rfout_pad)"), start, spacing=spacing)
+    gate = twotone.lines(time, differential(waves, "pcg"), start, spacing=spacing)
+    drain = twotone.lines(time, differential(waves, "dr"), start, spacing=spacing)
 
     tones_dbm = [fundamental.power_dbm(amplitude, LOAD_OHM) for amplitude in output[1:3]]
     weaker = np.abs(output[1:3]).min()
 
+    post.emit("spacing_mhz", spacing / 1e6)
     post.emit("im3_dbc", twotone.im3_dbc(output))
     post.emit("im3_lower_dbc", 20 * np.log10(abs(output[0]) / weaker))
     post.emit("im3_upper_dbc", 20 * np.log10(abs(output[3]) / weaker))

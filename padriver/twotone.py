@@ -5,8 +5,8 @@ import numpy as np
 from . import envelope, fundamental
 from .waveforms import MeasurementError
 
-# lower product, lower tone, upper tone, upper product
-LINES_HZ = (847e6, 849e6, 851e6, 853e6)
+CENTRE_HZ = 850e6
+SPACING_HZ = 2e6
 RECORD_S = 1e-6
 SETTLE_S = 250e-9
 LEAD_IN_S = (50e-9, 5e-9)
@@ -41,10 +41,17 @@ def schedule(time, control, record=RECORD_S, settle=SETTLE_S):
     return (rise - LEAD_IN_S[0], rise - LEAD_IN_S[1]), start
 
 
-def lines(time, signal, start, record=RECORD_S):
+def tone_lines(spacing=SPACING_HZ, centre=CENTRE_HZ):
+    """Lower product, lower tone, upper tone and upper product of two tones `spacing` apart."""
+    if not spacing > 0:
+        raise MeasurementError(f"a tone spacing of {spacing} Hz")
+    return tuple(centre + step * spacing for step in (-1.5, -0.5, 0.5, 1.5))
+
+
+def lines(time, signal, start, record=RECORD_S, spacing=SPACING_HZ):
     """Phasors at the lower product, the two tones and the upper product over `record` seconds from start."""
     phasors = []
-    for frequency in LINES_HZ:
+    for frequency in tone_lines(spacing):
         periods = round(frequency * record)
         if abs(periods - frequency * record) > 1e-6:
             raise MeasurementError(f"{frequency / 1e6:g} MHz does not fit whole periods into {1e9 * record:g} ns")

@@ -20,8 +20,9 @@ def ramp(time, amplitude=0.05):
     return amplitude * np.where(time < 150e-9, 0, np.where(time < 200e-9, rising, 1))
 
 
-def tones(time):
-    return np.cos(2 * np.pi * 849e6 * time + 0.4) + np.cos(2 * np.pi * 851e6 * time - 1.1)
+def tones(time, spacing=2e6):
+    return (np.cos(2 * np.pi * (850e6 - spacing / 2) * time + 0.4)
+            + np.cos(2 * np.pi * (850e6 + spacing / 2) * time - 1.1))
 
 
 def cubic_im3_dbc(a1, a3, amplitude):
@@ -68,11 +69,11 @@ def test_model_tone_level_gives_the_total():
     assert max(lower, upper) == pytest.approx(envelope.im3_dbc(model, 5.0)[0], abs=1e-6)
 
 
-def write_run(folder, a3=-1.5):
+def write_run(folder, a3=-1.5, spacing=2e6):
     """A two-tone run folder as the bench writes it, with the output a cubic of the source."""
     time = np.arange(0, END + STEP / 2, STEP)
     control = ramp(time)
-    source = control * tones(time)
+    source = control * tones(time, spacing)
     output = 10 * source + a3 * source ** 3
     columns = {
         "time": time, "v(ampctl)": control, "v(rfout_pad)": output,
@@ -83,6 +84,7 @@ def write_run(folder, a3=-1.5):
     }
     data = np.column_stack(list(columns.values()))
     np.savetxt(folder / "twotone.txt", data, fmt="%.10e", header=" ".join(columns), comments="")
+    (folder / "spacing.txt").write_text(f"spacing_hz = {spacing:.6E}\n")
 
 
 def run_post(folder):
@@ -99,6 +101,33 @@ def test_post_script_on_a_cubic(tmp_path):
     assert float(figures["im3_dbc"]) == pytest.approx(cubic_im3_dbc(10, -1.5, 0.05), abs=0.01)
     assert float(figures["im3_gate_dbc"]) < -100
     assert float(figures["tone_in_dbm"]) == pytest.approx(10 * np.log10(0.05 ** 2 / 400 / 1e-3), abs=0.01)
+
+
+def test_post_script_reads_the_spacing_of_its_run(tmp_path):
+    write_run(tmp_path, spacing=10e6)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["spacing_mhz"]) == pytest.approx(10)
+    assert float(figures["im3_dbc"]) == pytest.approx(cubic_im3_dbc(10, -1.5, 0.05), abs=0.01)
+
+
+def test_lines_at_the_wrong_spacing_miss_the_tones():
+    time = np.arange(0, END + STEP / 2, STEP)
+    signal = tones(time, 10e6)
+    start = END - twotone.RECORD_S
+    right = np.abs(twotone.lines(time, signal, start, spacing=10e6))
+    wrong = np.abs(twotone.lines(time, signal, start, spacing=2e6))
+    assert right[1:3] == pytest.approx([1, 1], abs=1e-3)
+    assert wrong.max() < 0.01
+
+
+def test_a_run_without_its_spacing_is_void(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "spacing.txt").unlink()
+    done = run_post(tmp_path)
+    assert done.returncode == 1
+    assert "spacing.txt" in done.stderr
 
 
 def test_post_script_voids_a_missing_waveform(tmp_path):
