@@ -7,8 +7,8 @@ Envelopes are in sqrt(mW): a complex envelope x carries the power |x|^2 mW
 
 where G(P) is the complex gain at input power P, |G| the AM-AM and arg G the AM-PM
 characteristic. The table gives G_k = sqrt(Pout_k / Pin_k) exp(j (phi_k - phi_ref)) at
-each level P_k. Between levels, G follows a monotone piecewise-cubic (Fritsch-Carlson)
-curve in P, for its real and imaginary parts each. Below the first level it follows the
+each level P_k. Between levels, G follows a monotone piecewise-cubic curve in P (scipy's
+PCHIP), for its real and imaginary parts each. Below the first level it follows the
 first interval's straight line, since a smooth characteristic is linear in P near zero
 (y = a1 x + a3 x|x|^2 + ...). Above the last level the model is undefined and refuses.
 """
@@ -16,6 +16,7 @@ first interval's straight line, since a smooth characteristic is linear in P nea
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from . import compression
 from .waveforms import MeasurementError
@@ -59,28 +60,6 @@ def measured_gain(pin_dbm, pout_dbm, phase_deg):
     return 10 ** ((pout - pin) / 20) * np.exp(1j * (phase - phase[0]))
 
 
-def monotone_slopes(x, y):
-    """Fritsch-Carlson slopes: a weighted harmonic mean inside, zero at a local extremum."""
-    step = np.diff(x)
-    secant = np.diff(y) / step
-    slopes = np.zeros_like(y)
-    slopes[0], slopes[-1] = secant[0], secant[-1]
-    for k in range(1, x.size - 1):
-        if secant[k - 1] * secant[k] > 0:
-            left, right = 2 * step[k] + step[k - 1], step[k] + 2 * step[k - 1]
-            slopes[k] = (left + right) / (left / secant[k - 1] + right / secant[k])
-    return slopes
-
-
-def hermite(x, y, slopes, at):
-    """Cubic Hermite curve through (x, y) with the given slopes, evaluated at `at` inside [x0, xN]."""
-    k = np.clip(np.searchsorted(x, at) - 1, 0, x.size - 2)
-    step = x[k + 1] - x[k]
-    t = (at - x[k]) / step
-    return ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * step * slopes[k]
-            + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * step * slopes[k + 1])
-
-
 class EnvelopeModel:
     """y = x G(|x|^2), with G interpolated in input power P from a drive table."""
 
@@ -88,7 +67,7 @@ class EnvelopeModel:
         pin, pout, phase = check_table(pin_dbm, pout_dbm, phase_deg)
         self.power = 10 ** (pin / 10)
         self.table = measured_gain(pin, pout, phase)
-        self.slopes = [monotone_slopes(self.power, part) for part in (self.table.real, self.table.imag)]
+        self.curve = PchipInterpolator(self.power, np.stack([self.table.real, self.table.imag], axis=-1))
         self.r_min = float(np.sqrt(self.power[0]))
         self.r_max = float(np.sqrt(self.power[-1]))
 
@@ -100,9 +79,8 @@ class EnvelopeModel:
                 f"input envelope {envelope_to_dbm(np.sqrt(np.max(power))):.2f} dBm lies beyond the "
                 f"table's last level, {envelope_to_dbm(self.r_max):.2f} dBm")
         first = self.table[0] + (power - self.power[0]) * (self.table[1] - self.table[0]) / (self.power[1] - self.power[0])
-        inside = hermite(self.power, self.table.real, self.slopes[0], power) \
-            + 1j * hermite(self.power, self.table.imag, self.slopes[1], power)
-        return np.where(power < self.power[0], first, inside)
+        parts = self.curve(np.clip(power, self.power[0], self.power[-1]))
+        return np.where(power < self.power[0], first, parts[..., 0] + 1j * parts[..., 1])
 
     def __call__(self, x):
         """Output envelope of the input envelope x."""

@@ -36,7 +36,9 @@ def test_p1db_of_a_rapp_characteristic():
 def test_am_pm_between_levels():
     pin, pout, phase = rapp_table(phase_slope=0.05)
     model = EnvelopeModel(pin[::2], pout[::2], phase[::2])
-    assert model.am_pm_deg(pin[-2], reference_dbm=pin[0]) == pytest.approx(phase[-2] - phase[0], abs=0.02)
+    # the phase bends hardest near saturation, where the cubic is off by about 1% of it
+    left_out = pin[1::2]
+    assert model.am_pm_deg(left_out, reference_dbm=pin[0]) == pytest.approx(phase[1::2] - phase[0], abs=0.03)
 
 
 def test_levels_of_the_table_are_kept():
@@ -64,6 +66,15 @@ def test_im3_meets_its_total_output():
     amplitude = min(root.real for root in np.roots([3 * a3, 0, a1, -tone]) if abs(root.imag) < 1e-12 and root.real > 0)
     expected = 20 * np.log10(abs(a3) * amplitude ** 3 / tone)
     assert worst == pytest.approx(expected, abs=1e-4)
+
+
+def test_below_the_table_the_first_interval_is_extended():
+    pin, pout, phase = rapp_table(phase_slope=0.05)
+    model = EnvelopeModel(pin, pout, phase)
+    power = 10 ** (pin[:2] / 10)
+    first, second = model.gain(np.sqrt(power))
+    below = model.gain(np.sqrt(power[0] / 4))
+    assert below == pytest.approx(first - (second - first) * (0.75 * power[0]) / (power[1] - power[0]), abs=1e-12)
 
 
 def test_table_needs_three_levels():
