@@ -19,9 +19,8 @@ xcpd INP INN cap_cmim w=8u l=8u
 xltp INP trapp VSS ind_q10 l=10n
 * 0.88 pF resonates 10 nH at 1.7 GHz
 xctp trapp VSS cap_cmim w=24.2u l=24.2u
-* as on the other drain
+* the same trap on the other drain
 xltn INN trapn VSS ind_q10 l=10n
-* as on the other drain
 xctn trapn VSS cap_cmim w=24.2u l=24.2u
 
 * secondary tuning

@@ -2,26 +2,23 @@
 .subckt power_cell INP INN OUTP OUTN VCG1 VCG2 IBCS ICOMP VSS
 
 * common source
-* 639 um for about 13.4 dB from gate to drain at 7 mA (13.5 dB budget)
+* 639 um a side for about 13.4 dB from gate to drain at 7 mA (13.5 dB budget)
 xm1 csdp INP VSS VSS sg13_hv_nmos w=7.1u l=0.45u ng=1 m=90 as=1.42p ad=1.42p ps=7.97u pd=7.97u
-* 639 um for about 13.4 dB from gate to drain at 7 mA (13.5 dB budget)
 xm2 csdn INN VSS VSS sg13_hv_nmos w=7.1u l=0.45u ng=1 m=90 as=1.42p ad=1.42p ps=7.97u pd=7.97u
 
 * common gate, high bias
-* 480 um, CG1 + CG2 at 1.5x the CS, carries the idle current
+* 480 um a side, CG1 + CG2 at 1.5x the CS, carries the idle current
 xm3 OUTP VCG1 csdp VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
-* 480 um, CG1 + CG2 at 1.5x the CS, carries the idle current
 xm4 OUTN VCG1 csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
 
 * common gate, low bias
-* 480 um, same as CG1, turns on near the current peak
+* 480 um a side, same as CG1, turns on near the current peak
 xm5 OUTP VCG2 csdp VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
-* 480 um, same as CG1, turns on near the current peak
 xm6 OUTN VCG2 csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
 
 * replica bias
-* 1/46 of the CS (15 um less a finger's worth), so 140 uA sets about 7 mA per
-* side. More idle current flattens the cell's phase at the cold corners but
+* 1/46 of the CS (two fingers of 7 um), so 140 uA sets about 7 mA per side.
+* More idle current flattens the cell's phase at the cold corners but
 * costs quiescent current at tt.
 xmb IBCS IBCS VSS VSS sg13_hv_nmos w=7u l=0.45u ng=1 m=2 as=2.38p ad=1.33p ps=14.68u pd=7.38u
 * 2 pF holds the replica gate quiet against even-order gate current
@@ -29,7 +26,6 @@ xcb IBCS VSS cap_cmim w=36.5u l=36.5u
 * 3 kohm against about 7.5 pF gives near 22 ns, and loads the pre-driver tank
 * half as much as 1.5 kohm did
 xrbp IBCS INP VSS rppd w=1u l=11.2u
-* 3 kohm, as on the other side
 xrbn IBCS INN VSS rppd w=1u l=11.2u
 
 * gate-capacitance compensation
@@ -40,9 +36,8 @@ xrbn IBCS INN VSS rppd w=1u l=11.2u
 * second and third harmonic, which the CS would otherwise turn into phase.
 * L = 0.5 um, since the models run quasi-static and a long channel would
 * look as good in simulation and fall short in silicon.
-* 350 um, 70 fingers of 5 um, sized on the whole chain's AM-PM over the corners
+* 350 um a gate, 70 fingers of 5 um, sized on the whole chain's AM-PM over the corners
 xmcp ICOMP INP ICOMP ICOMP sg13_hv_pmos w=5u l=0.5u ng=1 m=70 as=0.97p ad=0.97p ps=5.53u pd=5.53u
-* 350 um, as on the other gate
 xmcn ICOMP INN ICOMP ICOMP sg13_hv_pmos w=5u l=0.5u ng=1 m=70 as=0.97p ad=0.97p ps=5.53u pd=5.53u
 
 * compensation bias

@@ -2,18 +2,16 @@
 .subckt predriver INP INN OUTP OUTN CT VDD VSS IBPD IBCAS
 
 * common source pair
-* 150 um at 5 mA, which buys back the gain that the gate compensation costs
+* 150 um a side at 5 mA, which buys back the gain that the gate compensation costs
 xm1 pdp INP VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=30 as=1.0p ad=0.95p ps=5.73u pd=5.38u
-* 150 um at 5 mA, as on the other side
 xm2 pdn INN VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=30 as=1.0p ad=0.95p ps=5.73u pd=5.38u
 
 * cascode
 * The cascode holds the pair's drains near 0.8 V whatever VDD does, so the
 * pair's current no longer follows the supply and the replica sees nearly the
 * same drain voltage as the devices it copies.
-* 150 um, the pair's width
+* 150 um a side, the pair's width
 xmc1 tankp casg pdp VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=30 as=1.0p ad=0.95p ps=5.73u pd=5.38u
-* 150 um, as on the other side
 xmc2 tankn casg pdn VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=30 as=1.0p ad=0.95p ps=5.73u pd=5.38u
 
 * tank
@@ -24,13 +22,13 @@ xct tankp tankn cap_cmim w=9u l=9u
 * The cascode raises the tank's Q, which steepens its phase against the gate
 * capacitance, so 1.9 kohm shunts take it back down and trade the spare gain.
 xrtp tankp VDD VSS rppd w=2u l=15u
-* 1.9 kohm, as on the other side
 xrtn tankn VDD VSS rppd w=2u l=15u
 
 * coupling to the power cell gates
-* 6.1 pF keeps the divider loss against the gate near 1 dB
+* 6.1 pF a side loses 1.8 to 2.3 dB against the compensated gate over the
+* corners. 12 pF gained 0.8 dB here but lost as much in the tank, which then
+* sees more gate capacitance.
 xccp OUTP tankp cap_cmim w=64u l=64u
-* 6.1 pF keeps the divider loss against the gate near 1 dB
 xccn OUTN tankn cap_cmim w=64u l=64u
 
 * input shunt
