@@ -1,12 +1,22 @@
 #!/usr/bin/env python3
 """Print the README's results table from finished `signoff run`s of signoff/pa_driver.toml."""
 
+import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# signoff says "on the schematic" of every pa_driver figure, since five of the six blocks are schematics
+SIGNOFF_SOURCE = " on the schematic"
+CELL_BORDER = re.compile(r"(?<!\\)\|")
+
+
+class TableError(RuntimeError):
+    pass
 
 
 def rows():
@@ -24,16 +34,49 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
+def source(row, extracted):
+    """What a row's figure is taken from: the envelope model, the extracted layout or the schematic."""
+    if "(model)" in row.get("about", "") or row["figure"].startswith("model."):
+        return "model"
+    return "extracted layout" if extracted else "schematic"
+
+
+def status(word, row, extracted):
+    """signoff's status of a row, restated with the figure's source, and signoff's own word beside it where it differs."""
+    if word == "not measured":
+        return word
+    bare = word.replace(" (stretch)", "")
+    own = f"{bare.replace(SIGNOFF_SOURCE, '')} on the {source(row, extracted)}"
+    notes = ["stretch"] * bool(row.get("stretch")) + [f"signoff: {bare}"] * (own != bare)
+    return own + (f" ({', '.join(notes)})" if notes else "")
+
+
+def statuses_of(folder, specs):
+    """signoff's status word of each row in a run's table.md, by row name."""
+    table = Path(folder) / "table.md"
+    if not table.is_file():
+        raise TableError(f"{table}: no such file; give the spec folder of a finished signoff run")
+    names = {(spec.get("about") or spec["name"]).replace("|", r"\|"): spec["name"] for spec in specs}
+    found = {}
+    for line in table.read_text().splitlines()[2:]:
+        if not line.startswith("|"):
+            continue
+        cells = [cell.strip() for cell in CELL_BORDER.split(line)[1:-1]]
+        if len(cells) < 2 or cells[0] not in names:
+            raise TableError(f"{table}: the row {cells[0][:60] if cells else line!r} is in no configuration")
+        found[names[cells[0]]] = cells[-1]
+    return found
+
+
 def figures_of(folder):
-    table, values = folder / "table.md", folder / "values.csv"
-    if not table.is_file() or not values.is_file():
-        sys.exit(f"readme_table.py: no table.md and values.csv in {folder}; run signoff run first")
-    statuses = [line.split("|")[-2].strip() for line in table.read_text().splitlines()[2:] if line.startswith("|")]
+    values = Path(folder) / "values.csv"
+    if not values.is_file():
+        raise TableError(f"{values}: no such file; give the spec folder of a finished signoff run")
     figures = {}
     with values.open() as handle:
         for record in csv.DictReader(handle):
             figures.setdefault(record["row"], []).append(record)
-    return statuses, figures
+    return figures
 
 
 def cells(spec, found):
@@ -58,29 +101,43 @@ def cells(spec, found):
     return typical, worst
 
 
-def main():
-    """With one run folder, one tt and worst column; with two (schematic, then extracted), both side by side."""
-    folders = [Path(arg) for arg in sys.argv[1:]] or [ROOT / "build/signoff/pa_driver/spec"]
-    if len(folders) > 2:
-        sys.exit("usage: readme_table.py [SCHEMATIC_SPEC_FOLDER] [EXTRACTED_SPEC_FOLDER]")
-    runs = [figures_of(folder) for folder in folders]
+def table(schematic=None, extracted=None):
+    """The table's lines; the status is the extracted run's where there is one."""
+    runs = [(folder, on_layout) for folder, on_layout in ((schematic, False), (extracted, True)) if folder is not None]
+    if not runs:
+        raise TableError("give a schematic or an extracted run, or both")
     specs = rows()
-    for folder, (statuses, _) in zip(folders, runs):
-        if len(statuses) != len(specs):
-            sys.exit(f"readme_table.py: {len(statuses)} rows in {folder / 'table.md'} against {len(specs)} in the configuration")
+    figures = [figures_of(folder) for folder, _ in runs]
+    judged, on_layout = runs[-1]
+    words = statuses_of(judged, specs)
 
     if len(runs) == 1:
-        print("| Row | Limit | tt | Worst (corner) | Status |")
-        print("|---|---|---|---|---|")
+        lines = ["| Row | Limit | tt | Worst (corner) | Status |", "|---|---|---|---|---|"]
     else:
-        print("| Row | Limit | Schematic tt | Schematic worst (corner) | Extracted tt | Extracted worst (corner) | Status |")
-        print("|---|---|---|---|---|---|---|")
-    for index, spec in enumerate(specs):
+        lines = ["| Row | Limit | Schematic tt | Schematic worst (corner) | Extracted tt | Extracted worst (corner) | Status |",
+                 "|---|---|---|---|---|---|---|"]
+    for spec in specs:
+        if spec["name"] not in words:
+            raise TableError(f"{judged / 'table.md'}: no row {spec['name']}")
         columns = []
-        for _, figures in runs:
-            columns += cells(spec, figures.get(spec["name"], []))
-        status = runs[-1][0][index]
-        print(f"| {spec['name']} | {limit_text(spec)} | " + " | ".join(columns) + f" | {status} |")
+        for found in figures:
+            columns += cells(spec, found.get(spec["name"], []))
+        lines.append(f"| {spec['name']} | {limit_text(spec)} | " + " | ".join(columns)
+                     + f" | {status(words[spec['name']], spec, on_layout)} |")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic", type=Path, help="spec folder of a run with every block simulated from its schematic")
+    parser.add_argument("--extracted", type=Path, help="spec folder of a run with the drawn power cell extracted")
+    args = parser.parse_args()
+    if args.schematic is None and args.extracted is None:
+        args.extracted = ROOT / "build/signoff/pa_driver/spec"
+    try:
+        print("\n".join(table(args.schematic, args.extracted)))
+    except TableError as error:
+        sys.exit(f"readme_table.py: {error}")
 
 
 if __name__ == "__main__":
