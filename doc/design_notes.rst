@@ -3,20 +3,25 @@ Design notes
 
 Each note is a failure met while building the circuit, with its cause and the
 change that answered it. Figures come from the runs named beside them, on the
-schematic unless a note says that the power cell was drawn and extracted (the
-last note). A name in code type without a path is a unit
-bench in ``benches/unit``, run with ``make unit``; the others are benches of
-``signoff/pa_driver.toml``.
+schematic unless a note says that the power cell was drawn and extracted. Every
+figure outside the note Per-finger devices was taken before the multi-finger
+devices were written per finger, so it carries the kit's per-instance gate
+resistance, bulk resistance and fringe. Every phase and two-tone figure
+before the note Integration step and the measured phase was taken at a step
+ceiling near 25 ps, which flattered the phase at low drive. A name in code type without a path is a
+unit bench in ``benches/unit``, run with ``make unit``. The others are benches
+of ``signoff/pa_driver.toml``.
 
-Pre-driver gain short with the planned shunt
---------------------------------------------
+Pre-driver gain short with the first shunt
+------------------------------------------
 
 The first pre-driver peaked at 12 dB from gate to tank instead of 14 dB. The
 power cell gate seen through 6 pF, the CS output resistance and the inductor loss
-already load each tank side to about 340 ohm, so the planned 330 ohm shunt halved
+already load each tank side to about 340 ohm, so the first 330 ohm shunt halved
 the load. The CS pair grew to 110 um and the shunt rose to 1.9 kohm per side,
 which gives about 290 ohm loaded (Q near 2.2) and 14.2 dB in
-``benches/unit/predriver_ac.sp`` at tt with a 500 um gate load.
+``benches/unit/predriver_ac.sp`` at tt with a 500 um gate load. The pair is now
+150 um under a cascode (Gain after the compensation).
 
 Replicas read high by channel-length modulation
 -----------------------------------------------
@@ -24,11 +29,14 @@ Replicas read high by channel-length modulation
 Both replicas sit at their own gate voltage while the devices they copy sit near
 2 V higher on the drain, so a geometric 1/25 replica gave 5.7 mA per pre-driver
 side (``predriver_ac`` at tt) and a 1/50 replica gave 7.7 mA per power-cell side
-(``power_cell_drive`` at tt). The pre-driver replica is 5.7 um (about 1/19), for
-5.0 mA per side in ``predriver_ac`` at tt. The power-cell replica went to
-2 x 7.1 um (N = 45, 6.9 mA per side in ``power_cell_drive``) and later to 15 um
-(N = 43, 6.7 mA per side at the operating point of the sparam deck at tt), for the reason in
-the band-edge note below.
+(``power_cell_drive`` at tt). The pre-driver replica first went to 5.7 um
+(about 1/19) for 5.0 mA per side. Since the pre-driver got its cascode, which
+holds the pair's drains near the replica's own level (Supply rejection of the
+idle current), the replica is 6 um, the geometric 1/25 of the 150 um pair. The
+power-cell replica went to 2 x 7.1 um (N = 45, 6.9 mA per side in
+``power_cell_drive``), then to 15 um (N = 43) for the reason in the band-edge
+note below, and is now 14 um in two fingers of 7 um (N = 46), which gives the
+CS 7% more idle current (Power-cell levers at ff_cold).
 
 Power cell gain short at 500 um
 -------------------------------
@@ -48,9 +56,12 @@ With one tuning capacitor across the drains, the second harmonic at each drain
 reached 1.6 V, more than the fundamental, and the core P1dB was 13.1 dBm with 10
 degrees of AM-PM (``power_cell_drive`` at tt, before the fix). The lumped transformer model has uncoupled halves in its
 centre-tapped winding, so the even-mode current sees about 13.5 nH per side,
-near +j500 ohm at 1.7 GHz. Each drain now has its own capacitor to VSS, which
-keeps the differential tuning and brings the harmonic to 0.29 V. A drawn
-centre-tapped winding couples its halves, so the model is pessimistic here.
+near +j500 ohm at 1.7 GHz. A capacitor from each drain to VSS kept the
+differential tuning and brought the harmonic to 0.29 V. That fix belonged to
+the uncoupled model. Once the model coupled the halves, as a drawn winding
+does, the same capacitors put the common mode on the second harmonic, and the
+tuning moved across the drains with a trap on each drain (Coupled winding
+halves and the drains' second harmonic).
 
 Band-edge P1dB at ss_hot
 ------------------------
@@ -87,8 +98,10 @@ ff_cold, each run with ``signoff sim`` on the edited circuit):
      - 8.9
      - 5.28
 
-The replica is 15 um, which meets the P1dB, gain and stress rows with small
-margins and leaves AM-PM on the pending list.
+We took 15 um, which met the P1dB, gain and stress rows with small margins
+and left AM-PM on the pending list. The AM-PM column was taken at the 25 ps
+step. The replica is now 14 um (Replicas read high by channel-length
+modulation).
 
 Cascode width against AM-PM
 ---------------------------
@@ -99,12 +112,14 @@ figure in this note). At 1.5 times (480 + 480 um) it shows 2.9
 degrees split against 4.6 degrees tied, at the price of the CS drain falling to
 0.45 V at the P1dB current peak. Raising the VCG taps made AM-PM worse (5.7
 degrees at VDD - 0.4 V and VDD - 0.7 V), and lowering them costs cascode Vds at
-ff_cold, so the taps stay at VDD - 0.6 V and VDD - 0.9 V at tt.
+ff_cold, so the taps stayed near VDD - 0.6 V and VDD - 0.9 V. The built ladder
+gives VDD - 0.56 V and VDD - 0.86 V at tt. ``power_cell_drive`` steps at about
+25 ps, so these phases share the error of the Integration step note.
 
 CG bias ladder against the corners
 ----------------------------------
 
-The plan hung the ladder from VDD with its current mirrored from the beta
+The first ladder hung from VDD with its current mirrored from the beta
 multiplier, so each tap drop was that current times an rppd, which goes as
 1/(mobility x R). We built both ladders beside the same reference and ran them at
 three corners (operating point, 2 pF loads):
@@ -130,8 +145,9 @@ worked by hand but still enough to squeeze the CS drain at ss_hot. The built
 ladder sets its own current from VDD through rppd into a diode-connected nmos,
 with the EN switch in series, so its drops follow the resistor ratio and
 VDD - Vgs. Its spread between those corners is 0.99:1. The drops are not
-ratiometric to VDD alone: at ff_cold (3.6 V) VCG1 is 2.91 V, against the 3.0 V
-of the stress budget.
+ratiometric to VDD alone. At ff_cold (3.6 V) VCG1 was 2.91 V on this ladder,
+against the 3.0 V that the stress estimate assumed. Its resistors were trimmed
+later (Crossings outside the corners).
 
 Slow TIE changeover
 -------------------
@@ -139,7 +155,7 @@ Slow TIE changeover
 The first transmission gates made the TIE step slow in ``cg_bias_op``, because
 the nmos has under 1 V of gate drive at the taps. The pmos is 16 um and the nmos 4 um. The taps still
 have about 1 kohm of source impedance behind the 1 kohm feed, so the VCG nodes
-settle with 20 to 35 ns rather than the 10 ns of the budget. The drive bench's
+settle with 20 to 35 ns rather than the 10 ns first aimed for. The drive bench's
 settling figures (``settle_db``, ``settle_deg``) stay far inside their rows.
 
 CG gate nodes with a negative real part
@@ -148,8 +164,11 @@ CG gate nodes with a negative real part
 sparam's common-mode check read -0.8 ohm at VCG1 between 0.82 and 1.02 GHz at
 ss_cold, against a bare 10 pF bypass. A few ohms of rppd in series with each
 bypass capacitor make both gate nodes passive (about +4 ohm at worst) without
-moving the gain. The VDDPA centre tap still reads about -0.7 ohm near 0.9 GHz,
-and stays on the pending list.
+moving the gain. The VDDPA centre tap then read about -0.7 ohm near 0.9 GHz.
+That belonged to the uncoupled magnetics model, and with the halves coupled its
+lowest real part is positive at every corner (Coupled winding halves and the
+drains' second harmonic). The project's row cm_resistance holds all three
+nodes above zero.
 
 Ringing bench read bias settling as growth
 ------------------------------------------
@@ -164,15 +183,18 @@ Drive bench CPU time
 --------------------
 
 Two sweeps of 36 levels took 10 CPU minutes at tt on this machine (248,000
-time points). The sweep now has 26 levels: 2 dB steps from -20 to -10 dBm, 1 dB
-to -8 dBm and 0.5 dB steps through compression to +1 dBm.
+time points), so the sweep was cut to 26 levels of 50 ns, from -20 to +1 dBm.
+It now has 32 levels of 50 ns: 2 dB steps from -20 to -10 dBm, 1 dB to -8 dBm
+and 0.5 dB steps from -7.5 dBm through compression to +4 dBm, at an 8 ps step.
+The model bench runs its own sweep of 19 levels of 50 ns from -34 to -1 dBm
+(Model fault void at ss_hot).
 
 AM-PM of the whole chain
 ------------------------
 
-The power cell alone meets its AM-PM share, but the whole circuit does not. The
-drive bench at tt of the sign-off run reads 8.3 degrees split and 6.3 degrees
-tied. Splitting the phase per stage, in a drive run at tt before the last tank
+On the first cut the power cell alone met its AM-PM share, but the whole
+circuit did not. The drive bench at tt of that sign-off run read 8.3 degrees
+split and 6.3 degrees tied. Splitting the phase per stage, in a drive run at tt before the last tank
 and replica trims (6.9 degrees split, 4.9 tied), shows why: the pre-driver, from
 gate to tank, gains about +9 degrees up to P1dB, while the power cell, from gate
 to drain, goes to -4 degrees split and -6 degrees tied. The split pushes the power cell's phase turn later, so
@@ -204,13 +226,14 @@ compare the changes with each other rather than with the drive row.
      - 17.6
 
 None reaches 3 degrees, and the larger class-A current breaks the quiescent
-budget. The ampm row stays on the pending list with its best figure.
+budget. These runs were on the first cut at the 25 ps step, and are superseded
+with the other attempts (Attempts on the AM-PM row).
 
 Supply current along the 1 ms ramp at ff_cold
 ---------------------------------------------
 
-startup misses its 5 us settling row only on the 1 ms ramp at ff_cold (23.6 us),
-and not because the bias starts slowly. The supply current keeps following VDD
+On the first cut, startup missed its 5 us settling row only on the 1 ms ramp
+at ff_cold (23.6 us), and not because the bias starts slowly. The supply current keeps following VDD
 after it passes 90%, and at ff_cold it grows 10.6% from 3.24 to 3.6 V, so it
 enters the 5% band only once VDD is near 3.33 V. Operating points of the whole
 circuit at those two supplies split the change: the reference grows 3.5%
@@ -295,8 +318,9 @@ from the reference's ICOMP, C_eff starts at 1461 fF at tt and rises by 78 fF up
 to 0.85 V, and at ss_cold starts at 1452 fF and rises by 61 fF (``make unit
 UNIT=power_cell_cin`` at both, 2026-12-22). The gate is therefore
 overcompensated by this bench's measure, while the whole chain's interstage
-moves 0.99 degrees at tt in the sign-off run. We sized on the chain, since the pre-driver's own
-phase and the tank's loading are not in this bench.
+moved 0.99 degrees at tt in the sign-off run of that day (25 ps step). We sized
+on the chain, since the pre-driver's own phase and the tank's loading are not in
+this bench.
 
 The candidate puts a 200 um pmos
 (40 fingers of 5 um, L = 0.5 um) on each gate, with source, drain and well on
@@ -383,8 +407,8 @@ Short sweeps on edited copies
 The notes below compare circuit variants with short sweeps rather than the
 sign-off bench. Each is ``drive`` run by ``signoff sim`` on an edited copy of
 the circuits, with 14 levels of 30 ns (-20, -14, -10, -8, -6 dBm, then 1 dB steps
-to +3 dBm), split then tied. They rank variants against each other. The
-figures of record are those of the sign-off run in the README.
+to +3 dBm), split then tied, at the drive bench's step of that time, 25 ps.
+They rank variants against each other and are not figures of record.
 
 Coupled winding halves and the drains' second harmonic
 ------------------------------------------------------
@@ -752,8 +776,11 @@ the operating point with .ic.
 Attempts on the AM-PM row
 -------------------------
 
-The ampm row still misses at ss_cold and ff_cold in the sign-off run named in
-the README. The attempts behind it, each with its own note above:
+Four attempts were made on the ampm row, each with its own note above. Every
+one was judged on drive or its short sweeps at the 25 ps step, which hid about
+3 degrees at low drive (Integration step and the measured phase), and on the
+per-instance devices. They are superseded, and their figures and conclusions
+do not carry over to the present circuit.
 
 1. Gate-capacitance compensation (Gate-capacitance compensation): pmos sizes
    from 150 to 600 um, on an ideal bias, a tracking stack, a stack with a
@@ -772,11 +799,11 @@ the README. The attempts behind it, each with its own note above:
    and 4.7 with the cascode and an 8-finger trim, before the last tank and
    ladder changes.
 
-The sign-off run of the README gives 4.30 degrees at ss_cold and 6.24 at
-ff_cold. The
-next lever we see at ss_cold is a reference whose CS current does not fall at
-cold, and at ff_cold a cell whose CG devices stay out of triode at the knee
-without a lower VCG1.
+At 8 ps most of the chain's AM-PM sits in the power cell, from CS gate to
+drain. The next design change, the swinging CG gates, is aimed at it (Design
+review, fourth review). On the present circuit the row reads
+@@FIGURE(run on the per-finger netlist: ampm at every corner, with the
+interstage and cell parts)@@.
 
 Ringing bench restarted from zero in the tied run
 -------------------------------------------------
@@ -931,7 +958,7 @@ These cases leave a row's range or the range seen at the corners:
   resistor is now 17 um (and the bottom one 39.5 um), which gives 0.459 V and
   0.708 V at ss_hot_bcs and 0.474 V and 0.731 V at ss_hot (``make unit
   UNIT=cg_bias_op`` at both on 2026-12-22), and costs a little of the CG
-  drain-source margin at ff_cold that the README's sign-off run records. At the other end ff_cold_wcs gives
+  drain-source margin at ff_cold, which the vds_peak row holds. At the other end ff_cold_wcs gives
   0.633 V and 0.987 V, above ff_cold's 0.622 V and 0.971 V but well inside the
   rows, since its fast diode carries the low current of wcs rppd. VCG1 reaches
   2.995 V at ss_cold_3v6, the highest level seen (2.978 V at ff_cold).
@@ -1078,14 +1105,17 @@ every shared junction is counted twice. sparam at tt on that netlist gave k_min
 = -3796, with the output reflection reaching 1.08 at 3 GHz, and a pre-driver
 stage gain of 19.55 dB at 850 MHz against 15.15 dB on the schematic. The run
 took 39 CPU seconds against 5 on the schematic. ``tools/merge_fingers.py``
-joins the fingers into one device each, with ng and the summed areas. On the
-merged netlist the same run gives k_min = 365.7 and a pre-driver stage gain of
-16.08 dB in 13 CPU seconds (sparam at tt, 2026-12-22, csd buses in their first
-place).
+then joined the fingers into one device each, with ng and the summed areas,
+and on that netlist the same run gave k_min = 365.7 and a pre-driver stage gain
+of 16.08 dB in 13 CPU seconds (sparam at tt, 2026-12-22, csd buses in their
+first place). It now writes one finger with m and the mean areas of the drawn
+fingers (Per-finger devices).
 
-*What extraction moved.* The extracted devices carry ``pre_layout=0``, with
-which the kit's models leave out the overlap and fringe capacitance that an
-extraction is expected to add. Magic then puts 523 and 530 fF on the two
+*What extraction moved.* Magic's devices carry ``pre_layout=0``, with which
+the kit's models leave out the overlap and fringe capacitance that an
+extraction is expected to add, and the merged netlist kept it until the
+per-finger change, which sets ``pre_layout=1``. The comparison below is of that
+earlier form, at the 25 ps step. Magic puts 523 and 530 fF on the two
 cascode nodes, 316 and 323 fF on the drains and 205 and 210 fF on the gates,
 against the schematic's estimated 30 fF, 50 fF and none. drive at tt moved as
 follows (schematic: the sign-off run of 2026-12-22 with the estimated wire
@@ -1184,12 +1214,10 @@ measured at 25 ps: 5.0 degrees at tt and 7.6 at ff_cold on the extracted cell
 2.0 and 4.9 at 25 ps. Most of it is now in the power cell (4.7 and 7.5 degrees
 from CS gate to drain, with the CS part alone at -8.7 and -9.0 and the cascode
 part at +4.0 and +1.5), while the interstage stays within 1.4 and 0.8
-degrees. The
-stage figures and the attempts in the notes above (Gate-capacitance
-compensation, Power-cell levers at ff_cold, ss_cold and the reference current,
-Attempts on the AM-PM row) were therefore judged with a phase error that
-flattered the low levels, and their conclusions on the split cell need
-measuring again at 8 ps.
+degrees. The stage figures and the attempts in the notes above
+(Gate-capacitance compensation, Power-cell levers at ff_cold, ss_cold and the
+reference current, Attempts on the AM-PM row) were therefore judged with a
+phase error that flattered the low levels, and they are superseded.
 
 Envelope model: polynomial against table
 ----------------------------------------
@@ -1203,8 +1231,12 @@ input. A polynomial over the whole sweep takes its slope there from the levels
 near compression. A sweep from -34 dBm showed the slope (phase -129.8 degrees at
 -34 dBm, -130.9 at -20), and on it orders 3 to 6 gave -47.3 to -42.7 dBc, still
 hanging on the order. The model is now the table itself, a monotone cubic in
-input power between levels, and gives -42.3 dBc against the transistors'
--42.1 (``make twotone``, 2026-12-22).
+input power between levels. With hand-written slopes it gave -42.3 dBc against
+the transistors' -42.1 (``make twotone``, 2026-12-22). The cubic now comes from
+scipy's PCHIP, whose slopes differ only at the first and last levels, and
+``make twotone`` on the present circuit gives
+@@FIGURE(run on the per-finger netlist: make twotone at tt, IM3 of the
+transistors and of the model)@@.
 
 Model fault void at ss_hot
 --------------------------
@@ -1219,3 +1251,36 @@ same way or left IM3 inside -35 dBc. The model sweep now runs to -1 dBm, about
 6 dB past the slowest corner's P1dB, and the halved IBCS then gives -32.4 dBc
 at ss_hot and -26.6 dBc at ss_cold, with every run measured (model bench on
 edited copies, 2026-12-22). The design's own figures did not move.
+
+Per-finger devices
+------------------
+
+The kit's MOS wrappers pass ``ng`` to the PSP model as its finger count and
+add the model's gate offset resistance once per instance, 35 ohm on
+sg13_hv_nmos and 15 ohm on sg13_hv_pmos, whatever ``ng`` is. They scale the
+bulk and well resistances and the gate fringe by ``ng`` as well. Every
+multi-finger device was written as one instance with ``ng`` equal to its
+finger count, so each carried three errors at once. The 639 um CS, for
+example, had 35 ohm in series with its gate where its drawn fingers give under
+1 ohm, 282 ohm to its bulk where 90 fingers in parallel give about 3 ohm, and
+almost none of the gate fringe, about 77 fF on each of Cgs and Cgd.
+
+Every multi-finger RF device is now one finger with ``m`` equal to its finger
+count and the junction areas and perimeters of one drawn finger: the CS, CG1,
+CG2, compensation pmos and replica of the power cell, and the pre-driver's pair
+and cascode. The kit's subcircuits take ``m`` as a parameter of their own, and
+the mismatch wrapper scales its sigma with m w l, so each device keeps its
+whole mismatch. ``tools/merge_fingers.py`` writes the extracted cell in the
+same form under the schematic's device names and sets ``pre_layout=1``, so
+that the model keeps its own fringe. Magic's gate-to-contact coupling stays in
+the netlist beside it, which counts that part of the fringe twice. Bias devices
+with a few fingers (the reference, the ladder, the compensation bias diodes)
+keep ``ng``.
+
+The change moves the chain at tt and ff_cold as follows, with each effect
+alone beside it: @@FIGURE(sparam on the per-finger against the per-instance
+netlist: k_min, pre-driver stage gain at 850 MHz and small-signal phase from CS
+gate to drain, and the same with only the gate resistance, only the bulk
+resistance or only the fringe changed)@@. The extracted Cgd of each CS and CG
+side is @@FIGURE(extracted CS, CG1 and CG2 Cgd per side with pre_layout=1 and
+Magic's coupling, beside the kit's pre-layout value)@@.

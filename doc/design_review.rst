@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, by reading the
-requirements and the plan alone. Each finding below is a failing case worked by
-hand, the change that answers it, and the bench or test that now shows it. A run
-named here is a bench of ``signoff/pa_driver.toml`` unless stated otherwise.
+The architecture was reviewed four times, each time by reading the
+requirements and the architecture alone, with no simulation. Each finding
+below is a failing case worked by hand, what was built to answer it, and the
+bench, test or run that shows it on the present circuit, whose multi-finger RF
+devices are written as one finger with ``m`` (Design notes, Per-finger
+devices). A bench named here is one of ``signoff/pa_driver.toml`` unless stated
+otherwise.
 
 First review
 ------------
@@ -16,32 +19,40 @@ First review
    * - #
      - Failing case
      - Severity
-     - Fix
+     - As built
      - Covered by
    * - 1
      - A 250 um CS at 7 mA gives about 35 mS, so the power cell reaches only
        about 11 dB into 100 ohm per side and S21 drops near 17 dB at the band
        edges.
      - serious
-     - CS of 500 um at the same current, 6 pF coupling, and every stage gain
-       given as a voltage gain between named nodes.
+     - A 639 um CS (90 fingers of 7.1 um) at about 7 mA a side, 6.1 pF
+       coupling, and every stage gain given as a voltage gain between named
+       nodes.
      - sparam prints ``pd_gain_*``, ``coupling_*`` and ``pc_gain_*`` at 755,
-       850 and 928 MHz.
+       850 and 928 MHz, and ``signoff/power_cell.toml`` holds the cell's own
+       gain in its row cell_gain.
    * - 2
      - Sized on the fundamental alone, the cascode lets the CS drain fall to
        about 0.45 V at the 40 mA class-AB peak, so the CS enters triode and
        compresses early.
      - serious
-     - Cascode sized on the 40 mA peak, CG1 plus CG2 twice the CS width, VCG
-       levels set against the CS drain at the peak.
-     - drive prints ``cs_vds_min_v`` and ``cs_vds_min_tied_v`` at P1dB.
+     - First built as asked, with CG1 plus CG2 twice the CS width. Changed
+       later to 1.5 times (CG1 and CG2 of 480 um each at L = 0.6 um), because
+       the wider cascode cost the cell AM-PM (Design notes, Cascode width
+       against AM-PM). The CS drain then sits closer to its saturation voltage
+       at the peak, and the VCG taps (about VDD - 0.56 V and VDD - 0.86 V at
+       tt) are set against it.
+     - drive prints ``cs_vds_min_v`` and ``cs_vds_min_tied_v`` at P1dB,
+       @@FIGURE(run on the per-finger netlist: cs_vds_min_v and
+       cs_vds_min_tied_v at P1dB at ss_hot and ss_cold)@@.
    * - 3
      - Raising the drain load to recover band-edge gain costs P1dB, down to
        about 13 dBm at RFOUT at ss_hot.
      - serious
-     - balun_out keeps a flat resistive 200 ohm, and the gain tilt is taken in
-       the small-signal stages (tank centred between 837 and 865 MHz, input
-       balun stagger-tuned).
+     - balun_out keeps a flat resistive 200 ohm differential at the drains,
+       and the gain tilt is taken in the small-signal stages (the pre-driver
+       tank, and the input balun's secondary tuned a little below it).
      - band at every corner, and the unit bench ``balun_out_z``
        (``make unit UNIT=balun_out_z``) printing the differential drain
        impedance at 755, 850 and 928 MHz.
@@ -49,11 +60,13 @@ First review
      - A symmetric circuit kicked only in the common mode never shows a
        differential oscillation, and coarse gear steps damp one that exists.
      - serious
-     - The ringing bench kicks one drain and VDDPA from the settled bias, split
-       and tied, with trapezoidal steps of 20 ps. A common-mode impedance check
-       sits beside K and delta, and the on-chip decoupling is damped.
-     - ringing at every corner, ``tests/test_ringing.py``, and sparam's
-       ``cm_rmin_ohm``.
+     - The ringing bench kicks one drain with a 200 ps pulse and steps VDDPA
+       by 10 mV from the settled bias, split and tied, with trapezoidal steps
+       of 20 ps. A common-mode impedance check sits beside K and delta, and
+       the on-chip decoupling is damped (5 ohm on VDD, 3 ohm on VDDPA).
+     - ringing at every corner (rows undriven and ringing_floor),
+       ``tests/test_ringing.py``, and sparam's ``cm_rmin_ohm`` (row
+       cm_resistance).
    * - 5
      - A failed operating point can leave the beta multiplier at zero, so the
        quiescent row reads leakage and passes, and drive takes its reference
@@ -64,7 +77,7 @@ First review
        current is under 10 mA or the reference current under half its design
        value.
      - ``tests/test_void_runs.py`` applies the start-up fault and a
-       zero-current ``.nodeset`` to copies of quiescent and drive, and both
+       zero-current operating point to copies of quiescent and drive, and both
        runs must be voided.
    * - 6
      - With both RF returns on the VSS bond wire, the output current puts
@@ -82,37 +95,44 @@ First review
      - startup powers up with EN following VDD on a 1 us and a 1 ms ramp, then
        restarts from EN.
      - startup at every corner, and the planted start-up fault, which must
-       fail ``startup_bias``.
+       fail startup_bias.
    * - 8
      - With 50 ns bias time constants, a 30 ns drive level is measured while
        the CG gate charge is still moving.
      - serious
-     - Bias feeds cut to about 10 ns, 50 ns levels, and a settling figure from
-       the last two groups of 4 periods of each level.
-     - drive prints ``settle_db`` and ``settle_deg``, held by rows of the
-       project's own. ``make drive-long`` ran drive at tt with 250 ns levels
-       once, outside CI, and the README keeps its figures beside the 50 ns run
-       (within 0.01 dB and 0.04 degree).
+     - First built as asked: 1 kohm behind each VCG capacitor, 1.5 kohm CS
+       gate feeds, 50 ns levels and a settling figure from the last two groups
+       of 4 periods of each level. Changed later: the CS gate feeds are
+       3 kohm (about 22 ns against 7.5 pF), which halves their load on the
+       pre-driver tank (Design notes, Gain after the compensation), and the VCG
+       nodes settle in 20 to 35 ns (Design notes, Slow TIE changeover). A
+       50 ns level is now about two time constants of the gate feed.
+     - drive prints ``settle_db`` and ``settle_deg``, held by the rows
+       drive_settling_gain and drive_settling_phase. ``make drive-long`` runs
+       drive at tt with 250 ns levels outside CI,
+       @@FIGURE(run on the per-finger netlist: make drive-long at tt, op1db,
+       gain, ampm and pae with 250 ns levels against 50 ns)@@.
    * - 9
      - An 8 to 15 nH tank at 4 mA clips near 0.47 V on the power cell gate,
        about 11 dBm at RFOUT.
      - serious
-     - Tank near 25 nH and 1.4 pF per side, 6 pF coupling, 10 mA pre-driver.
+     - A cascoded CS pair at 5 mA a side under a 38 nH centre-tapped tank with
+       0.12 pF trim and 1.9 kohm shunts, and 6.1 pF coupling.
      - drive prints ``pd_imin_ma`` and ``cs_gate_swing_v`` at P1dB, and band
        the same at each edge.
    * - 10
      - The gain budget ignored ss_hot and the capacitor corners, landing S21
        near 18 dB.
      - serious
-     - Gain table aims near 24 dB at tt, with the tank centred so that the
-       capacitor corners move it to either side of the band.
-     - the locked gain row at every corner, and sparam's stage gains.
+     - The stages were sized for about 24 dB at tt, counting the losses at
+       ss_hot and at the capacitor corners.
+     - the gain row at every corner, and sparam's stage gains.
    * - 11
      - At ff_cold the CG2 gate-drain voltage reaches about 4 V, and with EN
        low the CG gates fell to VSS under a 3.6 V drain.
      - minor
-     - CG devices at L = 0.6 um, VCG taps follow VDD, and EN low holds them at
-       VDD.
+     - CG devices at L = 0.6 um, VCG taps that follow VDD, and EN low holds
+       both at VDD.
      - drive prints ``vds_*`` and ``vgd_*`` of every stacked device at P1dB and
        3 dB beyond, and startup prints ``vcg1_off_v`` and ``vcg2_off_v``.
    * - 12
@@ -120,22 +140,23 @@ First review
        0.15 V below VCG1.
      - minor
      - TIE is a changeover that feeds VCG2's resistor from the VCG1 tap.
-     - sparam prints ``vcg_tie_error_mv``, held under 10 mV by a row of the
-       project's own.
+     - sparam prints ``vcg_tie_error_mv``, held under 10 mV by the row
+       tie_error.
    * - 13
      - With 1.4 dB in the output balun and the larger pre-driver, PAE at P1dB
        is near 23%, not 25%.
      - minor
-     - The estimate was corrected to 22 to 25%.
+     - No circuit change. The estimate was corrected to 22 to 25%.
      - the pae stretch row.
    * - 14
      - A layout fault reruns its row on a fresh extraction, which the CPU
-       budget left out.
+       estimate left out.
      - minor
-     - Added to the CPU table.
-     - the recorded CPU time of a whole CI run. The layout fault, drawn
-       since, is judged by LVS alone and took 8 s of the 111 CPU minutes of
-       ``.ci/run`` on a clean clone of commit 3a73e42 (README, CPU time).
+     - The layout fault, drawn since, is judged by LVS alone, so it reruns no
+       bench.
+     - the CPU time of a whole CI run, @@FIGURE(run on the per-finger
+       netlist: CPU time of the layout fault and of the whole .ci/run on a
+       clean clone)@@.
 
 Second review
 -------------
@@ -147,7 +168,7 @@ Second review
    * - #
      - Failing case
      - Severity
-     - Fix
+     - As built
      - Covered by
    * - R1
      - Growth as late peak over early peak passes a slowly growing or small
@@ -161,7 +182,7 @@ Second review
        least 1.
      - ``tests/test_ringing.py`` (the slow mode under a large kick, a steady
        oscillation, noise below the floor, bias drift before the kick), and
-       the project's row ``ringing_floor`` on ringing's ``ring_late_uv``.
+       the row ringing_floor on ringing's ``ring_late_uv``.
    * - R2
      - With the ladder current mirrored from the constant-gm reference, the
        tap drops go as 1/(mobility x R) and vary almost 2:1 between ss_cold
@@ -169,14 +190,14 @@ Second review
      - serious
      - The ladder sets its own current from VDD into a diode-connected nmos,
        with an EN switch in series, so the drops follow resistor ratios and
-       VDD. The IBCG branch is gone from bias_ref and cg_bias.
-     - the project's rows ``vcg1_drop``, ``vcg2_drop`` and ``vcg_split`` on
-       sparam at every corner, and the comparison in the design notes.
+       VDD.
+     - the rows vcg1_drop, vcg2_drop and vcg_split on sparam at every corner,
+       and the comparison in the design notes.
 
 Third review
 ------------
 
-The third review read the plan's change after the first cut (the AM-PM budget,
+The third review read the change after the first cut (the AM-PM budget,
 supply rejection, the magnetics model and the order of work) against the
 first cut's measured figures.
 
@@ -187,7 +208,7 @@ first cut's measured figures.
    * - #
      - Failing case
      - Severity
-     - Fix
+     - As built
      - Covered by
    * - 15
      - The AM-PM budget gave 1.5 degrees to the interstage and 2 to the cell,
@@ -195,57 +216,173 @@ first cut's measured figures.
        degrees at ff_cold, hidden by the interstage's rise.
      - serious
      - The chain is budgeted as a sum at each drive level (1 degree
-       interstage, 1.5 cell, 0.5 reserve). The interstage got a pmos
-       gate-capacitance compensation on a tracking bias, and the cell's
-       levers (VCG gap, CG2 share, CS idle current, VCG1 level) were each
-       tried at ff_cold.
+       interstage, 1.5 cell, 0.5 reserve). The interstage has a 350 um pmos
+       gate-capacitance compensation on a tracking bias. The cell's levers were
+       tried on short sweeps at a 25 ps step, which hid about 3 degrees at low
+       drive, so those attempts are superseded (Design notes, Integration step
+       and the measured phase). The cell's own AM-PM is the subject of the
+       fourth review.
      - drive prints ``ampm_interstage_deg``, ``ampm_predriver_deg``,
        ``ampm_coupling_deg``, ``ampm_cell_deg``, ``ampm_cell_cs_deg`` and
-       ``ampm_cell_cg_deg``, split and tied, at every corner, and the design
-       notes keep the lever table. The cell still misses its 1.5 degrees at
-       ff_cold and the chain misses at ss_cold and ff_cold (pending list).
+       ``ampm_cell_cg_deg``, split and tied, at every corner. The ampm row is
+       on the pending list, @@FIGURE(run on the per-finger netlist: ampm at
+       every corner with its interstage and cell parts)@@.
    * - 16
      - Coupled halves put the drains' common mode near 1.7 GHz against the
        per-drain capacitors, with 0.7 to 1.1 V of second harmonic per drain.
      - serious
      - The model couples the halves (0.5) and the other winding (0.65), the
-       drain tuning moved across the drains, and a series LC trap at 1.7 GHz
-       on each drain holds the common mode at 5 to 30 ohm over the second
-       harmonic band. The pre-driver tank's common mode was checked too and is
-       handled by the gate compensation.
+       drain tuning sits across the drains, and a series LC trap at 1.7 GHz on
+       each drain holds the common mode at 5 to 30 ohm over the second
+       harmonic band. The pre-driver tank's common mode is handled by the gate
+       compensation.
      - drive prints ``h2_drp_p1db_v``, ``h2_drn_p1db_v`` and
-       ``h2_tank_cm_p1db_v``; ``balun_out_z`` prints the common-mode
-       impedance from 1.51 to 1.86 GHz; sparam's ``cm_rmin_ohm`` and the
-       ringing bench rerun on the new model.
+       ``h2_tank_cm_p1db_v``, ``balun_out_z`` prints the common-mode
+       impedance from 1.51 to 1.86 GHz, and sparam's ``cm_rmin_ohm`` and the
+       ringing bench run on the coupled model.
    * - 17
      - A replica under a copy of the cascode cannot reach the CS drain's
        voltage without an amplifier.
      - serious
      - No such replica. The reference and its mirrors are cascoded, the
-       pre-driver gets a thick-oxide cascode on a supply-free gate bias, and
-       IBPD loses a current that follows VDD, trimmed on the measured slope.
+       pre-driver has a thick-oxide cascode on a supply-free gate bias, and
+       IBPD loses a current that follows VDD (an 8-finger sink, trimmed on the
+       measured slope).
      - quiescent prints ``iq_supply_pct`` (the idle current at 90.5% and 100%
-       of the corner's supply), held by the project's row ``iq_supply``, and
-       startup at every corner.
+       of the corner's supply), held by the row iq_supply, and startup at
+       every corner.
    * - 18
      - Cancelling the interstage's rise adds gate capacitance and costs 0.4
        to 0.7 dB at the band edges, which only the pre-driver can buy back.
      - minor
      - The compensation cost more than estimated, 2.9 dB at ss_hot with a
-       450 um pmos, because of its loss. The built 350 um device is paid for
-       by a 150 um cascoded pre-driver pair at the same current and 3 kohm
-       gate feeds, with gain to spare at ss_hot (19.4 dB).
-     - sparam's ``gain_min_db`` and stage gains at every corner, and
-       ``power_cell_cin`` (the CS gates' large-signal capacitance against
+       450 um pmos. The built 350 um device is paid for by a 150 um cascoded
+       pre-driver pair at the same current and 3 kohm gate feeds.
+     - sparam's ``gain_min_db`` and stage gains at every corner,
+       @@FIGURE(run on the per-finger netlist: lowest in-band S21 at ss_hot)@@,
+       and ``power_cell_cin`` (the CS gates' large-signal capacitance against
        swing).
    * - 19
-     - The CPU budget seemed to leave out the extracted configuration.
+     - The CPU estimate seemed to leave out the extracted configuration.
      - minor (partly wrong)
      - The same configuration simulates the extracted cell in place of the
-       schematic, so nothing is run twice. The extracted netlist's own cost
-       is measured once the cell is drawn.
-     - the README's CPU table. With the power cell drawn, drive at tt on the
-       extracted cell took 732 CPU s against 646 on the schematic, once
-       Magic's fingers are merged (39 against 13 CPU s for sparam unmerged),
-       and the whole ``.ci/run`` on a clean clone of commit 3a73e42 took 111
-       CPU minutes.
+       schematic, so nothing is run twice. Magic's fingers are merged, which
+       keeps the extracted chain near the schematic's cost.
+     - the README's CPU table, @@FIGURE(run on the per-finger netlist: CPU
+       time of drive at tt on the extracted cell and of the whole clean-clone
+       .ci/run)@@.
+
+Fourth review
+-------------
+
+The fourth review read the change that follows the drawn power cell: every
+multi-finger RF device written per finger, and a finite RF ground on each CG
+gate of its own, so that the gate follows part of its drain swing (the
+swinging CG gates). The per-finger devices are built. The swinging CG gates are
+the next design change and are not built yet, so the fixes of findings 20 to
+23 and 25 are not in the circuit and no run covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20
+     - At ss_cold the drain bottoms just as the class-AB current peaks, and the
+       gate coupling (about a quarter of the swing) pulls the CG gate and the
+       cascode node down by about 0.45 V. The CS then falls below its
+       saturation voltage (about 0.47 V at the 45 mA peak) on every peak, so
+       the interstage rises and OP1dB falls.
+     - serious
+     - Not built yet. The coupling is to be sized on a trough rule first: at
+       P1dB at the 3.0 V corners and the ff_hot_3v0 crossing the cascode node
+       stays at or above the CS saturation voltage plus 0.05 V. AM-PM is not
+       bought with CS current, which lowers the node further.
+     - Nothing yet. The change brings a row of the project's own on drive's
+       ``cs_vds_min_v`` at ss_cold and ss_hot, and a short drive run at
+       ff_hot_3v0.
+   * - 21
+     - At the drain peak the CG is cut off and only its overlap and the drain
+       MIM couple to the gate, about 0.08 of the swing, so the swinging gate
+       does not relieve CG2's gate-drain voltage, which stays above the kit's
+       3.3 V oxide rating at ff_cold. About 0.5 pF from the drain would be
+       needed to reach 3.6 V, which breaks finding 20.
+     - serious
+     - Not built yet. The change holds VDD - VCG2 near its 0.7 V floor
+       whatever the supply, which gives back about 0.3 V, aims at 3.9 V or
+       less on every device's peak Vgd at P1dB at ff_cold, and states the
+       result against the 3.3 V rating in the datasheet.
+     - drive prints ``vgd_peak_v`` and the Vgd of every stacked device at
+       P1dB and 3 dB beyond, @@FIGURE(run on the per-finger netlist:
+       vgd_peak_v at ff_cold)@@. A row on ``vgd_peak_v`` comes with the
+       change.
+   * - 22
+     - With the swinging gates, OP1dB at ss_hot falls about 1.1 dB to near
+       13.5 dBm, and the extra CS current that restores the cell's phase puts
+       the worst quiescent sample near 28.8 mA. Pre-driver gain cannot buy
+       OP1dB, which is set in the power cell.
+     - serious
+     - Not built yet. The change recovers OP1dB inside the cell (finding 20),
+       spends the per-finger gain surplus on less pre-driver current, keeps
+       the band-edge OP1dB at 13.5 dBm or more at ss_hot and the worst
+       quiescent sample at 28.5 mA or less.
+     - Nothing yet. With the change, band at ss_hot, quiescent with 20
+       samples, and ``pd_imin_ma`` at ss_cold.
+   * - 23
+     - TIE moves only the DC fed to CG2's gate nodes, so with swinging gates
+       the tied mode keeps all four gate networks and is no longer a
+       conventional cascode. Feeds taken ahead of the changeover would let
+       TIE move nothing while the tie error at the VCG2 pin still passed.
+     - serious
+     - Not built yet. In the present circuit both CG2 gates sit on one VCG2
+       node, so TIE still gives a conventional cascode. With the change the
+       feeds hang behind the changeover, the tie error is read on the four
+       gate nodes, split must not lose to tied at any corner (the 1.5 degree
+       stretch row stays printed), and a conventional-cascode copy is run once
+       outside CI as the reference.
+     - Nothing yet. With the change, drive's ``ampm_deg``, ``ampm_tied_deg``
+       and ``ampm_gain_deg`` at every corner, and sparam's tie error on the
+       four gate nodes.
+   * - 24
+     - Without the LVS-only cascode-node bus, each slice keeps its own
+       cascode net and the merge joins fingers only within a slice (43
+       instances in the cell instead of 13), which puts drive at ff_cold near
+       1300 CPU seconds and CI near 170 CPU minutes.
+     - serious
+     - The bus stays for now, and the per-finger form adds no instances, since
+       each merged device is one line with ``m``. When the bus goes, a short
+       symmetric strap keeps one cascode net a side, or the tied sweep drops
+       to 16 levels.
+     - @@FIGURE(run on the per-finger netlist: CPU time of drive at ff_cold on
+       the extracted cell and of a whole clean-clone .ci/run)@@
+   * - 25
+     - A CG gate whose source sits on the capacitive cascode node presents a
+       negative conductance (about -0.6 mS at 0.85 GHz and -5 mS at 6 GHz),
+       which a 5 kohm feed cannot cancel, so each swinging gate node would
+       fail a positive-real-part check.
+     - minor
+     - Not built yet. The change puts about 20 ohm of rppd in series with
+       each gate MIM to VSS. The present VCG1 and VCG2 bypasses already carry
+       a few ohms for the same reason (Design notes, CG gate nodes with a
+       negative real part).
+     - Nothing yet. With the change, sparam's real part at every gate node
+       to 6 GHz and ringing on the gate nodes. The present VCG nodes are held
+       by the row cm_resistance.
+   * - 26
+     - Besides the gate resistance, the kit's wrapper scales the bulk and
+       well resistances and the gate fringe by ``ng``, so one 90-finger CS
+       instance had 35 ohm at its gate, 282 ohm to its bulk and no fringe.
+       The changes that the per-finger form brought on a copy (K below 1 near
+       2.5 to 3 GHz at tt, more pre-driver gain, the cell's small-signal
+       phase) belong to all three.
+     - minor
+     - Built: every multi-finger RF device is one finger with ``m`` and its
+       drawn junctions per finger, in the schematics and in the merged
+       extraction, which keeps ``pre_layout=1`` (Design notes, Per-finger
+       devices). The three effects are told apart when K is chased.
+     - @@FIGURE(run on the per-finger netlist: sparam at tt and ff_cold on
+       the per-finger and the per-instance forms, recorded outside CI)@@
