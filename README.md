@@ -27,73 +27,62 @@ and greatest value over the corners, the plots, the two-tone and OFDM records,
 and what changed from the technique's original.
 
 Every figure below comes from `signoff` runs of signoff/pa_driver.toml, and the
-table is printed by `tools/readme_table.py` from two runs. The schematic columns
-are `signoff sim signoff/pa_driver.toml drive band sparam startup ringing
-quiescent model --schematic` at commit 6bad7b0 (2026-12-22), with every block
-simulated from its schematic and estimated wire loads. The extracted columns
-are the run inside `.ci/run` on a clean clone of commit 2e160f9 (2026-12-22),
+table is printed by `tools/readme_table.py` from two of them. The schematic
+columns are `signoff sim signoff/pa_driver.toml drive band sparam startup
+ringing quiescent model --schematic`, with every block simulated from its
+schematic. The extracted columns are the run inside `.ci/run` on a clean clone,
 in which the power cell is its drawn layout, extracted by Magic (capacitance
-only) with its fingers merged, and the other five blocks are schematics. signoff
-calls the figures of both runs "schematic", since five of the six blocks are,
-and the status column is the extracted run's. The tt columns are the typical
-corner (3.3 V, 27 C); the worst columns are the worst of tt, ss_hot (3.0 V,
-85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). The verdict of the
-extracted run is SIGNOFF OPEN: every row that misses stands in
-`signoff/pending` with its reason.
+only) with its fingers merged, and the other five blocks are schematics. The
+power cell's schematic carries no estimated wire loads, since its drawn wiring
+is extracted instead. The other five blocks still carry them, in their own
+files and in `circuits/pa_driver.sp`. Both runs are
+@@FIGURE(commit and date of the schematic run and of the clean-clone .ci/run
+on the per-finger netlist, and the verdict of the latter)@@. The tt columns are
+the typical corner (3.3 V, 27 C), and the worst columns are the worst of tt,
+ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). Every
+row that misses stands in `signoff/pending` with its reason.
 
-| Row | Limit | Schematic tt | Schematic worst (corner) | Extracted tt | Extracted worst (corner) | Status |
-|---|---|---|---|---|---|---|
-| function_tt | at least 13 dBm | 16.66 | 16.66 (tt) | 15.92 | 15.92 (tt) | met on the schematic |
-| op1db | at least 13 dBm | 16.66 | 15.27 (ss_hot) | 15.92 | 14.61 (ss_hot) | met on the schematic |
-| op1db_band | at least 13 dBm | 16.57 | 15.15 (ss_hot) | 15.7 | 14.36 (ss_hot) | met on the schematic |
-| gain | at least 18 dB | 21.06 | 19.33 (ss_hot) | 21.91 | 20.23 (ss_hot) | met on the schematic |
-| ampm | at most 3 deg | 5.999 | 9.283 (ff_cold) | 5.024 | 7.591 (ff_cold) | missed on the schematic |
-| vds_peak | at most 5.3 V | not a tt row | 5.063 (ff_cold) | not a tt row | 4.428 (ff_cold) | met on the schematic |
-| im3 | at most -35 dBc | -42.35 | -39.93 (ff_cold) | -42.3 | -41.43 (ss_hot) | met on the schematic |
-| model_p1db | at most 1 dB | 0.0393 | 0.0393 (tt) | 0.05229 | 0.0654 (ff_cold) | met on the schematic |
-| k_factor | at least 1 | 1263 | 949.5 (ff_cold) | 376.6 | 292.5 (ff_cold) | met on the schematic |
-| delta | at most 1 | 0.8287 | 0.83 (ff_cold) | 0.8287 | 0.83 (ff_cold) | met on the schematic |
-| startup_bias | at least 10 mA | 24.88 | 18.32 (ss_cold) | 24.88 | 18.32 (ss_cold) | met on the schematic |
-| startup_time | at most 5 us | 0.3567 | 0.5823 (ss_cold) | 0.3697 | 0.5789 (ss_cold) | met on the schematic |
-| undriven | at most 0.5 | 0.0003037 | 0.001497 (ss_hot) | 0.0003453 | 0.001682 (ss_hot) | met on the schematic |
-| iq | at most 30 mA | 23.24 to 26.8 (20 samples) | 26.8 (tt sample 4) | 22.56 to 25.95 (20 samples) | 25.95 (tt sample 4) | met on the schematic |
-| pae | at least 25 % | 28.22 | 28.22 (tt) | 26.29 | 26.29 (tt) | met on the schematic (stretch) |
-| ampm_split | at least 1.5 deg | 1.095 | 0.5874 (ff_cold) | 0.8744 | 0.6007 (ff_cold) | missed on the schematic (stretch) |
-| tie_error | at most 10 mV | 0.001157 | 0.001362 (ff_cold) | 0.001157 | 0.001362 (ff_cold) | met on the schematic |
-| drive_settling_gain | at most 0.02 dB | 0.001939 | 0.003545 (ss_cold) | 0.001683 | 0.00302 (ss_cold) | met on the schematic |
-| drive_settling_phase | at most 0.1 deg | 0.01585 | 0.0359 (ff_cold) | 0.01405 | 0.02758 (ff_cold) | met on the schematic |
-| cm_resistance | at least 0 ohm | 0.118 | 0.1162 (ff_cold) | 0.118 | 0.1162 (ff_cold) | met on the schematic |
-| vcg1_drop | at least 0.45 and at most 0.75 V | 0.5574 | 0.4753 to 0.6416 | 0.5574 | 0.4753 to 0.6416 | met on the schematic |
-| vcg2_drop | at least 0.7 and at most 1.1 V | 0.8589 | 0.7318 to 0.9897 | 0.8589 | 0.7318 to 0.9897 | met on the schematic |
-| vcg_split | at least 0.2 V | 0.3015 | 0.2564 (ss_hot) | 0.3015 | 0.2564 (ss_hot) | met on the schematic |
-| iq_supply | at least -3 and at most 3 % | 0.2647 | 0.05593 to 0.6244 | 0.2647 | 0.05591 to 0.6244 | met on the schematic |
-| ringing_floor | at most 100 uV | 0.03037 | 0.1497 (ss_hot) | 0.03453 | 0.1682 (ss_hot) | met on the schematic |
+The status is the extracted run's. It says whether the figure comes from the
+schematic, the extracted layout or the envelope model, and keeps signoff's own
+word beside it where that differs. signoff calls every figure of
+signoff/pa_driver.toml "schematic", because five of the six blocks are.
+
+@@FIGURE(results table: tools/readme_table.py --schematic SPEC_FOLDER
+--extracted SPEC_FOLDER on the two runs above)@@
 
 The rows down to ampm_split are the specification's, and the rows from tie_error
 on are the project's own. im3 and model_p1db are judged on the envelope model
 (see Envelope model), whose table comes from the model bench's own sweep at the
 same corner.
 
-AM-PM misses its 3 degrees at tt, ss_cold and ff_cold. drive now steps at 8 ps,
-because at the earlier 25 ps ceiling the phase at low drive was off by about 3
-degrees, and that hid part of the AM-PM that every earlier figure in this
-project reported (Design notes, Integration step and the measured phase). drive
-prints the chain's stages apart. With the drawn cell the interstage (RFIN to the
-CS gates) stays within 2.1 degrees at every corner, while the power cell from
-CS gate to drain falls 4.7 degrees at tt and 7.5 at ff_cold by P1dB. The earlier
-attempts on this row were judged at 25 ps and need measuring again.
+AM-PM is the open row, @@FIGURE(ampm at each corner in the extracted run on the
+per-finger netlist, with the interstage and power-cell parts from drive)@@.
+drive steps at 8 ps, because at a 25 ps ceiling the phase at low drive was off
+by about 3 degrees (Design notes, Integration step and the measured phase), and
+it prints the chain's stages apart. Every earlier attempt on this row was judged
+at 25 ps and is superseded. The next design change, the swinging CG gates, is
+aimed at the power cell's share and is not built yet (Design review, fourth
+review).
 
-The power cell's own configuration, `signoff/power_cell.toml`, ends SIGNOFF
-PASS in the same `.ci/run`: DRC, LVS and extraction pass, the planted layout
-fault is caught by LVS, and cell_gain is 11.66 dB at its worst corner (ss_hot,
-limit 11.1 dB, extracted), against 11.45 dB on the schematic (`signoff run
-signoff/power_cell.toml` before the cell was drawn, 2026-12-22).
+The output is not matched. The drains see the balun's flat 200 ohm through a
+cascode whose own output impedance is far higher, so RFOUT looks into the next
+stage close to a current source, and S22 is
+@@FIGURE(S22 worst in band at each corner on the per-finger netlist, make
+touchstone)@@. The next stage must present 50 ohm, because a mismatched load
+moves P1dB and gain.
+
+The power cell's own configuration, `signoff/power_cell.toml`, runs DRC, LVS
+and extraction on the drawn cell, checks that LVS catches the planted layout
+fault, and holds cell_gain to at least 11.1 dB at every corner. In the same
+`.ci/run` it gives @@FIGURE(verdict of signoff/power_cell.toml and cell_gain at
+its worst corner on the per-finger netlist)@@. signoff does not run the kit's
+antenna or density rules (see Layout).
 
 ![Gain and AM-PM against output power, drive at tt](doc/drive_tt.png)
 
-The plot is drawn by `tools/plot_drive.py` (`make drive-png`) from the drive
-run at tt of `signoff run signoff/pa_driver.toml` at commit a3be9f5, whose
-circuits and drive bench the later commits keep (power cell extracted, 8 ps).
+The plot is drawn by `tools/plot_drive.py` (`make drive-png`) from
+@@FIGURE(the drive run at tt on the per-finger netlist that doc/drive_tt.png is
+redrawn from: command and commit)@@.
 
 ## Ports
 
@@ -101,7 +90,7 @@ circuits and drive bench the later commits keep (power cell extracted, 8 ps).
 |---|---|---|---|
 | RFIN | input | 50 ohm, DC isolated | RF input |
 | RFIN_GND | ground | 0 V | return of the input balun's primary, apart from VSS on chip |
-| RFOUT | output | 50 ohm, DC isolated | RF output |
+| RFOUT | output | into 50 ohm, DC isolated | RF output, not matched (see Results) |
 | RFOUT_GND | ground | 0 V | return of the output balun's secondary, apart from VSS on chip |
 | VDD | supply | 3.0 to 3.6 V | pre-driver and bias |
 | VDDPA | supply | same as VDD | output stage, through the output balun's centre tap |
@@ -114,9 +103,15 @@ circuits and drive bench the later commits keep (power cell extracted, 8 ps).
 Each block is one hand-written SPICE subcircuit in `circuits/`, and
 `circuits/pa_driver.sp` wires them with the supply decoupling and estimated wire
 loads. The power cell is drawn, and every bench simulates its extracted layout
-in place of its schematic (see Layout). The kit has no inductor model, so `models/magnetics.lib` holds one lumped
-model for every winding (series L and R for Q = 10 at 0.85 GHz, oxide C and
-substrate R, k = 0.75 between windings). A centre-tapped winding is two halves
+in place of its schematic (see Layout). Every multi-finger RF device (the power
+cell's CS, CG1, CG2, compensation pmos and replica, the pre-driver's pair and
+cascode) is written as one finger with `m` equal to its finger count and the
+drawn junction areas per finger. Written as one instance with `ng` set, the
+kit's wrapper would give it 35 ohm of gate resistance, scale its bulk
+resistance up and drop its gate fringe (Design notes, Per-finger devices). The
+kit has no inductor model, so `models/magnetics.lib` holds one lumped model for
+every winding (series L and R for Q = 10 at 0.85 GHz, oxide C and substrate R,
+k = 0.75 between windings). A centre-tapped winding is two halves
 coupled by 0.5, each coupled to the other winding by 0.65.
 
 | Block | Contents |
@@ -128,8 +123,9 @@ coupled by 0.5, each coupled to the other winding by 0.65.
 | bias_ref | cascoded beta multiplier (50 uA, 2.64 kohm rppd), start-up, EN power-down, cascoded pmos mirrors of 200 uA (IBPD, less a sink that follows VDD), 140 uA (IBCS) and 10 uA (ICOMP, IBCAS) |
 | cg_bias | ladder from VDD into a diode-connected nmos with an EN switch, VCG1 near VDD - 0.56 V and VCG2 near VDD - 0.86 V at tt, 1 kohm and a damped 10 pF at each output, TIE changeover |
 
-`doc/design_review.rst` keeps the plan's review findings and the bench that
-covers each, and `doc/design_notes.rst` the failures met while building.
+`doc/design_review.rst` keeps the findings of the four design reviews, what was
+built for each and the bench or run that covers it, and `doc/design_notes.rst`
+the failures met while building.
 
 ## Layout
 
@@ -144,6 +140,11 @@ and draws the wiring as straight stripes. `make layout` writes the GDS to
 The picture is drawn by `tools/plot_layout.py` (`make layout-png`) from the GDS
 of `make layout`. The cell is 190 um by 130 um (24,776 um2, the area figure of
 the `.ci/run` at commit 3a73e42).
+
+signoff checks the cell with the kit's DRC deck and with LVS. It does not run
+the kit's antenna or density rules, so neither is checked in CI.
+@@FIGURE(whether the kit's antenna deck was run by hand on the drawn power
+cell, as a sentence with its command, commit and result)@@
 
 The output devices sit in twelve vertical slices, six a side, in the order
 P N N P P N | N P P N N P, so each side's centroid falls on the centre of the
@@ -195,9 +196,11 @@ junction area of a diffusion shared by two fingers to one of them and zero to
 the other. The kit's subcircuits read a zero area as "compute it from w and
 ng", so the shared junctions are counted twice, and the chain's transients run
 about eight times slower. `tools/merge_fingers.py` joins fingers with the same
-terminals, model and size into one device with ng set and the areas summed. It
-keeps every capacitor, and signoff checks that the merged netlist still matches
-the schematic (`extracted` in both configurations).
+terminals, model and size into one finger with `m` set to their count and the
+mean junction areas, under the schematic's device names, which is the form the
+schematics use. It sets `pre_layout=1`, so that the model keeps its own gate
+fringe, and keeps every capacitor. signoff checks that the merged netlist still
+matches the schematic (`extracted` in both configurations).
 
 ## Benches
 
@@ -219,22 +222,12 @@ current is under 10 mA or the reference current under half of 50 uA.
 | model | a command bench (`benches/model.py`): CW at 0.85 GHz, 19 levels of 50 ns from -34 to -1 dBm, split, 8 ps step ceiling, then the envelope model taken from every other level | p1db_sweep_dbm, p1db_model_dbm, p1db_error_db, im3_dbc, and the model's gain and phase error at the levels it left out |
 
 A drive level lasts 50 ns, about two time constants of the 3 kohm gate feed
-and five of the first cut's 1.5 kohm. To check that this is long enough, drive
-was run once at tt with 250 ns levels (`make drive-long`, 2026-12-21,
-schematic, on the first cut's circuits, not rerun on the present ones) beside
-the 50 ns run of the same circuits:
-
-| Figure at tt | 50 ns levels | 250 ns levels |
-|---|---|---|
-| op1db_dbm | 17.07 | 17.08 |
-| gain_db | 22.36 | 22.36 |
-| ampm_deg | 8.339 | 8.313 |
-| ampm_tied_deg | 6.253 | 6.219 |
-| pae_pct | 29.05 | 29.07 |
-
-They agree within 0.01 dB and 0.04 degree, inside the 0.1 dB and 0.2 degree
-asked of them. The target exits non-zero, as `signoff sim` does, because the ampm
-row misses.
+and five of the first cut's 1.5 kohm. To check that this is long enough,
+`make drive-long` runs drive at tt with 250 ns levels beside the 50 ns run of
+the same circuits, and the two must agree within 0.1 dB and 0.2 degree:
+@@FIGURE(make drive-long at tt on the per-finger netlist: op1db_dbm, gain_db,
+ampm_deg, ampm_tied_deg and pae_pct with 50 ns and 250 ns levels, as a table)@@.
+The target exits non-zero, as `signoff sim` does, when the ampm row misses.
 
 The measurements (I/Q demodulation over whole periods, P1dB, AM-PM, PAE,
 K and delta through scikit-rf, ringing growth, start-up settling) live in the
@@ -257,10 +250,10 @@ have their drain lines, and LVS must catch it.
 The envelope model in `padriver/envelope.py` is memoryless: an input envelope x
 (in sqrt(mW)) gives the output envelope y = x G(|x|^2), where G is the complex
 gain at input power P. The model bench's drive table gives G at each level, and
-between levels G follows a monotone piecewise-cubic curve in P (real and
-imaginary parts each). Below the first level it follows the first interval's
-straight line, as a smooth characteristic does near zero drive, and beyond the
-last level the model refuses. The model bench takes the table's every other
+between levels G follows a monotone piecewise-cubic curve in P (scipy's PCHIP,
+real and imaginary parts each). Below the first level it follows the first
+interval's straight line, as a smooth characteristic does near zero drive, and
+beyond the last level the model refuses. The model bench takes the table's every other
 level, so its P1dB (1 dB below the gain at -20 dBm input) is compared with the
 P1dB of all the levels, between the points that the model was given. Its IM3
 is that of two tones 2 MHz apart whose total output is the sweep's P1dB less
@@ -277,9 +270,10 @@ so that the slope at the tones' level is measured.
 `make twotone` runs the same two tones on the transistors at tt and compares
 (see the datasheet).
 
-A drive level lasts 50 ns, and the bias settles within that (see Benches), so the
-model holds for envelopes slower than about 15 MHz, which covers the 2 MHz tone
-spacing and the 802.11ah channels. The model's planted fault,
+A drive level lasts 50 ns, and the bias settles within that (see Benches). The
+slowest bias pole is the CS gate feed, 3 kohm against about 7.5 pF, near 7 MHz,
+so the model holds for envelopes well below that, such as the 2 MHz tone
+spacing and the 1 and 2 MHz 802.11ah channels. The model's planted fault,
 `tests/faults/ibcs_mirror_half.patch`, draws the IBCS mirror with 7 fingers in
 place of 14. The power cell then idles at half its current, its gain expands
 before it compresses, and the model's IM3 must miss its -35 dBc.
@@ -335,8 +329,8 @@ keeps the extracted chain near the schematic's cost.
 `make sim` runs its seven benches at tt side by side, one ngspice at a time
 each. In the working copy at commit 6bad7b0, with the layout already drawn, it
 took 10 minutes 53 seconds of wall time and 26.5 CPU minutes (1,589 s), set by
-drive and band, the longest benches. The schematic run of the Results
-table (all seven benches at the four corners and 20 quiescent samples) took
+drive and band, the longest benches. A schematic run at the same commit (all
+seven benches at the four corners and 20 quiescent samples) took
 15 minutes 18 seconds and 109 CPU minutes (6,560 s).
 
 The whole of `.ci/run` on a clean clone of commit 2e160f9, with a read-only
@@ -347,9 +341,12 @@ tests, with the two void-run simulations), drawing and extracting the power
 cell, `signoff run` of signoff/pa_driver.toml on the extracted cell (four
 corners, 20 quiescent samples, the start-up fault and the model fault at every
 corner; spec 911 s and faults 200 s of wall time), `signoff run` of
-signoff/power_cell.toml and the pending list. It is 15 CPU minutes over the
-plan's budget of 120: the model bench and its fault at four corners add about
-22, and the 8 ps step in drive and band about 10. The last run at the 25 ps step
+signoff/power_cell.toml and the pending list. The model bench and its fault at
+four corners take about 22 CPU minutes of it, and the 8 ps step in drive and
+band adds about 10. The last run at the 25 ps step
 (commit e1c9875, no model bench) took 18 minutes 26 seconds and 120 CPU minutes.
 On a 2-core machine the run would take a little over an hour, inside CI's 120
-minutes but over the 30-minute aim.
+minutes but over the specification's 30-minute aim. The per-finger form writes
+each merged device as one line, as before, and the whole `.ci/run` on it took
+@@FIGURE(wall and CPU time of .ci/run on a clean clone of the per-finger
+commit)@@.
