@@ -4,13 +4,14 @@ Design notes
 Each note is a failure met while building the circuit, with its cause and the
 change that answered it. Figures come from the runs named beside them, on the
 schematic unless a note says that the power cell was drawn and extracted. Every
-figure outside the note Per-finger devices was taken before the multi-finger
-devices were written per finger, so it carries the kit's per-instance gate
-resistance, bulk resistance and fringe. Every phase and two-tone figure
-before the note Integration step and the measured phase was taken at a step
-ceiling near 25 ps, which flattered the phase at low drive. A name in code type without a path is a
-unit bench in ``benches/unit``, run with ``make unit``. The others are benches
-of ``signoff/pa_driver.toml``.
+figure that does not say it is of the present circuit was taken before the
+multi-finger devices were written per finger (Per-finger devices), so it
+carries the kit's per-instance gate resistance, bulk resistance and fringe.
+Every phase and two-tone figure before the note Integration step and the
+measured phase was taken at a step ceiling near 25 ps, which flattered the
+phase at low drive. A name in code type without a path is a unit bench in
+``benches/unit``, run with ``make unit``. The others are benches of
+``signoff/pa_driver.toml``.
 
 Pre-driver gain short with the first shunt
 ------------------------------------------
@@ -1263,7 +1264,8 @@ multi-finger device was written as one instance with ``ng`` equal to its
 finger count, so each carried three errors at once. The 639 um CS, for
 example, had 35 ohm in series with its gate where its drawn fingers give under
 1 ohm, 282 ohm to its bulk where 90 fingers in parallel give about 3 ohm, and
-almost none of the gate fringe, about 77 fF on each of Cgs and Cgd.
+almost none of the gate fringe that 90 single fingers carry, about 77 fF on
+each of Cgs and Cgd.
 
 Every multi-finger RF device is now one finger with ``m`` equal to its finger
 count and the junction areas and perimeters of one drawn finger: the CS, CG1,
