@@ -28,8 +28,8 @@ brf rf_src 0 v=v(ampctl)*(sin(2*3.14159265358979*(850e6-tone_spacing/2)*time)
 rsrc rf_src rfin_pad 50
 rload rfout_pad 0 50
 
-* The step is 8 ps, not the drive bench's 25 ps, because at 25 ps the third-order
-* products come out about 8 dB low while the tones agree. 8 and 4 ps agree within 0.05 dB.
+* The step is 8 ps, because at 25 ps the third-order products come out about
+* 8 dB low while the tones agree. 8 and 4 ps agree within 0.05 dB.
 .control
 set wr_singlescale
 set wr_vecnames

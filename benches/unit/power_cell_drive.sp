@@ -49,11 +49,12 @@ rload rfout 0 50
 save v(level) v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(rfout) v(vcg1) v(vcg2) v(xpc.csdp) v(xpc.csdn) i(vsupply)
 + @n.xpc.xm1.nsg13_hv_nmos[ids] @n.xpc.xm3.nsg13_hv_nmos[ids] @n.xpc.xm5.nsg13_hv_nmos[ids]
 
-* split
+* split; linearize keeps the 48-point grid of tstep while the step itself
+* stays under 8 ps, where the phase has converged
 op
 let idle_op_ma = -1000*i(vsupply)
 print idle_op_ma v(inp) v(xpc.csdp) v(outp) v(vcg1) v(vcg2)
-tran 24.5098ps 1415.2941ns 0 24.5098ps
+tran 24.5098ps 1415.2941ns 0 8ps
 linearize
 wrdata power_cell_drive_split.txt v(level) v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(rfout) v(vcg1) v(vcg2) v(xpc.csdp) v(xpc.csdn) i(vsupply)
 * drain currents of CS, CG1 and CG2, for sizing the drawn cell's wires
@@ -64,7 +65,7 @@ alterparam tie=1
 reset
 op
 print v(vcg1) v(vcg2)
-tran 24.5098ps 1415.2941ns 0 24.5098ps
+tran 24.5098ps 1415.2941ns 0 8ps
 linearize
 wrdata power_cell_drive_tied.txt v(level) v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(rfout) v(vcg1) v(vcg2) v(xpc.csdp) v(xpc.csdn) i(vsupply)
 .endc
