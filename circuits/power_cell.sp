@@ -20,10 +20,11 @@ xm5 OUTP VCG2 csdp VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=
 xm6 OUTN VCG2 csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
 
 * replica bias
-* 1/46 of the CS (15 um less a finger's worth), so 140 uA sets about 7 mA per
-* side. More idle current flattens the cell's phase at the cold corners but
-* costs quiescent current at tt.
-xmb IBCS IBCS VSS VSS sg13_hv_nmos w=7u l=0.45u ng=1 m=2 as=2.38p ad=1.33p ps=14.68u pd=7.38u
+* two CS fingers, drawn between dummies in a diffusion like a CS unit's, so
+* 1/45 of the CS and 140 uA sets about 7 mA per side. More idle current
+* flattens the cell's phase at the cold corners but costs quiescent current
+* at tt.
+xmb IBCS IBCS VSS VSS sg13_hv_nmos w=7.1u l=0.45u ng=1 m=2 as=1.349p ad=1.349p ps=7.48u pd=7.48u
 * 2 pF holds the replica gate quiet against even-order gate current
 xcb IBCS VSS cap_cmim w=36.5u l=36.5u
 * 3 kohm against about 7.5 pF gives near 22 ns, and loads the pre-driver tank

@@ -6,13 +6,14 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
     "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "tgo": (44, 0), "via3": (49, 0),
     "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "topvia2": (133, 0), "tm2": (134, 0),
 }
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1"}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1", "tm1": "topvia2"}
 # cut size, spacing in an array, enclosure by the metal below and by the one above
 CUT_RULES = {"via1": (0.19, 0.29, 0.05, 0.05), "via2": (0.19, 0.29, 0.05, 0.05),
              "via3": (0.19, 0.29, 0.05, 0.05), "via4": (0.19, 0.29, 0.05, 0.05),
-             "topvia1": (0.42, 0.42, 0.10, 0.42)}
+             "topvia1": (0.42, 0.42, 0.10, 0.42), "topvia2": (0.90, 1.06, 0.50, 0.50)}
 GRID = 0.005
 
 layout = pya.Layout()
@@ -72,10 +73,28 @@ def place(pcell, x, y, mirror=False, **params):
 
 # Device units
 
+def gate_bar(x, y, first, last, finger_w, length, gate="below"):
+    """1.1 um of contacted poly across the ends of fingers first to last of a unit whose
+    active starts at x. Returns the Metal1 bar's extent."""
+    pitch = length + 0.38
+    poly_x1, poly_x2 = x + 0.34 + first * pitch, x + 0.34 + last * pitch + length
+    if gate == "below":
+        bar = (y - 1.30, y - 0.18)
+        metal = (y - 1.35, y - 0.25)
+    else:
+        bar = (y + finger_w + 0.18, y + finger_w + 1.30)
+        metal = (y + finger_w + 0.25, y + finger_w + 1.35)
+    rect("poly", poly_x1, bar[0], poly_x2, bar[1])
+    cut_array("cont", poly_x1 + 0.07, bar[0] + 0.07, poly_x2 - 0.07, bar[1] - 0.07, 0.16, 0.20)
+    rect("m1", poly_x1 - 0.05, metal[0], poly_x2 + 0.05, metal[1])
+    return (poly_x1 - 0.05, metal[0], poly_x2 + 0.05, metal[1])
+
+
 def finger_unit(pcell, x, y, fingers, finger_w, length, mirror=False, gate="below", m2_w=None):
     """A multi-finger PCell at x (left edge of its active) and y, with its S/D strips widened
-    and its poly fingers joined by a contacted bar. Returns the strip centres, in the PCell's
-    order (even strips on one terminal, odd on the other), and the gate bar's extent."""
+    and its poly fingers joined by a contacted bar (none when gate is None). Returns the strip
+    centres, in the PCell's order (even strips on one terminal, odd on the other), and the
+    gate bar's extent."""
     pitch = length + 0.38
     width = fingers * pitch + 0.30
     if mirror:
@@ -91,18 +110,9 @@ def finger_unit(pcell, x, y, fingers, finger_w, length, mirror=False, gate="belo
             rect("m2", centre - m2_w / 2, y, centre + m2_w / 2, y + finger_w)
             cut_array("via1", centre - 0.095, y + 0.1, centre + 0.095, y + finger_w - 0.1, 0.19, 0.29)
 
-    # gate bar, 1.1 um of contacted poly across every finger's end
-    poly_x1, poly_x2 = x + 0.34, x + width - 0.34
-    if gate == "below":
-        bar = (y - 1.30, y - 0.18)
-        metal = (y - 1.35, y - 0.25)
-    else:
-        bar = (y + finger_w + 0.18, y + finger_w + 1.30)
-        metal = (y + finger_w + 0.25, y + finger_w + 1.35)
-    rect("poly", poly_x1, bar[0], poly_x2, bar[1])
-    cut_array("cont", poly_x1 + 0.07, bar[0] + 0.07, poly_x2 - 0.07, bar[1] - 0.07, 0.16, 0.20)
-    rect("m1", poly_x1 - 0.05, metal[0], poly_x2 + 0.05, metal[1])
-    return strips, (poly_x1 - 0.05, metal[0], poly_x2 + 0.05, metal[1])
+    if gate is None:
+        return strips, None
+    return strips, gate_bar(x, y, 0, fingers - 1, finger_w, length, gate)
 
 
 def strap(strips, x1, y1, x2, y2):
@@ -136,8 +146,9 @@ def ntap(x1, y1, x2, y2):
     cut_array("cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.20)
 
 
-# Floorplan, in um. Rows from the bottom: the comp pmos, the INP and INN buses, the CS row
-# with the VSS bus over it, CG1, CG2, then the OUTP and OUTN buses.
+# Floorplan, in um. Rows from the bottom: the VSS plane under the capacitors, the comp pmos,
+# the INP and INN buses, the CS row with the VSS bus and the csd straps over it, CG1, CG2,
+# then the OUTP and OUTN buses.
 CS = dict(fingers=15, finger_w=7.1, length=0.45)    # 6 units a side, 90 fingers of xm1/xm2
 CG = dict(fingers=8, finger_w=10.0, length=0.6)     # 6 units a side, 48 fingers of xm3..xm6
 PMOS = dict(fingers=35, finger_w=5.0, length=0.5)   # 2 units a side, 70 fingers of xmcp/xmcn
@@ -149,10 +160,15 @@ Y_CS, Y_CG1, Y_CG2 = 0.0, 9.0, 21.0
 CS_LOW, CS_HIGH = (0.4, 3.25), (3.85, 7.0)
 CG_LOW, CG_HIGH = (0.3, 4.7), (5.3, 9.9)
 VSS_BUS = (-1.0, 3.25)
-CSD_BUS = {"p": (Y_CG1 + 2.0, Y_CG1 + 3.5), "n": (Y_CG1 + 4.5, Y_CG1 + 6.0)}
-IN_BUS = {"n": (-7.5, -3.5), "p": (-13.5, -9.5)}
-OUT_BUS = {"p": (32.0, 36.0), "n": (38.0, 42.0)}
+CSD_TRACKS = ((4.0, 4.4), (6.6, 7.0))
+# The VSS stacks stop 1.8 um below the lower csd track and still hold 15 TopVia1 a slice.
+VSS_STACK_TOP = 2.2
 Y_PMOS = -21.5
+
+# Each bus pair has a near and a far track. The sides change tracks at the centre, so in
+# each half of the array a side's routes cross the other side's bus or none at all.
+TRACKS = {"in": ((-7.5, -3.5), (-13.5, -9.5)), "out": ((32.0, 36.0), (38.0, 42.0))}
+NEAR_LEFT = {"in": "n", "out": "p"}
 
 # Common centroid: the sides of the twelve slices read the same from either end, so each
 # side's centroid sits on the replica. Slices right of the centre are mirror images.
@@ -160,6 +176,43 @@ SIDES = "pnnppn" + "nppnnp"
 slice_x = [k * SLICE for k in range(6)] + [6 * SLICE + CENTRE + k * SLICE for k in range(6)]
 array_x1, array_x2 = slice_x[0], slice_x[-1] + SLICE
 centre_x = (slice_x[5] + SLICE + slice_x[6]) / 2
+
+LEFT, RIGHT = array_x1 - 6.0, array_x2 + 7.0
+BOTTOM, TOP = -86.0, 44.3
+IN_X1, IN_X2 = LEFT + 6.0, RIGHT - 6.0     # clear of the VSS plane's arms
+PLANES = ((BOTTOM + 0.3, -60.1), (-57.6, -32.0))
+
+
+def track(bus, side, right):
+    near, far = TRACKS[bus]
+    return near if (side == NEAR_LEFT[bus]) != right else far
+
+
+def csd_track(side, right):
+    lower, upper = CSD_TRACKS
+    return lower if (side == "p") != right else upper
+
+
+def crossed_pair(bus, x1, x2, pad=16.0):
+    """Both buses of a pair on TopMetal1 from x1 to x2. At the centre the P bus steps across
+    on TopMetal1 and the N bus bridges it on TopMetal2. Each bridge pad holds 16 TopVia2,
+    enough for the 20 mA peak of three slices even at TopVia1's 1.4 mA a via."""
+    near, far = TRACKS[bus]
+    low, high = min(near[0], far[0]), max(near[1], far[1])
+    p_left, p_right = track(bus, "p", False), track(bus, "p", True)
+    n_left, n_right = track(bus, "n", False), track(bus, "n", True)
+    rect("tm1", x1, p_left[0], centre_x + 2.0, p_left[1])
+    rect("tm1", centre_x - 2.0, low, centre_x + 2.0, high)
+    rect("tm1", centre_x - 2.0, p_right[0], x2, p_right[1])
+    rect("tm1", x1, n_left[0], centre_x - 4.0, n_left[1])
+    rect("tm1", centre_x + 4.0, n_right[0], x2, n_right[1])
+    rect("tm2", centre_x - 4.0 - pad, n_left[0], centre_x + 2.0, n_left[1])
+    rect("tm2", centre_x - 2.0, low, centre_x + 2.0, high)
+    rect("tm2", centre_x - 2.0, n_right[0], centre_x + 4.0 + pad, n_right[1])
+    for a, b, (y1, y2) in ((centre_x - 4.0 - pad, centre_x - 4.0, n_left),
+                           (centre_x + 4.0, centre_x + 4.0 + pad, n_right)):
+        cut_array("topvia2", a + 0.5, y1 + 0.5, b - 0.5, y2 - 0.5, 0.90, 1.06)
+
 
 for k, (side, x) in enumerate(zip(SIDES, slice_x)):
     mirror = k >= 6
@@ -183,31 +236,30 @@ for k, (side, x) in enumerate(zip(SIDES, slice_x)):
         stack(*cg_bar, "m1", "m2")
 
     # VSS: CS sources up to the TopMetal1 bus
-    stack(cs_x1, Y_CS + CS_LOW[0], cs_x2, Y_CS + CS_LOW[1], "m3", "tm1")
+    stack(cs_x1, Y_CS + CS_LOW[0], cs_x2, Y_CS + VSS_STACK_TOP, "m3", "tm1")
 
-    # csd: CS drains to both CG sources, and to this side's csd bus
+    # csd: CS drains to both CG sources, and to this side's strap over the CS row
     csd_x1, csd_x2 = local(3.1, 6.6)
     rect("m4", csd_x1, Y_CS + CS_HIGH[0] + 0.1, csd_x2, Y_CG2 + CG_LOW[1])
     for low, high in [(Y_CS + CS_HIGH[0], Y_CS + CS_HIGH[1]), (Y_CG1 + CG_LOW[0], Y_CG1 + CG_LOW[1]),
                       (Y_CG2 + CG_LOW[0], Y_CG2 + CG_LOW[1])]:
         stack(csd_x1, max(low, Y_CS + CS_HIGH[0] + 0.1), csd_x2, high, "m3", "m4")
-    stack(csd_x1, CSD_BUS[side][0], csd_x2, CSD_BUS[side][1], "m4", "m5")
+    stack(csd_x1, csd_track(side, mirror)[0], csd_x2, csd_track(side, mirror)[1], "m4", "m5")
 
     # drain: both CG drains up to this side's output bus
     out_x1, out_x2 = local(7.3, 10.8)
-    rect("m4", out_x1, Y_CG1 + CG_HIGH[0], out_x2, OUT_BUS[side][1])
+    out_bus = track("out", side, mirror)
+    rect("m4", out_x1, Y_CG1 + CG_HIGH[0], out_x2, out_bus[1])
     for row_y in (Y_CG1, Y_CG2):
         stack(out_x1, row_y + CG_HIGH[0], out_x2, row_y + CG_HIGH[1], "m3", "m4")
-    stack(out_x1, OUT_BUS[side][0], out_x2, OUT_BUS[side][1], "m4", "tm1")
+    stack(out_x1, out_bus[0], out_x2, out_bus[1], "m4", "tm1")
 
     # gate: down from the CS gate bar to this side's input bus
+    in_bus = track("in", side, mirror)
     tab_x1, tab_x2 = x + SLICE / 2 - 1.5, x + SLICE / 2 + 1.5
     stack(tab_x1, cs_bar[1], tab_x2, cs_bar[3], "m2", "m4")
-    rect("m4", tab_x1, IN_BUS[side][0], tab_x2, cs_bar[3])
-    stack(tab_x1, IN_BUS[side][0], tab_x2, IN_BUS[side][1], "m4", "tm1")
-
-LEFT, RIGHT = array_x1 - 6.0, array_x2 + 7.0
-BOTTOM, TOP = -86.0, 44.3
+    rect("m4", tab_x1, in_bus[0], tab_x2, cs_bar[3])
+    stack(tab_x1, in_bus[0], tab_x2, in_bus[1], "m4", "tm1")
 
 
 # VSS strap across the CS row, tied to the TopMetal1 bus by each slice's stack
@@ -219,16 +271,17 @@ for x in slice_x + [slice_x[5] + SLICE, array_x2]:
     ptap(x - 0.18, Y_CS - 1.35, x + 0.18, Y_CG2 + 10.0)
     stack(x - 0.18, Y_CS + CS_LOW[0], x + 0.18, Y_CS + CS_LOW[1], "m1", "m3")
 
-# centre column: the replica between two dummies, on the CS row
-dummy_cs = dict(fingers=2, finger_w=7.1, length=0.45)
-for x in (centre_x - 3.6, centre_x + 1.64):
-    strips, bar = finger_unit("nmosHV", x, Y_CS, **dummy_cs, m2_w=0.50)
+# centre column: the replica's two fingers between two dummies a side, in one diffusion
+# drawn like a CS unit's
+REPLICA = dict(fingers=6, finger_w=7.1, length=0.45)
+replica_x = centre_x - (REPLICA["fingers"] * 0.83 + 0.30) / 2
+replica_strips, _ = finger_unit("nmosHV", replica_x, Y_CS, **REPLICA, gate=None, m2_w=0.50)
+replica_bar = gate_bar(replica_x, Y_CS, 2, 3, REPLICA["finger_w"], REPLICA["length"])
+for first, strips in ((0, replica_strips[0:2]), (4, replica_strips[5:7])):
+    bar = gate_bar(replica_x, Y_CS, first, first + 1, REPLICA["finger_w"], REPLICA["length"])
     tie_dummy(strips, bar, Y_CS)
-    strap(strips, x, Y_CS + CS_LOW[0], x + 1.96, Y_CS + CS_LOW[1])
-replica_strips, replica_bar = finger_unit("nmosHV", centre_x - 0.98, Y_CS, fingers=2, finger_w=7.0, length=0.45,
-                                          m2_w=0.50)
-strap(replica_strips[0::2], centre_x - 0.98, Y_CS + CS_LOW[0], centre_x + 0.98, Y_CS + CS_LOW[1])
-strap(replica_strips[1:2], centre_x - 0.5, Y_CS + CS_HIGH[0], centre_x + 0.5, Y_CS + CS_HIGH[1])
+strap(replica_strips[:3] + replica_strips[4:], replica_x, Y_CS + CS_LOW[0], replica_x + 5.28, Y_CS + CS_LOW[1])
+strap(replica_strips[3:4], centre_x - 0.5, Y_CS + CS_HIGH[0], centre_x + 0.5, Y_CS + CS_HIGH[1])
 
 # IBCS trunk: replica drain and gate, down to the gate feeds and the replica's capacitor
 TRUNK = (centre_x - 1.0, centre_x + 1.0)
@@ -236,17 +289,16 @@ rect("m4", TRUNK[0], -44.2, TRUNK[1], Y_CS + CS_HIGH[1])
 stack(centre_x - 0.5, Y_CS + CS_HIGH[0], centre_x + 0.5, Y_CS + CS_HIGH[1], "m3", "m4")
 stack(*replica_bar, "m1", "m4")
 
-# centre column on the CG rows: one dummy each, tied down to the VSS strap
+# centre column on the CG rows: one dummy each, tied out to the substrate ties on both sides
 dummy_cg = dict(fingers=6, finger_w=10.0, length=0.6)
 for row_y in (Y_CG1, Y_CG2):
     strips, bar = finger_unit("nmosHV", centre_x - 3.09, row_y, **dummy_cg, m2_w=0.60)
-    tie_dummy(strips, bar, row_y)
+    for reach in (slice_x[5] + SLICE, slice_x[6]):
+        tie_dummy(strips, bar, row_y, reach_x=reach)
     strap(strips, centre_x - 3.29, row_y + CG_LOW[0], centre_x + 3.29, row_y + CG_HIGH[1])
-    stack(centre_x + 2.0, row_y + CG_LOW[0], centre_x + 3.29, row_y + CG_HIGH[1], "m3", "m4")
-rect("m4", centre_x + 2.0, Y_CS + CS_LOW[0], centre_x + 3.29, Y_CG2 + CG_HIGH[1])
-stack(centre_x + 2.0, Y_CS + CS_LOW[0], centre_x + 3.29, Y_CS + CS_LOW[1], "m3", "m4")
 
 # dummies where the rows end, tied out to the substrate ties
+dummy_cs = dict(fingers=2, finger_w=7.1, length=0.45)
 for x, reach in ((array_x1 - 0.625 - 1.96, array_x1), (array_x2 + 0.625, array_x2)):
     strips, bar = finger_unit("nmosHV", x, Y_CS, **dummy_cs, m2_w=0.50)
     tie_dummy(strips, bar, Y_CS, reach_x=reach)
@@ -259,13 +311,29 @@ for x, reach in ((array_x1 - 0.625 - 2.26, array_x1), (array_x2 + 0.625, array_x
 # thick gate oxide over the whole nmos array
 rect("tgo", array_x1 - 3.6, Y_CS - 2.0, array_x2 + 3.6, Y_CG2 + 10.7)
 
-# buses across the array
+# Buses across the array. The csd straps carry only what the slices of a side do not
+# share, so they are narrow. Both run the whole array and change tracks beside the centre
+# column, where csdn drops to Metal4 under csdp, so that each sees the same neighbours.
+lower, upper = CSD_TRACKS
+swap = slice_x[5] + SLICE + 1.0
+rect("m5", array_x1, lower[0], swap + 0.4, lower[1])
+rect("m5", swap - 0.4, lower[0], swap + 0.4, upper[1])
+rect("m5", swap - 0.4, upper[0], array_x2, upper[1])
+rect("m5", array_x1, upper[0], swap - 0.61, upper[1])
+rect("m5", swap + 0.61, lower[0], array_x2, lower[1])
+rect("m4", swap - 1.4, lower[1] + 0.1, swap - 0.61, upper[1])
+rect("m4", swap - 1.4, lower[1] + 0.1, swap + 1.4, upper[0] - 0.1)
+rect("m4", swap + 0.61, lower[0], swap + 1.4, upper[0] - 0.1)
+cut_array("via4", swap - 1.35, upper[0] + 0.05, swap - 0.66, upper[1] - 0.05, 0.19, 0.29)
+cut_array("via4", swap + 0.66, lower[0] + 0.05, swap + 1.35, lower[1] - 0.05, 0.19, 0.29)
+crossed_pair("in", IN_X1, IN_X2)
+crossed_pair("out", LEFT, RIGHT)
+
+# VCG1 and VCG2 along the CG gate bars on Metal2 and Metal3, brought to both ends
 for row_y in (Y_CG1, Y_CG2):
-    rect("m2", LEFT, row_y - 1.35, array_x2 + 0.4, row_y - 0.25)
-for side in "pn":
-    rect("m5", array_x1, CSD_BUS[side][0], array_x2, CSD_BUS[side][1])
-    rect("tm1", LEFT, IN_BUS[side][0], RIGHT, IN_BUS[side][1])
-    rect("tm1", LEFT, OUT_BUS[side][0], RIGHT, OUT_BUS[side][1])
+    rect("m2", LEFT, row_y - 1.35, RIGHT, row_y - 0.25)
+    rect("m3", LEFT, row_y - 1.35, RIGHT, row_y - 0.25)
+    cut_array("via2", LEFT + 0.05, row_y - 1.30, RIGHT - 0.05, row_y - 0.30, 0.19, 0.29)
 
 # Compensation pmos: four units in one row, INP INN INN INP, with S, D and well on ICOMP.
 # Their gate tabs rise at slice boundaries, clear of the CS gate tabs.
@@ -275,6 +343,7 @@ pmos_x = [centre_x - 7.0 - 2 * pmos_width - 2.0, centre_x - 7.0 - pmos_width,
 boundaries = slice_x + [array_x2]
 ICOMP_BAR = (Y_PMOS - 1.7, Y_PMOS - 0.9)
 for side, x in zip("pnnp", pmos_x):
+    in_bus = track("in", side, x > centre_x)
     strips, bar = finger_unit("pmosHV", x, Y_PMOS, **PMOS, gate="above")
     stack(*bar, "m1", "m2")
     rect("m1", x, Y_PMOS - 1.7, x + pmos_width, Y_PMOS)
@@ -282,20 +351,21 @@ for side, x in zip("pnnp", pmos_x):
     rect("nwell", x - 0.62, Y_PMOS - 2.3, x + pmos_width + 0.62, Y_PMOS + PMOS["finger_w"] + 0.62)
     tab = min((b for b in boundaries if x + 2 < b < x + pmos_width - 2), key=lambda b: abs(b - x - pmos_width / 2))
     stack(tab - 1.5, bar[1], tab + 1.5, bar[3], "m2", "m4")
-    rect("m4", tab - 1.5, bar[1], tab + 1.5, IN_BUS[side][1])
-    stack(tab - 1.5, IN_BUS[side][0], tab + 1.5, IN_BUS[side][1], "m4", "tm1")
+    rect("m4", tab - 1.5, bar[1], tab + 1.5, in_bus[1])
+    stack(tab - 1.5, in_bus[0], tab + 1.5, in_bus[1], "m4", "tm1")
     cut_array("via1", x + 0.3, ICOMP_BAR[0] + 0.05, x + pmos_width - 0.3, ICOMP_BAR[1] - 0.05, 0.19, 0.29)
 for x1, x2 in ((pmos_x[0], pmos_x[1] + pmos_width), (pmos_x[2], pmos_x[3] + pmos_width)):
     rect("tgo", x1 - 0.9, Y_PMOS - 2.0, x2 + 0.9, Y_PMOS + PMOS["finger_w"] + 1.6)
 rect("m2", pmos_x[0], ICOMP_BAR[0], pmos_x[3] + pmos_width, ICOMP_BAR[1])
 
-# Gate feeds: 3 kohm from the IBCS trunk up to each input bus
-for side, x in (("p", centre_x - 3.5), ("n", centre_x + 2.5)):
+# Gate feeds: 3 kohm from the IBCS trunk up to each input bus, where it runs on the far track
+for side, x in (("p", centre_x - 5.5), ("n", centre_x + 4.5)):
+    in_bus = track("in", side, side == "n")
     place("rppd", x, -26.0, w="1u", l="11.2u", b=0)
     rect("m1", x + 0.02, -14.67, x + 0.98, -13.9)
     stack(x - 0.15, -14.67, x + 1.15, -13.9, "m1", "m4")
-    rect("m4", x - 0.15, -14.67, x + 1.15, IN_BUS[side][1])
-    stack(x - 0.15, IN_BUS[side][0], x + 1.15, IN_BUS[side][1], "m4", "tm1")
+    rect("m4", x - 0.15, -14.67, x + 1.15, in_bus[1])
+    stack(x - 0.15, in_bus[0], x + 1.15, in_bus[1], "m4", "tm1")
     rect("m1", x + 0.02, -27.2, x + 0.98, -26.13)
     stack(x + 0.02, -27.2, x + 0.98, -26.4, "m1", "m4")
     rect("m4", min(x + 0.02, TRUNK[0]), -27.2, max(x + 0.98, TRUNK[1]), -26.4)
@@ -325,7 +395,8 @@ rect("nwell", 116.0 - 0.62, DIODE_Y - 2.5, 116.0 + 3.82 + 0.62, DIODE_Y + 10.62)
 
 strips_n, bar_n = finger_unit("nmosHV", 124.0, DIODE_Y, **pdiode, gate="above")
 rect("m1", strips_n[0] - 0.15, DIODE_Y - 0.9, 129.1, DIODE_Y - 0.3)
-rect("m1", strips_n[2] - 0.4, BOTTOM, strips_n[2] + 0.4, DIODE_Y - 0.3)
+rect("m1", strips_n[2] - 0.4, DIODE_Y - 3.0, strips_n[2] + 0.4, DIODE_Y - 0.3)
+stack(strips_n[2] - 1.0, DIODE_Y - 5.0, strips_n[2] + 1.0, DIODE_Y - 3.0, "m1", "tm2")
 ptap(128.6, DIODE_Y - 0.3, 129.1, DIODE_Y + 10.0)
 rect("tgo", 115.0, DIODE_Y - 1.0, 129.0, DIODE_Y + 11.6)
 for strips, bar in ((strips_p, bar_p), (strips_n, bar_n)):
@@ -336,29 +407,42 @@ for strips, bar in ((strips_p, bar_p), (strips_n, bar_n)):
     stack(*bar, "m1", "m2")
 rect("m2", bar_p[0], bar_p[1], bar_n[2], bar_p[3])
 
-# guard ring, tied to the VSS strap on both sides and to both bottom plates
+# VSS plane on TopMetal2 under the capacitors and the bias stack, in two strips to stay
+# under the width that needs slits. It reaches the VSS bus at both ends of the cell and on
+# either side of the centre, and both MIM bottom plates and the nmos diode go straight up
+# to it.
+for y1, y2 in PLANES:
+    rect("tm2", LEFT, y1, RIGHT, y2)
+for x1, x2, landing in ((LEFT, LEFT + 5.0, LEFT + 16.0), (centre_x - 35.0, centre_x - 30.0, None),
+                        (centre_x + 30.0, centre_x + 35.0, None), (RIGHT - 5.0, RIGHT, RIGHT - 16.0)):
+    rect("tm2", x1, PLANES[0][0], x2, VSS_BUS[1])
+    pad_x1, pad_x2 = (x1, x2) if landing is None else (min(x1, landing), max(x2, landing))
+    rect("tm2", pad_x1, VSS_BUS[0], pad_x2, VSS_BUS[1])
+    cut_array("topvia2", pad_x1 + 0.5, VSS_BUS[0] + 0.5, pad_x2 - 0.5, VSS_BUS[1] - 0.5, 0.90, 1.06)
+for x1, x2 in ((10.0, 62.0), (centre_x - 18.25, centre_x + 18.25)):
+    rect("m5", x1 - 0.6, PLANES[0][0], x2 + 0.6, -82.0)
+    stack(x1, PLANES[0][0], x2, PLANES[0][0] + 2.0, "m5", "tm2")
+
+# guard ring, a substrate tie only, tied to the VSS strap on both sides
 ring = 0.8
 for x1, y1, x2, y2 in ((LEFT, BOTTOM, RIGHT, BOTTOM + ring), (LEFT, TOP - ring, RIGHT, TOP),
                        (LEFT, BOTTOM + ring, LEFT + ring, TOP - ring), (RIGHT - ring, BOTTOM + ring, RIGHT, TOP - ring)):
     ptap(x1, y1, x2, y2)
 for x in (LEFT, RIGHT - ring):
     stack(x, Y_CS + CS_LOW[0], x + ring, Y_CS + CS_LOW[1], "m1", "m3")
-for x1, x2 in ((20.0, 52.0), (centre_x - 8.0, centre_x + 8.0)):
-    stack(x1, BOTTOM, x2, BOTTOM + ring, "m1", "m5")
-    rect("m5", x1, BOTTOM, x2, -82.0)
 
 # ports, on the outermost metal of each net
-label("tm1", "INP", LEFT, IN_BUS["p"][0], LEFT + 4.0, IN_BUS["p"][1])
-label("tm1", "INN", LEFT, IN_BUS["n"][0], LEFT + 4.0, IN_BUS["n"][1])
-label("tm1", "OUTP", LEFT, OUT_BUS["p"][0], LEFT + 4.0, OUT_BUS["p"][1])
-label("tm1", "OUTN", LEFT, OUT_BUS["n"][0], LEFT + 4.0, OUT_BUS["n"][1])
-label("tm1", "VSS", LEFT, VSS_BUS[0], LEFT + 4.0, VSS_BUS[1])
-label("m2", "VCG1", LEFT, Y_CG1 - 1.35, LEFT + 2.0, Y_CG1 - 0.25)
-label("m2", "VCG2", LEFT, Y_CG2 - 1.35, LEFT + 2.0, Y_CG2 - 0.25)
-label("m4", "IBCS", TRUNK[0], -40.0, TRUNK[1], -38.0)
+for side in "pn":
+    in_bus, out_bus = track("in", side, False), track("out", side, False)
+    label("tm1", f"IN{side.upper()}", IN_X1, in_bus[0], IN_X1 + 4.0, in_bus[1])
+    label("tm1", f"OUT{side.upper()}", LEFT, out_bus[0], LEFT + 4.0, out_bus[1])
+    label("m5", f"csd{side}", array_x1, csd_track(side, False)[0], array_x1 + 2.0, csd_track(side, False)[1])
+for x1, x2 in ((LEFT, LEFT + 4.0), (RIGHT - 4.0, RIGHT)):
+    label("tm2", "VSS", x1, VSS_BUS[0], x2, VSS_BUS[1])
+    label("m3", "VCG1", x1, Y_CG1 - 1.35, x2, Y_CG1 - 0.25)
+    label("m3", "VCG2", x1, Y_CG2 - 1.35, x2, Y_CG2 - 0.25)
+label("m4", "IBCS", TRUNK[0], -24.0, TRUNK[1], -22.0)
 label("tm1", "ICOMP", 30.0, -29.0, 34.0, -26.0)
-label("m5", "csdp", array_x1, CSD_BUS["p"][0], array_x1 + 2.0, CSD_BUS["p"][1])
-label("m5", "csdn", array_x1, CSD_BUS["n"][0], array_x1 + 2.0, CSD_BUS["n"][1])
 
 try:
     target = out  # noqa: F821, given by klayout -rd out=PATH
