@@ -8,13 +8,24 @@ xm2 csdn INN VSS VSS sg13_hv_nmos w=7.1u l=0.45u ng=1 m=90 as=1.42p ad=1.42p ps=
 
 * common gate, high bias
 * 480 um a side, CG1 + CG2 at 1.5x the CS, carries the idle current
-xm3 OUTP VCG1 csdp VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
-xm4 OUTN VCG1 csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
+xm3 OUTP cg1p csdp VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
+xm4 OUTN cg1n csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
 
 * common gate, low bias
 * 480 um a side, same as CG1, turns on near the current peak
-xm5 OUTP VCG2 csdp VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
-xm6 OUTN VCG2 csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
+xm5 OUTP cg2p csdp VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
+xm6 OUTN cg2n csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
+
+* gate feeds, one a side for each CG
+* The CG's drain-to-source finger wiring (about 225 fF a side) and the
+* capacitive cascode node give each drain a negative conductance above 2 GHz,
+* which took K below 1 from 2.4 to 2.7 GHz with every gate on one node. 20 ohm
+* on each side's gates damps it, since the two sides no longer share a
+* differential ground at the gate.
+xrg1p VCG1 cg1p VSS rppd w=10u l=0.5u
+xrg1n VCG1 cg1n VSS rppd w=10u l=0.5u
+xrg2p VCG2 cg2p VSS rppd w=10u l=0.5u
+xrg2n VCG2 cg2n VSS rppd w=10u l=0.5u
 
 * replica bias
 * two CS fingers, drawn between dummies in a diffusion like a CS unit's, so
