@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Figures of the drive bench: compression, AM-PM, PAE and device stress, split and tied."""
 
-import numpy as np
-
 from padriver import compression, fundamental, post, stress
 from padriver.bias import supply_current
-from padriver.sweep import (PERIODS, compress, first_at_or_above, predriver_imin, split_levels, stage_changes,
-                             verify_lead_in)
+from padriver.sweep import (PERIODS, compress, first_at_or_above, lead_in, predriver_imin, split_error, split_levels,
+                             stage_changes, verify_channel_current, verify_lead_in)
 from padriver.waveforms import column, read_wrdata
 
 FREQUENCY = 850e6
@@ -19,28 +17,11 @@ CHAIN = {
     "cell": ("cs_gate", "drain"),
     "cell_cs": ("cs_gate", "cs_drain"),
     "cell_cg": ("cs_drain", "drain"),
+    "channel_cs": ("cs_gate", "cs_channel"),
+    "channel_cg": ("cs_channel", "cg_channel"),
+    "channel_load": ("cg_channel", "drain"),
 }
-
-
-def device_voltages(waves, window):
-    """Worst of both halves for each stacked device: vds and vgd of CS, CG1 and CG2."""
-    time = waves["time"]
-    vss = column(waves, "v(vss_pad)")
-    peaks = {}
-    for side in "pn":
-        drain = column(waves, f"v(xdut.dr{side})")
-        node = column(waves, f"v(xdut.xpc.csd{side})")
-        gate = column(waves, f"v(xdut.pcg{side})")
-        pairs = {
-            "cs": (node - vss, node - gate),
-            "cg1": (drain - node, drain - column(waves, "v(xdut.vcg1)")),
-            "cg2": (drain - node, drain - column(waves, "v(xdut.vcg2)")),
-        }
-        for device, (vds, vgd) in pairs.items():
-            for kind, signal in (("vds", vds), ("vgd", vgd)):
-                key = f"{kind}_{device}"
-                peaks[key] = max(peaks.get(key, -np.inf), stress.extreme(time, signal, *window, "max"))
-    return peaks
+CHANNELS = ("channel_cs", "channel_cg", "channel_load")
 
 
 def cs_vds_min(waves, window):
@@ -66,6 +47,7 @@ def measure():
     split, tied = split_levels(waves, "v(tie_src)", vdd / 2, (FREQUENCY, FREQUENCY))
 
     idle_a, reference_a = verify_lead_in(waves, split)
+    verify_channel_current(waves, lead_in(split))
 
     pin, pout, phase, pin_point, pout_point = compress(split)
     pin_tied, _, phase_tied, pin_point_tied, pout_point_tied = compress(tied)
@@ -89,22 +71,30 @@ def measure():
     post.emit("iref_ua", 1e6 * reference_a)
 
     for suffix, sweep, sweep_pin, point in (("", split, pin, pin_point), ("_tied", tied, pin_tied, pin_point_tied)):
-        for name, (largest, phase, gain) in stage_changes(sweep, CHAIN, sweep_pin, point).items():
+        stages = stage_changes(sweep, CHAIN, sweep_pin, point)
+        for name, (largest, phase, gain) in stages.items():
             post.emit(f"ampm_{name}{suffix}_deg", largest)
             post.emit(f"phase_{name}{suffix}_p1db_deg", phase)
             post.emit(f"gain_{name}{suffix}_p1db_db", gain)
+        phase_error, gain_error = split_error(stages, CHAIN, CHANNELS, "cell")
+        post.emit(f"phase_channel_sum_error{suffix}_p1db_deg", phase_error)
+        post.emit(f"gain_channel_sum_error{suffix}_p1db_db", gain_error)
     for name, amplitude in second_harmonic(waves, at_p1db).items():
         post.emit(f"h2_{name}_p1db_v", amplitude)
 
-    stressed = device_voltages(waves, at_p1db.window)
+    stressed = stress.stack_peaks(waves, at_p1db.window)
     for key, value in stressed.items():
         post.emit(f"{key}_p1db_v", value)
-    for key, value in device_voltages(waves, beyond.window).items():
+    for key, value in stress.stack_peaks(waves, beyond.window).items():
         post.emit(f"{key}_p1db3_v", value)
     post.emit("vds_peak_v", max(value for key, value in stressed.items() if key.startswith("vds")))
     post.emit("vgd_peak_v", max(value for key, value in stressed.items() if key.startswith("vgd")))
     post.emit("cs_vds_min_v", cs_vds_min(waves, at_p1db.window))
     post.emit("cs_vds_min_tied_v", cs_vds_min(waves, at_p1db_tied.window))
+    for suffix, level in (("", at_p1db), ("_tied", at_p1db_tied)):
+        for device, (trough, share) in stress.cascode_headroom(waves, level.window).items():
+            post.emit(f"{device}_vds_trough{suffix}_p1db_v", trough)
+            post.emit(f"{device}_triode_share{suffix}_p1db", share)
     post.emit("pd_imin_ma", 1e3 * predriver_imin(waves, at_p1db.window))
     post.emit("cs_gate_swing_v", at_p1db.gate_swing_v)
 

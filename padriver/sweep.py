@@ -3,17 +3,22 @@
 import numpy as np
 
 from . import bias, compression, fundamental, levels, stress
+from .stress import cell_device
 from .waveforms import MeasurementError, column
 
 LOAD_OHM = 50.0
 PERIODS = 4
 
-# differential nodes of the chain: pre-driver tank, power-cell CS gate, CS drain and cell drain
+# differential signals of the chain, each the sum of its P vectors less the sum of its N vectors:
+# pre-driver tank, power-cell CS gate, CS drain and cell drain, then the channel currents of the
+# CS and of CG1 and CG2 together
 STAGES = {
-    "tank": ("v(xdut.xpd.tankp)", "v(xdut.xpd.tankn)"),
-    "cs_gate": ("v(xdut.pcgp)", "v(xdut.pcgn)"),
-    "cs_drain": ("v(xdut.xpc.csdp)", "v(xdut.xpc.csdn)"),
-    "drain": ("v(xdut.drp)", "v(xdut.drn)"),
+    "tank": (("v(xdut.xpd.tankp)",), ("v(xdut.xpd.tankn)",)),
+    "cs_gate": (("v(xdut.pcgp)",), ("v(xdut.pcgn)",)),
+    "cs_drain": (("v(xdut.xpc.csdp)",), ("v(xdut.xpc.csdn)",)),
+    "drain": (("v(xdut.drp)",), ("v(xdut.drn)",)),
+    "cs_channel": ((cell_device(1, "ids"),), (cell_device(2, "ids"),)),
+    "cg_channel": ((cell_device(3, "ids"), cell_device(5, "ids")), (cell_device(4, "ids"), cell_device(6, "ids"))),
 }
 
 
@@ -40,8 +45,8 @@ class Level:
         # differential phasors along the chain, for the stage figures of the benches that save them
         self.stages = {}
         for name, (positive, negative) in STAGES.items():
-            if positive in waves and negative in waves:
-                signal = column(waves, positive) - column(waves, negative)
+            if all(vector in waves for vector in positive + negative):
+                signal = sum(waves[vector] for vector in positive) - sum(waves[vector] for vector in negative)
                 self.stages[name] = fundamental.phasor(time, signal, frequency, stop - PERIODS * period, PERIODS)
 
     def stage(self, name):
@@ -104,6 +109,21 @@ def predriver_imin(waves, window):
                               *window, "min") for index in (1, 2))
 
 
+def verify_channel_current(waves, window, tolerance=0.1):
+    """Idle CS channel currents of both sides against the VDDPA supply; returns their sum in A.
+
+    A device current that the model reported per finger, or for one side only, would read far
+    off the supply and voids the run.
+    """
+    time = waves["time"]
+    channel = stress.mean(time, column(waves, cell_device(1, "ids")) + column(waves, cell_device(2, "ids")), *window)
+    supply = stress.mean(time, -column(waves, "i(vsup_vddpa)"), *window)
+    if not (supply > 0 and abs(channel - supply) <= tolerance * supply):
+        raise MeasurementError(
+            f"idle CS channel current {1e3 * channel:.3f} mA does not match the VDDPA current {1e3 * supply:.3f} mA")
+    return channel
+
+
 def lead_in(sweep):
     start = sweep[0].start
     return (start - 50e-9, start - 5e-9)
@@ -125,3 +145,21 @@ def stage_changes(sweep, chain, pin, pin_point):
                          compression.interpolate_at(pin, phase - phase[0], pin_point),
                          compression.interpolate_at(pin, gain - gain[0], pin_point))
     return figures
+
+
+def split_error(figures, chain, parts, whole):
+    """Phase and gain change at P1dB of the parts of a stage, summed, less those of the whole stage.
+
+    The parts must follow each other from the whole stage's start to its end.
+    """
+    try:
+        links = [chain[name] for name in parts]
+        start, end = chain[whole]
+        changes = [figures[name] for name in parts]
+        total = figures[whole]
+    except KeyError as error:
+        raise MeasurementError(f"stage {error} has no chain entry or no figures") from None
+    nodes = [start] + [link[1] for link in links]
+    if not links or [link[0] for link in links] != nodes[:-1] or nodes[-1] != end:
+        raise MeasurementError(f"stages {parts} do not run from {start!r} to {end!r}")
+    return tuple(sum(change[index] for change in changes) - total[index] for index in (1, 2))
