@@ -26,6 +26,7 @@ option numdgt=10
 save v(ampctl) v(tie_src) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad)
 + v(xdut.drp) v(xdut.drn) v(xdut.xpc.csdp) v(xdut.xpc.csdn) v(xdut.pcgp) v(xdut.pcgn)
 + v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs) v(xdut.xpd.tankp) v(xdut.xpd.tankn)
++ v(xdut.xpc.cg1p) v(xdut.xpc.cg1n) v(xdut.xpc.cg2p) v(xdut.xpc.cg2n)
 + @n.xdut.xpd.xm1.nsg13_hv_nmos[ids] @n.xdut.xpd.xm2.nsg13_hv_nmos[ids]
 + @n.xdut.xpc.xm1.nsg13_hv_nmos[ids] @n.xdut.xpc.xm2.nsg13_hv_nmos[ids]
 + @n.xdut.xpc.xm3.nsg13_hv_nmos[ids] @n.xdut.xpc.xm4.nsg13_hv_nmos[ids]
@@ -38,6 +39,7 @@ tran 8p $&sweep_end 0 8p
 wrdata drive.txt v(ampctl) v(tie_src) v(rfout_pad) i(vsup_vdd) i(vsup_vddpa) v(vss_pad)
 + v(xdut.drp) v(xdut.drn) v(xdut.xpc.csdp) v(xdut.xpc.csdn) v(xdut.pcgp) v(xdut.pcgn)
 + v(xdut.vcg1) v(xdut.vcg2) v(xdut.xbias.rs) v(xdut.xpd.tankp) v(xdut.xpd.tankn)
++ v(xdut.xpc.cg1p) v(xdut.xpc.cg1n) v(xdut.xpc.cg2p) v(xdut.xpc.cg2n)
 + @n.xdut.xpd.xm1.nsg13_hv_nmos[ids] @n.xdut.xpd.xm2.nsg13_hv_nmos[ids]
 + @n.xdut.xpc.xm1.nsg13_hv_nmos[ids] @n.xdut.xpc.xm2.nsg13_hv_nmos[ids]
 + @n.xdut.xpc.xm3.nsg13_hv_nmos[ids] @n.xdut.xpc.xm4.nsg13_hv_nmos[ids]

@@ -58,7 +58,8 @@ def cell_device(index, quantity):
     return f"@n.xdut.xpc.xm{index}.nsg13_hv_nmos[{quantity}]"
 
 
-# CG1 and CG2 of each side by their schematic index
+# CG1 and CG2 of each side by their schematic index; each side's gates sit on
+# their own node (cg1p, cg2p, cg1n, cg2n) behind the 20 ohm feeds
 CASCODES = {"p": {"cg1": 3, "cg2": 5}, "n": {"cg1": 4, "cg2": 6}}
 
 
@@ -71,12 +72,12 @@ def stack_peaks(waves, window):
     """Peak vds, vgd and vgs of CS, CG1 and CG2 over the window, the worse side of each."""
     time = waves["time"]
     vss = column(waves, "v(vss_pad)")
-    biases = {"cg1": column(waves, "v(xdut.vcg1)"), "cg2": column(waves, "v(xdut.vcg2)")}
     peaks = {}
     for side in "pn":
         drain, node, gate = _side_nodes(waves, side)
         terminals = {"cs": (node - vss, node - gate, gate - vss)}
-        for device, bias in biases.items():
+        for device in CASCODES[side]:
+            bias = column(waves, f"v(xdut.xpc.{device}{side})")
             terminals[device] = (drain - node, drain - bias, bias - node)
         for device, voltages in terminals.items():
             for kind, signal in zip(("vds", "vgd", "vgs"), voltages):

@@ -73,9 +73,10 @@ WINDOW = (1e-9, 3e-9)
 
 
 def stack(positive, negative, vdsat=(1.35, 1.8, 1.35, 1.8)):
-    waves = {"time": CLOCK, "v(vss_pad)": np.zeros(CLOCK.size),
-             "v(xdut.vcg1)": np.full(CLOCK.size, 2.7), "v(xdut.vcg2)": np.full(CLOCK.size, 2.4)}
+    waves = {"time": CLOCK, "v(vss_pad)": np.zeros(CLOCK.size)}
     for side, swing, sign in (("p", positive, 1), ("n", negative, -1)):
+        waves[f"v(xdut.xpc.cg1{side})"] = np.full(CLOCK.size, 2.7)
+        waves[f"v(xdut.xpc.cg2{side})"] = np.full(CLOCK.size, 2.4)
         waves[f"v(xdut.dr{side})"] = 3.3 + sign * swing["drain"] * CARRIER
         waves[f"v(xdut.xpc.csd{side})"] = 1.2 + sign * swing["node"] * CARRIER
         waves[f"v(xdut.pcg{side})"] = 0.9 + sign * swing["gate"] * CARRIER
