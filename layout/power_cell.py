@@ -62,12 +62,15 @@ def label(metal, text, x1, y1, x2, y2):
     top.shapes(layout.layer(number, 25)).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
 
 
-def place(pcell, x, y, mirror=False, **params):
+def place(pcell, x, y, mirror=False, turned=False, **params):
+    """A kit PCell at x, y, mirrored about its y axis and turned a quarter turn if asked, so
+    that a turned resistor's width runs up the cell."""
     cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
     if cell is None:
         raise SystemExit(f"power_cell.py: the kit has no PCell {pcell}; is KLAYOUT_PATH set?")
-    transform = pya.DTrans(pya.DTrans.M90, x, y) if mirror else pya.DTrans(x, y)
-    top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    rotation = {(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M90,
+                (False, True): pya.DTrans.R90, (True, True): pya.DTrans.M45}[(mirror, turned)]
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, x, y)))
     return cell
 
 
@@ -163,6 +166,11 @@ VSS_BUS = (-1.0, 3.25)
 CSD_TRACKS = ((4.0, 4.4), (6.6, 7.0))
 # The VSS stacks stop 1.8 um below the lower csd track and still hold 15 TopVia1 a slice.
 VSS_STACK_TOP = 2.2
+# Gate bus tracks and the VCG line under each CG row, from the row's lower edge. The tracks
+# keep 0.45 um apart, which takes the coupling between the two sides' gates from about 68 fF
+# a row at 0.25 um to 38 fF. The gate bars' Metal1 reaches down to land the lower track's vias.
+GATE_TRACKS = ((-1.6, -1.15), (-0.7, -0.25))
+VCG_LINE = (-1.4, -0.2)
 Y_PMOS = -21.5
 
 # Each bus pair has a near and a far track. The sides change tracks at the centre, so in
@@ -191,6 +199,11 @@ def track(bus, side, right):
 def csd_track(side, right):
     lower, upper = CSD_TRACKS
     return lower if (side == "p") != right else upper
+
+
+def gate_track(side, right):
+    lower, upper = GATE_TRACKS
+    return upper if (side == "p") != right else lower
 
 
 def crossed_pair(bus, x1, x2, pad=16.0):
@@ -233,7 +246,12 @@ for k, (side, x) in enumerate(zip(SIDES, slice_x)):
         cg_strips, cg_bar = finger_unit("nmosHV", cg_x, row_y, **CG, mirror=mirror, m2_w=0.60)
         strap(cg_strips[0::2], cg_x - 0.2, row_y + CG_LOW[0], cg_x + 8.34, row_y + CG_LOW[1])
         strap(cg_strips[1::2], cg_x - 0.2, row_y + CG_HIGH[0], cg_x + 8.34, row_y + CG_HIGH[1])
-        stack(*cg_bar, "m1", "m2")
+        bar_x1, _, bar_x2, bar_top = cg_bar
+        bar_bottom = row_y + GATE_TRACKS[0][0] + 0.1
+        rect("m1", bar_x1, bar_bottom, bar_x2, bar_top)
+        low, high = gate_track(side, mirror)
+        cut_array("via1", bar_x1 + 0.05, max(row_y + low, bar_bottom) + 0.05, bar_x2 - 0.05,
+                  row_y + high - 0.05, 0.19, 0.29)
 
     # VSS: CS sources up to the TopMetal1 bus
     stack(cs_x1, Y_CS + CS_LOW[0], cs_x2, Y_CS + VSS_STACK_TOP, "m3", "tm1")
@@ -329,11 +347,45 @@ cut_array("via4", swap + 0.66, lower[0] + 0.05, swap + 1.35, lower[1] - 0.05, 0.
 crossed_pair("in", IN_X1, IN_X2)
 crossed_pair("out", LEFT, RIGHT)
 
-# VCG1 and VCG2 along the CG gate bars on Metal2 and Metal3, brought to both ends
+# CG gate buses, one a side in each row, on Metal2 and Metal3 under the row's gate bars.
+# They swap tracks at the centre, where the P bus steps down and the N bus bridges it on
+# Metal4, so that each side sees the same neighbours.
+gate_x1, gate_x2 = array_x1 + CG_OFFSET, array_x2 - CG_OFFSET
 for row_y in (Y_CG1, Y_CG2):
-    rect("m2", LEFT, row_y - 1.35, RIGHT, row_y - 0.25)
-    rect("m3", LEFT, row_y - 1.35, RIGHT, row_y - 0.25)
-    cut_array("via2", LEFT + 0.05, row_y - 1.30, RIGHT - 0.05, row_y - 0.30, 0.19, 0.29)
+    lower, upper = [(row_y + low, row_y + high) for low, high in GATE_TRACKS]
+    stack(gate_x1, upper[0], centre_x - 0.4, upper[1], "m2", "m3")
+    stack(centre_x + 0.4, lower[0], gate_x2, lower[1], "m2", "m3")
+    for metal in ("m2", "m3"):
+        rect(metal, centre_x - 0.4, lower[0], centre_x + 0.4, upper[1])
+    stack(gate_x1, lower[0], centre_x - 0.8, lower[1], "m2", "m3")
+    stack(centre_x + 0.8, upper[0], gate_x2, upper[1], "m2", "m3")
+    rect("m4", centre_x - 2.0, lower[0], centre_x + 2.0, upper[1])
+    cut_array("via3", centre_x - 1.95, lower[0] + 0.05, centre_x - 0.85, lower[1] - 0.05, 0.19, 0.29)
+    cut_array("via3", centre_x + 0.85, upper[0] + 0.05, centre_x + 1.95, upper[1] - 0.05, 0.19, 0.29)
+
+# VCG1 and VCG2 on Metal5 over the gate buses, to both ends, and 20 ohm from each to each
+# side's bus. The resistors stand in the gaps between the centre slices' CG units and their
+# substrate ties, mirrored about the centre, with the VCG end towards the CG unit so that
+# the gate end sees only the tie. Both centre units are N side, so the VCG end climbs to
+# Metal5 only beside the unit's csd strap, since along the drain strap it added 1.6 fF to
+# OUTN.
+tie_x = slice_x[5] + SLICE
+for row_y in (Y_CG1, Y_CG2):
+    rect("m5", LEFT, row_y + VCG_LINE[0], RIGHT, row_y + VCG_LINE[1])
+    for right in (False, True):
+        def across(a, b):
+            return (2 * centre_x - b, 2 * centre_x - a) if right else (a, b)
+
+        origin = 2 * centre_x - (tie_x - 1.19) if right else tie_x - 1.19
+        place("rppd", origin, row_y, mirror=right, turned=True, w="10u", l="0.5u", b=0)
+        vcg_x1, vcg_x2 = across(tie_x - 2.12, tie_x - 1.82)
+        stack(vcg_x1, row_y + 0.02, vcg_x2, row_y + 9.98, "m1", "m2")
+        stack(vcg_x1, row_y + 0.02, vcg_x2, row_y + CG_LOW[1], "m2", "m5")
+        rect("m5", vcg_x1, row_y + VCG_LINE[0], vcg_x2, row_y + 0.02)
+        feed_x1, feed_x2 = across(tie_x - 1.06, tie_x - 0.42)
+        stack(feed_x1, row_y + 0.02, feed_x2, row_y + 9.98, "m1", "m3")
+        for metal in ("m2", "m3"):
+            rect(metal, feed_x1, row_y + GATE_TRACKS[1][1], feed_x2, row_y + 0.02)
 
 # Compensation pmos: four units in one row, INP INN INN INP, with S, D and well on ICOMP.
 # Their gate tabs rise at slice boundaries, clear of the CS gate tabs.
@@ -439,8 +491,8 @@ for side in "pn":
     label("m5", f"csd{side}", array_x1, csd_track(side, False)[0], array_x1 + 2.0, csd_track(side, False)[1])
 for x1, x2 in ((LEFT, LEFT + 4.0), (RIGHT - 4.0, RIGHT)):
     label("tm2", "VSS", x1, VSS_BUS[0], x2, VSS_BUS[1])
-    label("m3", "VCG1", x1, Y_CG1 - 1.35, x2, Y_CG1 - 0.25)
-    label("m3", "VCG2", x1, Y_CG2 - 1.35, x2, Y_CG2 - 0.25)
+    label("m5", "VCG1", x1, Y_CG1 + VCG_LINE[0], x2, Y_CG1 + VCG_LINE[1])
+    label("m5", "VCG2", x1, Y_CG2 + VCG_LINE[0], x2, Y_CG2 + VCG_LINE[1])
 label("m4", "IBCS", TRUNK[0], -24.0, TRUNK[1], -22.0)
 label("tm1", "ICOMP", 30.0, -29.0, 34.0, -26.0)
 
