@@ -19,13 +19,15 @@ xm6 OUTN cg2n csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=
 * gate feeds, one a side for each CG
 * The CG's drain-to-source finger wiring (about 225 fF a side) and the
 * capacitive cascode node give each drain a negative conductance above 2 GHz,
-* which took K below 1 from 2.4 to 2.7 GHz with every gate on one node. 20 ohm
-* on each side's gates damps it, since the two sides no longer share a
-* differential ground at the gate.
-xrg1p VCG1 cg1p VSS rppd w=10u l=0.5u
-xrg1n VCG1 cg1n VSS rppd w=10u l=0.5u
-xrg2p VCG2 cg2p VSS rppd w=10u l=0.5u
-xrg2n VCG2 cg2n VSS rppd w=10u l=0.5u
+* which took K below 1 from 2.4 to 2.7 GHz with every gate on one node. A
+* resistance on each side's gates damps it, since the two sides no longer
+* share a differential ground at the gate. 33 ohm sits mid-window: 20 ohm
+* fails again with the CG fringe removed, and about 55 ohm takes K below 1
+* in the band at ff_cold.
+xrg1p VCG1 cg1p VSS rppd w=6u l=0.5u
+xrg1n VCG1 cg1n VSS rppd w=6u l=0.5u
+xrg2p VCG2 cg2p VSS rppd w=6u l=0.5u
+xrg2n VCG2 cg2n VSS rppd w=6u l=0.5u
 
 * replica bias
 * two CS fingers, drawn between dummies in a diffusion like a CS unit's, so

@@ -363,7 +363,7 @@ for row_y in (Y_CG1, Y_CG2):
     cut_array("via3", centre_x - 1.95, lower[0] + 0.05, centre_x - 0.85, lower[1] - 0.05, 0.19, 0.29)
     cut_array("via3", centre_x + 0.85, upper[0] + 0.05, centre_x + 1.95, upper[1] - 0.05, 0.19, 0.29)
 
-# VCG1 and VCG2 on Metal5 over the gate buses, to both ends, and 20 ohm from each to each
+# VCG1 and VCG2 on Metal5 over the gate buses, to both ends, and 33 ohm from each to each
 # side's bus. The resistors stand in the gaps between the centre slices' CG units and their
 # substrate ties, mirrored about the centre, with the VCG end towards the CG unit so that
 # the gate end sees only the tie. Both centre units are N side, so the VCG end climbs to
@@ -377,7 +377,7 @@ for row_y in (Y_CG1, Y_CG2):
             return (2 * centre_x - b, 2 * centre_x - a) if right else (a, b)
 
         origin = 2 * centre_x - (tie_x - 1.19) if right else tie_x - 1.19
-        place("rppd", origin, row_y, mirror=right, turned=True, w="10u", l="0.5u", b=0)
+        place("rppd", origin, row_y, mirror=right, turned=True, w="6u", l="0.5u", b=0)
         vcg_x1, vcg_x2 = across(tie_x - 2.12, tie_x - 1.82)
         stack(vcg_x1, row_y + 0.02, vcg_x2, row_y + 9.98, "m1", "m2")
         stack(vcg_x1, row_y + 0.02, vcg_x2, row_y + CG_LOW[1], "m2", "m5")
