@@ -1277,12 +1277,212 @@ same form under the schematic's device names and sets ``pre_layout=1``, so
 that the model keeps its own fringe. Magic's gate-to-contact coupling stays in
 the netlist beside it, which counts that part of the fringe twice. Bias devices
 with a few fingers (the reference, the ladder, the compensation bias diodes)
-keep ``ng``.
+keep ``ng`` in the schematics; the merge writes every drawn device with ``m``.
 
-The change moves the chain at tt and ff_cold as follows, with each effect
-alone beside it: @@FIGURE(sparam on the per-finger against the per-instance
-netlist: k_min, pre-driver stage gain at 850 MHz and small-signal phase from CS
-gate to drain, and the same with only the gate resistance, only the bulk
-resistance or only the fringe changed)@@. The extracted Cgd of each CS and CG
-side is @@FIGURE(extracted CS, CG1 and CG2 Cgd per side with pre_layout=1 and
-Magic's coupling, beside the kit's pre-layout value)@@.
+The change moves the chain as follows (sparam's split run on scratch copies of
+the extracted chain at commit c2faea3, each effect alone on the per-finger
+netlist beside the two whole forms):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist, tt / ff_cold
+     - Lowest K, 0.1 to 6 GHz
+     - Pre-driver, gate to tank at 850 MHz (dB)
+     - Cell, CS gate to drain at 850 MHz (deg)
+   * - per finger, as built
+     - 169 / 106
+     - 19.2 / 20.7
+     - 156.5 / 167.0
+   * - per instance (``ng``)
+     - 469 / 278
+     - 16.4 / 17.5
+     - 152.0 / 161.7
+   * - per finger, with 35 ohm (nmos) or 15 ohm (pmos) in series with each gate
+     - 340 / 231
+     - 15.8 / 17.1
+     - 139.5 / 149.0
+   * - per finger, bulk through 282 ohm (CS), 200 ohm (CG) or 400 ohm (pre-driver)
+     - 98 / 49
+     - 19.3 / 20.9
+     - 156.2 / 166.6
+   * - per finger, without the fringe (``pre_layout=0``)
+     - -87 / -14
+     - 20.0 / 20.8
+     - 164.0 / 174.5
+
+The gate resistance accounts for nearly all of the pre-driver's 2.8 to 3.3 dB,
+and the three effects do not add: the gate resistance alone turns the cell's
+phase by 17 degrees, the whole per-instance form by 4.5. The unit bench
+``power_cell_cap`` (``make unit UNIT=power_cell_cap``, tt, commit c2faea3)
+measures the extracted cell's gate capacitances at 850 MHz against the kit's
+device alone at the same bias:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance (fF)
+     - Extracted cell
+     - Kit, ``pre_layout=1``
+     - Kit, ``pre_layout=0``
+   * - CS gate-drain
+     - 251
+     - 227
+     - 125
+   * - CS gate-source and bulk
+     - 813
+     - 696
+     - 597
+   * - CG1 gate-drain
+     - 179
+     - 169
+     - 92
+   * - CG1 gate-source
+     - 918
+     - 913
+     - 834
+
+The extracted cell's devices carry ``pre_layout=1``, so the cell reads the
+kit's value plus Magic's wiring between the same nets (24, 117, 10 and 5 fF),
+most of it the input bus over the VSS bus. With ``pre_layout=0``, as Magic's own
+netlist has it, the CS would lose about 100 fF of gate-drain capacitance,
+which Magic's gate-to-contact coupling gives back only in part.
+
+Stability on the per-finger netlist
+-----------------------------------
+
+With every CG gate of a polarity on one node, the per-finger chain had K below
+1 from 2.52 to 2.65 GHz at tt (lowest -57 at 2.58 GHz, with ``|S22|`` just over
+1), from 2.41 to 2.60 GHz at ss_hot and from 2.44 to 2.56 GHz at ss_cold, and
+stayed above 1 at ff_cold (88.5). The per-instance netlist read K of 387 at tt.
+Each device form was swapped in alone on a scratch copy of the extracted chain
+at tt (sparam's split run, at commit 6da1646):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the per-finger chain
+     - Lowest K, 0.1 to 6 GHz
+   * - as it is
+     - -57 at 2.58 GHz
+   * - every RF device per instance
+     - 387
+   * - power cell per instance
+     - 361
+   * - pre-driver per instance
+     - -57
+   * - CG devices per instance
+     - 175
+   * - CS devices per instance
+     - 2.9
+   * - CG: 35 ohm in series with each gate, nothing else
+     - 165
+   * - CG: 200 ohm from the bulk to VSS, nothing else
+     - 433
+   * - CG: pre_layout=0 (no fringe), nothing else
+     - -993
+   * - CS: 38 ohm in series with each gate, nothing else
+     - -22
+   * - CS: 282 ohm from the bulk to VSS, nothing else
+     - 133
+
+So the loop is in the cascode, and the gate fringe is not part of it. The
+drain of each side sees the CG with a capacitive source (the cascode node) and
+about 225 fF from drain to cascode node, which Magic finds between the CG
+units' interleaved source and drain strips. Such a common-gate stage presents a
+negative resistance at its drain, about -gm / (w^2 Cds Cs) in series, the
+Colpitts mechanism. Removing the ports from the chain at tt and looking into the
+drains, the CG devices alone read -90 - j320 ohm differential at 2.6 GHz, and
+the balun's own network passes that to RFOUT only near 2.5 GHz. The kit's 35 ohm
+per-instance gate resistance, or its 282 ohm bulk resistance on the cascode
+node's junctions, had been damping it. Taking the 225 fF down to 10 fF on the
+copy gave K of 1492, but the drawn wiring cannot lose it: the Metal5 bus we
+first suspected carried only about 25 fF, and removing it left 498 fF on each
+cascode node.
+
+Each side's CG1 and CG2 gates now sit on their own node, fed from VCG1 or VCG2
+through rppd, so the differential mode no longer sees a hard ground at the
+gate. We first tried ideal resistors on scratch copies of the layout with the
+gate buses still shared (sparam, split, lowest K from 0.1 to 6 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate feed (ohm)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - none (one node)
+     - -33
+     - -136
+     - -41
+     - 76
+   * - 5
+     - 74
+     - -1.5
+     -
+     -
+   * - 10
+     - 196
+     - 151
+     -
+     -
+   * - 20
+     - 300
+     - 429
+     - 348
+     - 212
+   * - 30
+     - 208
+     - 322
+     - 254
+     - 130
+
+The feed was then drawn, with the buses split per side, and checked against
+the model's fringe, since the gate-drain fringe of the CG carries part of the
+damping (the drain couples through it into the feed). With the CG at
+``pre_layout=0`` the copies read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn feed, CG fringe
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 20 ohm, with
+     - 287
+     - 401
+     - 318
+     - 210
+   * - 20 ohm, without
+     - -241
+     - -383
+     - -224
+     - -81
+   * - 33 ohm, with (as built)
+     - 169
+     - 260
+     - 195
+     - 106
+   * - 33 ohm, without
+     - 59
+     - 5.7
+     - 95
+     - 121
+   * - 46 ohm, with
+     - 90
+     - 159
+     - 112
+     - 45
+
+Too much feed fails the other way: 55 ohm took K below 1 at 0.80 GHz at
+ff_cold, in the band. The feed is 33 ohm (rppd 6 by 0.5 um), which holds K
+with the fringe as modelled and without it. The per-instance form of the same
+chain also stays stable (lowest K 469 at tt, 734 at ss_hot, 591 at ss_cold and
+278 at ff_cold). A series RC across the drains (150 ohm with 0.2 to 0.4 pF)
+held K as well but cost 0.7 to 1.9 dB of S21, so it was not used. The figures
+of this note are from scratch copies of sparam's deck at commits 6da1646 (one
+gate node) and c2faea3 (as built).

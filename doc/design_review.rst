@@ -338,8 +338,9 @@ the next design change and are not built yet, so the fixes of findings 20 to
        conventional cascode. Feeds taken ahead of the changeover would let
        TIE move nothing while the tie error at the VCG2 pin still passed.
      - serious
-     - Not built yet. In the present circuit both CG2 gates sit on one VCG2
-       node, so TIE still gives a conventional cascode. With the change the
+     - Not built yet. In the present circuit each side's CG2 gates hang on
+       VCG2 through 33 ohm, a gate node held near AC ground, so TIE still gives
+       a conventional cascode. With the change the
        feeds hang behind the changeover, the tie error is read on the four
        gate nodes, split must not lose to tied at any corner (the 1.5 degree
        stretch row stays printed), and a conventional-cascode copy is run once
@@ -353,10 +354,11 @@ the next design change and are not built yet, so the fixes of findings 20 to
        instances in the cell instead of 13), which puts drive at ff_cold near
        1300 CPU seconds and CI near 170 CPU minutes.
      - serious
-     - The bus stays for now, and the per-finger form adds no instances, since
-       each merged device is one line with ``m``. When the bus goes, a short
-       symmetric strap keeps one cascode net a side, or the tied sweep drops
-       to 16 levels.
+     - Built: the bus is gone, and a narrow Metal5 strap over the CS row,
+       clear of the drain lines, keeps one cascode net a side, so the merged
+       cell stays at 13 MOS devices, each one line with ``m``. The bus itself
+       carried only about 25 fF, and removing it left 498 fF on each cascode
+       node, most of it in the CG units' own interleaved strips.
      - @@FIGURE(run on the per-finger netlist: CPU time of drive at ff_cold on
        the extracted cell and of a whole clean-clone .ci/run)@@
    * - 25
@@ -368,7 +370,9 @@ the next design change and are not built yet, so the fixes of findings 20 to
      - Not built yet. The change puts about 20 ohm of rppd in series with
        each gate MIM to VSS. The present VCG1 and VCG2 bypasses already carry
        a few ohms for the same reason (Design notes, CG gate nodes with a
-       negative real part).
+       negative real part), and each side's CG gates now hang behind 33 ohm,
+       which the per-finger netlist needed to hold K (Design notes, Stability
+       on the per-finger netlist).
      - Nothing yet. With the change, sparam's real part at every gate node
        to 6 GHz and ringing on the gate nodes. The present VCG nodes are held
        by the row cm_resistance.
@@ -383,6 +387,12 @@ the next design change and are not built yet, so the fixes of findings 20 to
      - Built: every multi-finger RF device is one finger with ``m`` and its
        drawn junctions per finger, in the schematics and in the merged
        extraction, which keeps ``pre_layout=1`` (Design notes, Per-finger
-       devices). The three effects are told apart when K is chased.
-     - @@FIGURE(run on the per-finger netlist: sparam at tt and ff_cold on
-       the per-finger and the per-instance forms, recorded outside CI)@@
+       devices). Told apart on scratch copies, the CG's gate and bulk
+       resistances had each been damping a negative drain conductance above
+       2 GHz, while the fringe was not part of the loop. A 33 ohm feed on each
+       side's CG gates now holds K (Design notes, Stability on the per-finger
+       netlist).
+     - sparam's ``k_min`` and ``k_min_6ghz`` at every corner in CI, and
+       scratch copies of sparam's deck at tt and ff_cold on both forms at
+       commit c2faea3, recorded outside CI (lowest K to 6 GHz 169 and 106 per
+       finger, 469 and 278 per instance).

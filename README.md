@@ -150,14 +150,24 @@ The output devices sit in twelve vertical slices, six a side, in the order
 P N N P P N | N P P N N P, so each side's centroid falls on the centre of the
 array. Slices right of the centre are mirror images of those on the left. A
 slice holds one CS unit (15 fingers of 7.1 um, L = 0.45 um) with a CG1 and a CG2
-unit (8 fingers of 10 um each, L = 0.6 um) stacked above it, and the replica sits
-in the centre column between two dummies, with a dummy on each CG row above it.
-Each nmos row ends in a dummy. Substrate-tie stripes run between the slices, so no
-nmos is more than 7 um from a tie, and a guard ring closes the cell. Below the
-input buses, the four compensation pmos units (35 fingers of 5 um each) are
-placed INP INN INN INP, with the two 3 kohm gate feeds and the IBCS trunk in the
-gap between them. The two MIM capacitors and the compensation bias stack take
-the lower part.
+unit (8 fingers of 10 um each, L = 0.6 um) stacked above it. The replica's two
+fingers sit in the centre column inside one six-finger diffusion like a CS
+unit's, between two dummies on each side, with a dummy on each CG row above it.
+Each nmos row ends in a dummy. Substrate-tie stripes run between the slices, so
+no nmos is more than 7 um from a tie, and a guard ring, which is only a substrate
+tie, closes the cell. Below the input buses, the four compensation pmos units
+(35 fingers of 5 um each) are placed INP INN INN INP, with the two 3 kohm gate
+feeds and the IBCS trunk in the gap between them. The two MIM capacitors and the
+compensation bias stack take the lower part, and their bottom plates go straight
+up to a TopMetal2 VSS plane that reaches the TopMetal1 VSS bus at both ends.
+
+Each CG row has two gate buses, one for the P slices' units and one for the N
+slices', on Metal2 and Metal3 under the gate bars. Four 33 ohm rppd feeds (6 by
+0.5 um) near the centre tie them to VCG1 and VCG2, which run on Metal5 from edge
+to edge and are labelled at both ends. The cascode node of each side is one net,
+joined by a narrow Metal5 strap over the CS row, clear of the drain lines. The
+P and N straps, gate buses and input and output buses swap tracks at the centre,
+so that both sides see the same crossings.
 
 Each wire carrying a side's output current is sized for the 40 mA class-AB peak
 by the kit's DC current densities (1 mA/um on Metal1, 2 mA/um on Metal2 to
@@ -178,18 +188,23 @@ The split of the current comes from `power_cell_drive` at tt (schematic,
 CG1 carries 27 mA and CG2 13 mA, and the two sides together peak at about the
 same 40 mA, since one side is near cut-off while the other peaks.
 
-The cascode nodes of each side are joined by a Metal5 bus across the CG1 row,
-since netgen would not take six separate cascodes for the schematic's one.
-Magic's extraction (capacitance only, `make layout` on 2026-12-22 at commit
-1e7c663, whose geometry later commits keep) puts the following wiring and
-junction capacitance on each net, summed over the capacitors that touch it. The
-two sides agree within 2.5%:
+Magic's extraction (capacitance only, `make layout` at commit c2faea3) puts the
+following wiring and junction capacitance on each net, summed over the
+capacitors that touch it:
 
-| Net | P side (fF) | N side (fF) | Schematic estimate (fF) |
-|---|---|---|---|
-| csd | 523 | 530 | 30 |
-| OUT | 316 | 323 | 50 |
-| IN | 205 | 210 | none |
+| Net | P side (fF) | N side (fF) |
+|---|---|---|
+| cascode node (csd) | 545 | 549 |
+| drain (OUT) | 328 | 330 |
+| CS gate (IN) | 211 | 211 |
+| CG1 gate bus | 160 | 160 |
+| CG2 gate bus | 154 | 154 |
+
+Of each cascode node's 545 fF, 226 fF lies between the CG units' interleaved
+source and drain strips, which is the drain-to-source capacitance behind the
+CG gate feeds (Design notes, Stability on the per-finger netlist), and 192 fF
+goes to VSS. The Metal5 bus that first joined the cascode nodes carried only
+about 25 fF of it.
 
 Magic writes one MOS line a finger, about 550 for this cell, and gives the
 junction area of a diffusion shared by two fingers to one of them and zero to
@@ -213,11 +228,11 @@ current is under 10 mA or the reference current under half of 50 uA.
 
 | Bench | What it runs | Main figures |
 |---|---|---|
-| drive | CW at 0.85 GHz, 32 levels of 50 ns from -20 to +4 dBm, split then tied, 8 ps step ceiling | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, the phase and gain change of each stage (interstage, pre-driver, coupling, cell, and the CS and cascode inside it), second harmonic at each drain and in the tank's common mode, pae_pct, vds and vgd of each stacked device, cs_vds_min_v, pd_imin_ma |
+| drive | CW at 0.85 GHz, 32 levels of 50 ns from -20 to +4 dBm, split then tied, 8 ps step ceiling | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, the phase and gain change of each stage (interstage, pre-driver, coupling, cell, and the CS and cascode inside it), the cell's phase split by channel current (CS current against its gate, CG current against CS current, drain against CG current), second harmonic at each drain and in the tank's common mode, pae_pct, vds, vgd and vgs of each stacked device at P1dB and 3 dB beyond, the CG devices' trough vds and share of the period in triode, cs_vds_min_v, pd_imin_ma |
 | band | the same at 755 MHz, then 928 MHz, split | op1db_min_dbm |
-| sparam | S-parameters 0.1 to 3 GHz split and tied, stage gains, common-mode impedance | gain_min_db, k_min, delta_max, cm_rmin_ohm, vcg_tie_error_mv |
+| sparam | S-parameters 0.1 to 6 GHz split and tied (the rows judge 0.1 to 3 GHz), stage gains, common-mode impedance | gain_min_db, k_min, delta_max, k_min_6ghz, delta_max_6ghz, cm_rmin_ohm, vcg_tie_error_mv |
 | startup | power-up with EN following VDD on 1 us and 1 ms ramps, then an EN restart | iq_min_ma, settle_max_us, ioff_ua |
-| ringing | one drain kicked by a 200 ps pulse and VDDPA stepped 10 mV, split and tied | growth |
+| ringing | one drain kicked by a 200 ps pulse and VDDPA stepped 10 mV, split and tied, 10 ps steps | growth |
 | quiescent | undriven current at the corner's supply, then with the supplies and EN stepped to 90.5% in the same run, 20 mismatch samples at tt | iq_ma, iq_supply_pct |
 | model | a command bench (`benches/model.py`): CW at 0.85 GHz, 19 levels of 50 ns from -34 to -1 dBm, split, 8 ps step ceiling, then the envelope model taken from every other level | p1db_sweep_dbm, p1db_model_dbm, p1db_error_db, im3_dbc, and the model's gain and phase error at the levels it left out |
 
@@ -244,6 +259,10 @@ balun_out into 50 ohm. It also prints the idle current per side (idle_ma).
 The configuration's planted fault, `tests/faults/csd_line_unmirrored.patch`,
 draws the right half's csd lines at the left half's x, where the mirrored slices
 have their drain lines, and LVS must catch it.
+
+A unit bench, `benches/unit/power_cell_cap.sp` (`make unit UNIT=power_cell_cap`),
+prints the CS and CG gate capacitances of the extracted cell beside the kit's
+device alone (Design notes, Per-finger devices).
 
 ## Envelope model
 
