@@ -803,8 +803,9 @@ do not carry over to the present circuit.
 At 8 ps most of the chain's AM-PM sits in the power cell, from CS gate to
 drain. The next design change, the swinging CG gates, is aimed at it (Design
 review, fourth review). On the present circuit the row reads
-@@FIGURE(run on the per-finger netlist: ampm at every corner, with the
-interstage and cell parts)@@.
+3.62 degrees at ff_cold against its 3-degree limit, with 2.15 at
+tt, 1.16 at ss_hot and 1.25 at ss_cold. The cell takes 4.74 degrees at ff_cold
+and the interstage 1.12 (``signoff run`` at commit c2faea3).
 
 Ringing bench restarted from zero in the tied run
 -------------------------------------------------
@@ -1236,8 +1237,10 @@ input power between levels. With hand-written slopes it gave -42.3 dBc against
 the transistors' -42.1 (``make twotone``, 2026-12-22). The cubic now comes from
 scipy's PCHIP, whose slopes differ only at the first and last levels, and
 ``make twotone`` on the present circuit gives
-@@FIGURE(run on the per-finger netlist: make twotone at tt, IM3 of the
-transistors and of the model)@@.
+-38.29 dBc on the transistors against -38.47 from the model at
+tt, and -37.61 against the same -38.47 with the tones 10 MHz apart (``make
+twotone`` and ``make twotone TWOTONE_SPACING=10e6`` on the circuits of commit
+c2faea3).
 
 Model fault void at ss_hot
 --------------------------

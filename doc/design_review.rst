@@ -44,8 +44,8 @@ First review
        at the peak, and the VCG taps (about VDD - 0.56 V and VDD - 0.86 V at
        tt) are set against it.
      - drive prints ``cs_vds_min_v`` and ``cs_vds_min_tied_v`` at P1dB,
-       @@FIGURE(run on the per-finger netlist: cs_vds_min_v and
-       cs_vds_min_tied_v at P1dB at ss_hot and ss_cold)@@.
+       0.72 and 0.85 V at ss_hot and 0.49 and 0.74 V at ss_cold
+       (``signoff run`` at commit c2faea3).
    * - 3
      - Raising the drain load to recover band-edge gain costs P1dB, down to
        about 13 dBm at RFOUT at ss_hot.
@@ -225,8 +225,9 @@ first cut's measured figures.
      - drive prints ``ampm_interstage_deg``, ``ampm_predriver_deg``,
        ``ampm_coupling_deg``, ``ampm_cell_deg``, ``ampm_cell_cs_deg`` and
        ``ampm_cell_cg_deg``, split and tied, at every corner. The ampm row is
-       on the pending list, @@FIGURE(run on the per-finger netlist: ampm at
-       every corner with its interstage and cell parts)@@.
+       on the pending list, 3.62 degrees at ff_cold against 3, with 2.15 at tt, 1.16 at ss_hot and
+       1.25 at ss_cold; the cell takes 4.74 degrees at ff_cold and the
+       interstage 1.12 (``signoff run`` at commit c2faea3).
    * - 16
      - Coupled halves put the drains' common mode near 1.7 GHz against the
        per-drain capacitors, with 0.7 to 1.1 V of second harmonic per drain.
@@ -259,7 +260,8 @@ first cut's measured figures.
        450 um pmos. The built 350 um device is paid for by a 150 um cascoded
        pre-driver pair at the same current and 3 kohm gate feeds.
      - sparam's ``gain_min_db`` and stage gains at every corner,
-       @@FIGURE(run on the per-finger netlist: lowest in-band S21 at ss_hot)@@,
+       19.41 dB at 928 MHz at ss_hot (``signoff
+       run`` at commit c2faea3),
        and ``power_cell_cin`` (the CS gates' large-signal capacitance against
        swing).
    * - 19
@@ -317,8 +319,8 @@ the next design change and are not built yet, so the fixes of findings 20 to
        less on every device's peak Vgd at P1dB at ff_cold, and states the
        result against the 3.3 V rating in the datasheet.
      - drive prints ``vgd_peak_v`` and the Vgd of every stacked device at
-       P1dB and 3 dB beyond, @@FIGURE(run on the per-finger netlist:
-       vgd_peak_v at ff_cold)@@. A row on ``vgd_peak_v`` comes with the
+       P1dB and 3 dB beyond, 3.67 V at ff_cold on CG2, 4.10 V
+       3 dB beyond P1dB (``signoff run`` at commit c2faea3). A row on ``vgd_peak_v`` comes with the
        change.
    * - 22
      - With the swinging gates, OP1dB at ss_hot falls about 1.1 dB to near

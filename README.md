@@ -55,8 +55,9 @@ on are the project's own. im3 and model_p1db are judged on the envelope model
 (see Envelope model), whose table comes from the model bench's own sweep at the
 same corner.
 
-AM-PM is the open row, @@FIGURE(ampm at each corner in the extracted run on the
-per-finger netlist, with the interstage and power-cell parts from drive)@@.
+AM-PM is the open row, 3.62 degrees at ff_cold against its 3-degree limit,
+while tt (2.15), ss_hot (1.16) and ss_cold (1.25) meet it. At ff_cold the power
+cell turns 4.74 degrees from CS gate to drain and the interstage 1.12.
 drive steps at 8 ps, because at a 25 ps ceiling the phase at low drive was off
 by about 3 degrees (Design notes, Integration step and the measured phase), and
 it prints the chain's stages apart. Every earlier attempt on this row was judged
@@ -67,22 +68,22 @@ review).
 The output is not matched. The drains see the balun's flat 200 ohm through a
 cascode whose own output impedance is far higher, so RFOUT looks into the next
 stage close to a current source, and S22 is
-@@FIGURE(S22 worst in band at each corner on the per-finger netlist, make
-touchstone)@@. The next stage must present 50 ohm, because a mismatched load
+between -0.5 dB (ff_cold) and -0.9 dB (ss_hot) at its
+worst in the band (`make touchstone` on the circuits of commit c2faea3). The next stage must present 50 ohm, because a mismatched load
 moves P1dB and gain.
 
 The power cell's own configuration, `signoff/power_cell.toml`, runs DRC, LVS
 and extraction on the drawn cell, checks that LVS catches the planted layout
 fault, and holds cell_gain to at least 11.1 dB at every corner. In the same
-`.ci/run` it gives @@FIGURE(verdict of signoff/power_cell.toml and cell_gain at
-its worst corner on the per-finger netlist)@@. signoff does not run the kit's
+sign-off run it gives SIGNOFF PASS, with cell_gain at 11.56 dB at
+its worst corner (ss_hot) on the extracted cell. signoff does not run the kit's
 antenna or density rules (see Layout).
 
 ![Gain and AM-PM against output power, drive at tt](doc/drive_tt.png)
 
 The plot is drawn by `tools/plot_drive.py` (`make drive-png`) from
-@@FIGURE(the drive run at tt on the per-finger netlist that doc/drive_tt.png is
-redrawn from: command and commit)@@.
+the drive run at tt of `signoff run signoff/pa_driver.toml` at
+commit c2faea3 (`make drive-png` after `make signoff`).
 
 ## Ports
 
@@ -139,12 +140,18 @@ and draws the wiring as straight stripes. `make layout` writes the GDS to
 
 The picture is drawn by `tools/plot_layout.py` (`make layout-png`) from the GDS
 of `make layout`. The cell is 190 um by 130 um (24,776 um2, the area figure of
-the `.ci/run` at commit 3a73e42).
+`signoff run signoff/power_cell.toml` at commit c2faea3).
 
 signoff checks the cell with the kit's DRC deck and with LVS. It does not run
-the kit's antenna or density rules, so neither is checked in CI.
-@@FIGURE(whether the kit's antenna deck was run by hand on the drawn power
-cell, as a sentence with its command, commit and result)@@
+the kit's antenna or density rules on this cell, so neither is checked in CI.
+The kit's antenna deck was run by hand once on the GDS of commit c2faea3
+(`klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc`
+with `run_mode=flat` and one thread) and found no violation in its 31 rules.
+Its density deck, run the same way, fails the minimum densities of Activ,
+GatPoly and Metal1 to Metal5 (19.2% Activ against 35%, for example), as any
+unfilled cell does, so fill is left to the chip that places the cell. signoff
+runs density rules only on cells marked `density = true`, which this cell is
+not.
 
 The output devices sit in twelve vertical slices, six a side, in the order
 P N N P P N | N P P N N P, so each side's centroid falls on the centre of the
@@ -317,7 +324,7 @@ python3 -m venv .venv
 | `make layout` | draws the power cell, extracts it and merges its fingers (`build/gds/`, `build/extracted/`) |
 | `make layout-png` | redraws `doc/power_cell_layout.png` from the GDS |
 | `make drive-long` | drive at tt with 250 ns levels, outside CI |
-| `make twotone` | two-tone IM3 at tt on the transistors beside the envelope model's, outside CI (`build/twotone/record.txt`) |
+| `make twotone` | two-tone IM3 at tt on the transistors beside the envelope model's, outside CI; `TWOTONE_SPACING=10e6` sets the tone spacing (`build/twotone_2e6/record.txt`) |
 | `make ofdm` | 802.11ah OFDM in 1 and 2 MHz channels through the envelope model at the four corners, outside CI (`build/ofdm/record.md`, `doc/ofdm_spectrum.png`) |
 | `make touchstone` | S-parameters of the sparam bench at the four corners, split and tied, as Touchstone files, outside CI (`build/touchstone/`) |
 | `make sparams-png`, `make drive-png` | redraw the datasheet's S-parameter and drive plots from those runs |

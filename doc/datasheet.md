@@ -105,14 +105,15 @@ runs of the per-finger netlist, with the runs named in its first line)@@
 
 AM-PM is an open item (see below). The two stretch rows are goals that gate
 nothing. PAE at P1dB at tt and the split's AM-PM against the tied cascode read
-@@FIGURE(pae at tt and the range of ampm_split over the corners, per-finger
-extracted run, each against its stretch goal)@@.
+23.1% (goal 25%) and -0.16 degree at ss_cold to 0.82 at tt
+(goal 1.5), so neither is reached. PAE fell from 26.3% with the per-finger
+devices, which moved OP1dB at tt from 15.9 to 14.9 dBm.
 
 The output is not matched. The drains see the balun's 200 ohm through a
 cascode whose own output impedance is far higher, so the driver looks into the
 next stage close to an ideal current source, and S22 is
-@@FIGURE(S22 worst in band at each corner, make touchstone on the per-finger
-netlist)@@. The next stage must present 50 ohm, because a mismatched load moves
+between -0.5 dB (ff_cold) and -0.9 dB (ss_hot) at its
+worst in the band. The next stage must present 50 ohm, because a mismatched load moves
 P1dB and gain.
 
 ## Curves
@@ -123,16 +124,23 @@ P1dB and gain.
 
 Both plots are drawn by `tools/plot_drive.py` (`make drive-png`) from the drive
 bench (power cell extracted, CW at 0.85 GHz, 50 ns a level, 8 ps step) of
-@@FIGURE(the signoff run on the per-finger netlist that both plots are redrawn
-from: command and commit)@@. The circles mark P1dB. Up to P1dB the phase
-changes by @@FIGURE(phase change up to P1dB at each corner, from the same
-run)@@.
+`signoff run signoff/pa_driver.toml` at commit c2faea3. The circles mark P1dB. Up to P1dB the phase
+changes by 2.15 degrees at tt, 1.16 at ss_hot, 1.25 at ss_cold and
+3.62 at ff_cold.
 
 ![S-parameters at the four corners, split](sparams.png)
 
-@@FIGURE(table of S21 at 755, 850 and 928 MHz and the worst in-band S11 and
-S22 at each corner, and the largest in-band S12, from make touchstone on the
-per-finger netlist with its date)@@
+| Corner | S21 at 755 MHz (dB) | S21 at 850 MHz (dB) | S21 at 928 MHz (dB) | Worst S11 in band (dB) | Worst S22 in band (dB) | Largest S12 in band (dB) |
+|---|---|---|---|---|---|---|
+| tt | 26.1 | 27.7 | 22.7 | -13.6 | -0.7 | -95.0 |
+| ss_hot | 24.5 | 24.8 | 19.4 | -11.7 | -0.9 | -94.4 |
+| ss_cold | 26.7 | 26.4 | 21.1 | -11.8 | -0.8 | -94.9 |
+| ff_cold | 27.6 | 30.4 | 26.0 | -16.1 | -0.5 | -95.7 |
+
+The table is `make touchstone` on the circuits of commit c2faea3, split mode,
+run on 2026-12-22. The per-finger devices raised the pre-driver's gain and
+sharpened its tank, so the gain now falls by 3 to 5 dB from the band centre to
+928 MHz.
 
 The S-parameters come from `make touchstone` (the sparam bench at each corner,
 power cell extracted), which writes Touchstone files of the split and tied
@@ -142,30 +150,31 @@ modes to `build/touchstone/`. `tools/plot_sparams.py` draws the plot from them
 ## Linearity records
 
 Two records are too long for CI and are kept as make targets. The figures below
-were run on 2026-12-22 on the circuits of commit 3642211 (the power cell
-extracted, the other blocks schematics), whose multi-finger devices were still
-single instances with `ng`. @@FIGURE(make twotone and make ofdm on the
-per-finger netlist: both tables and the figures in the text around them, with
-the commit)@@
+were run on 2026-12-22 on the circuits of commit c2faea3 (the power cell
+extracted in its per-finger form, the other blocks schematics).
 
 **Two tones on the transistors** (`make twotone`, tt). The target runs the
 model bench at tt, sets the tone level at which the model's two tones give a
-total output 10 dB below the sweep's P1dB, then runs the same two tones (849 and
-851 MHz) on the transistors, recording 1 us once they have settled, at the
-same 8 ps step.
+total output 10 dB below the sweep's P1dB, then runs the same two tones on the
+transistors, recording 1 us once they have settled, at the same 8 ps step.
+`make twotone TWOTONE_SPACING=10e6` repeats it with the tones 10 MHz apart.
 
-| Figure at tt | Transistors | Model |
-|---|---|---|
-| available power of each input tone | -22.34 dBm | -22.34 dBm |
-| total output of both tones | 5.92 dBm | 5.92 dBm |
-| IM3, worse product against the weaker tone | -42.13 dBc | -42.30 dBc |
-| IM3 at 847 and 853 MHz | -42.94 and -42.13 dBc | -42.30 dBc both |
-| IM3 at the CS gates and at the drains | -40.00 and -42.14 dBc | not modelled |
+| Figure at tt | Transistors, 2 MHz apart | Transistors, 10 MHz apart | Model |
+|---|---|---|---|
+| available power of each input tone | -25.47 dBm | -25.47 dBm | -25.47 dBm |
+| total output of both tones | 4.91 dBm | 4.91 dBm | 4.92 dBm |
+| IM3, worse product against the weaker tone | -38.29 dBc | -37.61 dBc | -38.47 dBc |
+| IM3, lower and upper product | -38.29 and -38.51 dBc | -37.61 and -38.93 dBc | -38.47 dBc both |
+| IM3 at the CS gates | -38.65 dBc | -37.92 dBc | not modelled |
 
-The model's IM3 is within 0.2 dB of the transistors'. The 0.8 dB between the
-lower and upper products is memory, which a memoryless model cannot show. Most
-of the distortion is already at the CS gates, so it comes from the pre-driver
-and the gate capacitance rather than from the cascode.
+The model's IM3 is within 0.2 dB of the transistors' at 2 MHz and within
+0.9 dB at 10 MHz, where the two products part by 1.3 dB. That split is memory,
+which a memoryless model cannot show, and it grows as the spacing approaches
+the 7 MHz pole of the CS gate feed. Most of the distortion is already at the CS
+gates, so it comes from the pre-driver and the gate capacitance rather than
+from the cascode. The per-finger devices cost about 4 dB of IM3 against the
+earlier netlist (-42.1 dBc): the gain now falls gradually from well below P1dB
+(see the drive plot), so the same 10 dB of backoff leaves more distortion.
 
 **802.11ah OFDM through the model** (`make ofdm`, four corners). The target runs
 the model bench at each corner and sends S1G data symbols through the model
@@ -178,19 +187,22 @@ below -47 dB. The 2 MHz channel:
 
 | Corner | Backoff from P1dB | Average output | ACPR | EVM |
 |---|---|---|---|---|
-| tt | 10 dB | 5.95 dBm | -45.1 dBc | -38.8 dB |
-| tt | 6 dB | 9.95 dBm | -35.1 dBc | -28.3 dB |
-| tt | 4 dB | 11.95 dBm | -29.8 dBc | -23.0 dB |
-| ss_hot | 10 dB | 4.61 dBm | -43.2 dBc | -36.7 dB |
-| ss_hot | 6 dB | 8.61 dBm | -36.3 dBc | -29.6 dB |
-| ss_cold | 6 dB | 10.41 dBm | -35.1 dBc | -29.1 dB |
-| ff_cold | 6 dB | 10.62 dBm | -33.3 dBc | -26.6 dB |
+| tt | 10 dB | 5.05 dBm | -40.9 dBc | -34.3 dB |
+| tt | 6 dB | 9.05 dBm | -35.8 dBc | -29.1 dB |
+| tt | 4 dB | 11.05 dBm | -31.6 dBc | -24.8 dB |
+| ss_hot | 10 dB | 3.64 dBm | -40.6 dBc | -34.0 dB |
+| ss_hot | 6 dB | 7.64 dBm | -36.4 dBc | -29.9 dB |
+| ss_cold | 6 dB | 10.23 dBm | -36.4 dBc | -30.3 dB |
+| ff_cold | 6 dB | 9.66 dBm | -34.6 dBc | -27.8 dB |
 
-The 1 MHz channel gives the same ACPR and EVM within 0.5 dB. The -25 dB EVM that 64-QAM at rate 3/4 needs in the HT and VHT PHYs,
-whose modulation and coding schemes S1G reuses, is met down to about 5 dB of
-backoff (5.5 dB at ff_cold). The sweep stops where the peak envelope would leave
-the model's table (-1 dBm input), 2 to 4 dB below P1dB. The whole record, with
-every backoff from 20 dB, is `build/ofdm/record.md`.
+The 1 MHz channel gives the same ACPR and EVM within 0.5 dB. The -25 dB EVM
+that 64-QAM at rate 3/4 needs in the HT and VHT PHYs, whose modulation and
+coding schemes S1G reuses, is met down to about 4 dB of backoff (3.5 dB at
+ss_hot, 4.8 dB at ff_cold). At 10 dB of backoff the EVM is now about 4 dB
+worse than on the earlier netlist, since the gain starts to fall well before
+P1dB. The sweep stops where the peak envelope would leave the model's table
+(-1 dBm input), 2 to 4 dB below P1dB. The whole record, with every backoff
+from 20 dB, is `build/ofdm/record.md`.
 
 ![802.11ah OFDM output spectrum at tt, 6 dB below P1dB, envelope model](ofdm_spectrum.png)
 
@@ -201,14 +213,15 @@ every backoff from 20 dB, is `build/ofdm/record.md`.
 The power cell and its bias devices are drawn by `layout/power_cell.py`, a
 klayout.db script, in 190 um by 130 um (24,776 um2). Twelve slices of CS, CG1
 and CG2 units are placed P N N P P N | N P P N N P, so both sides share one
-centroid, with the class-AB replica in the centre between dummies. `signoff run
+centroid, with the class-AB replica in the centre inside a diffusion shared with
+dummies. Each side's CG gates have a bus of their own, fed from VCG1 or VCG2
+through 33 ohm of rppd. `signoff run
 signoff/power_cell.toml` checks the cell against the kit's DRC deck and against
-its schematic in LVS (@@FIGURE(verdict of signoff run signoff/power_cell.toml on
-the per-finger netlist)@@), and every bench of the extracted columns simulates
+its schematic in LVS (SIGNOFF PASS at commit c2faea3), and every bench of the extracted columns simulates
 its extraction. signoff does not run the kit's antenna or density rules, so
-neither is checked in CI. @@FIGURE(whether the kit's antenna deck was run by
-hand on the drawn power cell, as a sentence with its command, commit and
-result)@@
+neither is checked in CI. The kit's antenna deck, run by hand once on
+the GDS of commit c2faea3, found no violation. Its density deck fails the
+minimum densities of the unfilled cell, so fill is left to the chip.
 
 The baluns, the pre-driver and the bias blocks are not drawn yet, so their
 figures rest on schematics with estimated wire loads, and the magnetics on a
@@ -244,8 +257,8 @@ is a few hundred milliwatts, not a watt. Its CG gates sit at fixed biases of
 So far the split alone has not held AM-PM in this driver. At the 8 ps step
 most of the chain's phase change fell in the power cell, from CS gate to drain
 (Design notes, Integration step and the measured phase), and the split's gain
-against the tied cascode is @@FIGURE(range of ampm_gain_deg over the corners
-in the extracted run on the per-finger netlist)@@, beside the 1.5 degree
+against the tied cascode is -0.16 degree at ss_cold (tied beats split there) to 0.82 at
+tt, beside the 1.5 degree
 stretch goal and the original's 0.3 degree in simulation. The next change
 gives every CG gate a finite RF ground of its own, so that it follows part of
 its drain swing. It is not built yet (Design review, fourth review).
@@ -254,12 +267,13 @@ its drain swing. It is not built yet (Design review, fourth review).
 
 These stand in `signoff/pending`, which CI prints after every sign-off run:
 
-- AM-PM, @@FIGURE(ampm at each corner in the extracted run on the per-finger
-  netlist, the corners where it misses, and its power-cell and interstage
-  parts)@@. The earlier attempts on this row were judged at a 25 ps step, which
+- AM-PM, 3.62 degrees at ff_cold against a 3-degree limit,
+  met at tt (2.15), ss_hot (1.16) and ss_cold (1.25). At ff_cold the power cell
+  turns 4.74 degrees and the interstage 1.12. The earlier attempts on this row were judged at a 25 ps step, which
   hid about 3 degrees at low drive, and are superseded.
 - The split's AM-PM gain against the tied cascode, a stretch goal of 1.5
-  degrees, @@FIGURE(range of ampm_split over the corners in the same run)@@.
+  degrees, reads -0.16 at ss_cold to 0.82 at tt.
+- PAE at P1dB at tt, a stretch goal of 25%, reads 23.1%.
 
 The swinging CG gates are not built. The baluns, the pre-driver and the bias
 blocks are not drawn, and the low band (470 to 698 MHz) with switched output
