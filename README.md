@@ -30,14 +30,15 @@ Every figure below comes from `signoff` runs of signoff/pa_driver.toml, and the
 table is printed by `tools/readme_table.py` from two of them. The schematic
 columns are `signoff sim signoff/pa_driver.toml drive band sparam startup
 ringing quiescent model --schematic`, with every block simulated from its
-schematic. The extracted columns are the run inside `.ci/run` on a clean clone,
-in which the power cell is its drawn layout, extracted by Magic (capacitance
-only) with its fingers merged, and the other five blocks are schematics. The
-power cell's schematic carries no estimated wire loads, since its drawn wiring
-is extracted instead. The other five blocks still carry them, in their own
-files and in `circuits/pa_driver.sp`. Both runs are
-@@FIGURE(commit and date of the schematic run and of the clean-clone .ci/run
-on the per-finger netlist, and the verdict of the latter)@@. The tt columns are
+schematic. The extracted columns are `signoff run signoff/pa_driver.toml`
+(`make signoff`, the sign-off part of `.ci/run`), in which the power cell is its
+drawn layout, extracted by Magic (capacitance only) with its fingers merged,
+and the other five blocks are schematics. The power cell's schematic carries no
+estimated wire loads, since its drawn wiring is extracted instead. The other
+five blocks still carry them, in their own files and in `circuits/pa_driver.sp`.
+Both runs were made on the circuits and benches of commit c2faea3 (2026-12-22),
+and the extracted run ends SIGNOFF OPEN. The clean-clone `.ci/run` named under
+CPU time repeats its table. The tt columns are
 the typical corner (3.3 V, 27 C), and the worst columns are the worst of tt,
 ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). Every
 row that misses stands in `signoff/pending` with its reason.
@@ -47,8 +48,33 @@ schematic, the extracted layout or the envelope model, and keeps signoff's own
 word beside it where that differs. signoff calls every figure of
 signoff/pa_driver.toml "schematic", because five of the six blocks are.
 
-@@FIGURE(results table: tools/readme_table.py --schematic SPEC_FOLDER
---extracted SPEC_FOLDER on the two runs above)@@
+| Row | Limit | Schematic tt | Schematic worst (corner) | Extracted tt | Extracted worst (corner) | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at least 13 dBm | 15.69 | 15.69 (tt) | 14.91 | 14.91 (tt) | met on the extracted layout (signoff: met on the schematic) |
+| op1db | at least 13 dBm | 15.69 | 14.33 (ss_hot) | 14.91 | 13.62 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| op1db_band | at least 13 dBm | 16.35 | 14.97 (ss_hot) | 15.22 | 13.29 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| gain | at least 18 dB | 24.38 | 22.09 (ss_hot) | 22.73 | 19.41 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| ampm | at most 3 deg | 2.986 | 5.305 (ff_cold) | 2.145 | 3.62 (ff_cold) | missed on the extracted layout (signoff: missed on the schematic) |
+| vds_peak | at most 5.3 V | not a tt row | 4.852 (ff_cold) | not a tt row | 3.994 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| im3 | at most -35 dBc | -38.2 | -37.72 (ff_cold) | -38.47 | -38.47 (tt) | met on the model (signoff: met on the schematic) |
+| model_p1db | at most 1 dB | 0.02569 | 0.2059 (ss_cold) | 0.171 | 0.171 (tt) | met on the model (signoff: met on the schematic) |
+| k_factor | at least 1 | 455.5 | 327.6 (ff_cold) | 168.6 | 105.8 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| delta | at most 1 | 0.8287 | 0.8299 (ff_cold) | 0.8287 | 0.8299 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| startup_bias | at least 10 mA | 24.72 | 18.22 (ss_cold) | 24.72 | 18.22 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
+| startup_time | at most 5 us | 0.3617 | 0.5798 (ss_cold) | 0.374 | 0.5808 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
+| undriven | at most 0.5 | 0.0004834 | 0.002351 (ss_hot) | 0.0006485 | 0.003067 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| iq | at most 30 mA | 22.67 to 25.95 (20 samples) | 25.95 (tt sample 9) | 23.57 to 25.72 (20 samples) | 25.72 (tt sample 12) | met on the extracted layout (signoff: met on the schematic) |
+| pae | at least 25 % | 25.57 | 25.57 (tt) | 23.12 | 23.12 (tt) | missed on the extracted layout (stretch, signoff: missed on the schematic) |
+| ampm_split | at least 1.5 deg | 1.102 | -0.9079 (ss_cold) | 0.8249 | -0.1576 (ss_cold) | missed on the extracted layout (stretch, signoff: missed on the schematic) |
+| tie_error | at most 10 mV | 0.001145 | 0.001347 (ff_cold) | 0.001146 | 0.001347 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| drive_settling_gain | at most 0.02 dB | 0.001514 | 0.001899 (ss_cold) | 0.0005859 | 0.0009906 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| drive_settling_phase | at most 0.1 deg | 0.03211 | 0.04588 (ff_cold) | 0.01241 | 0.01661 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| cm_resistance | at least 0 ohm | 0.1181 | 0.1163 (ff_cold) | 0.1181 | 0.1163 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| vcg1_drop | at least 0.45 and at most 0.75 V | 0.5574 | 0.4754 to 0.6416 | 0.5574 | 0.4754 to 0.6416 | met on the extracted layout (signoff: met on the schematic) |
+| vcg2_drop | at least 0.7 and at most 1.1 V | 0.8589 | 0.7318 to 0.9897 | 0.8589 | 0.7318 to 0.9897 | met on the extracted layout (signoff: met on the schematic) |
+| vcg_split | at least 0.2 V | 0.3015 | 0.2564 (ss_hot) | 0.3015 | 0.2564 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| iq_supply | at least -3 and at most 3 % | 0.2532 | 0.04664 to 0.6054 | 0.2532 | 0.04665 to 0.6054 | met on the extracted layout (signoff: met on the schematic) |
+| ringing_floor | at most 100 uV | 0.04834 | 0.2351 (ss_hot) | 0.06485 | 0.3067 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
 
 The rows down to ampm_split are the specification's, and the rows from tie_error
 on are the project's own. im3 and model_p1db are judged on the envelope model
@@ -64,6 +90,18 @@ it prints the chain's stages apart. Every earlier attempt on this row was judged
 at 25 ps and is superseded. The next design change, the swinging CG gates, is
 aimed at the power cell's share and is not built yet (Design review, fourth
 review).
+
+The per-finger devices (Design notes, Per-finger devices) moved the chain
+against the earlier extracted run at commit 2e160f9. The pre-driver gained
+about 3 dB, and output P1dB at tt fell from 15.92 to 14.91 dBm, because at
+P1dB the pre-driver stage is now 0.57 dB compressed and the cell only 0.42 dB
+(drive's gain_predriver_p1db_db and gain_cell_p1db_db at tt). PAE at tt fell
+with it from 26.3% to 23.1%, below its stretch goal, and OP1dB at the band
+edges at ss_hot is 13.29 dBm against the 13 dBm limit. The extracted cell also
+gives about 0.7 dB less OP1dB than its schematic, mostly through the cascode
+node's 545 fF. The chain needed a 33 ohm feed on each side's CG gates to stay
+stable (Design notes, Stability on the per-finger netlist), and its K is now
+at least 106 from 0.1 to 6 GHz at every corner.
 
 The output is not matched. The drains see the balun's flat 200 ohm through a
 cascode whose own output impedance is far higher, so RFOUT looks into the next
