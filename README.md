@@ -98,8 +98,8 @@ P1dB the pre-driver stage is now 0.57 dB compressed and the cell only 0.42 dB
 (drive's gain_predriver_p1db_db and gain_cell_p1db_db at tt). PAE at tt fell
 with it from 26.3% to 23.1%, below its stretch goal, and OP1dB at the band
 edges at ss_hot is 13.29 dBm against the 13 dBm limit. The extracted cell also
-gives about 0.7 dB less OP1dB than its schematic, mostly through the cascode
-node's 545 fF. The chain needed a 33 ohm feed on each side's CG gates to stay
+gives about 0.7 dB less OP1dB at ss_hot than its schematic (13.62 against
+14.33 dBm), which the next change has to recover inside the cell. The chain needed a 33 ohm feed on each side's CG gates to stay
 stable (Design notes, Stability on the per-finger netlist), and its K is now
 at least 106 from 0.1 to 6 GHz at every corner.
 
