@@ -285,8 +285,20 @@ A drive level lasts 50 ns, about two time constants of the 3 kohm gate feed
 and five of the first cut's 1.5 kohm. To check that this is long enough,
 `make drive-long` runs drive at tt with 250 ns levels beside the 50 ns run of
 the same circuits, and the two must agree within 0.1 dB and 0.2 degree:
-@@FIGURE(make drive-long at tt on the per-finger netlist: op1db_dbm, gain_db,
-ampm_deg, ampm_tied_deg and pae_pct with 50 ns and 250 ns levels, as a table)@@.
+
+
+| Figure at tt | 50 ns levels | 250 ns levels |
+|---|---|---|
+| op1db_dbm | 14.91 | 14.92 |
+| gain_db | 27.33 | 27.33 |
+| ampm_deg | 2.145 | 2.235 |
+| ampm_tied_deg | 2.970 | 3.196 |
+| pae_pct | 23.12 | 23.12 |
+
+The 50 ns run is drive at tt in `signoff run` at commit c2faea3, and the 250 ns
+run is `make drive-long` on the same circuits. Everything agrees within 0.1 dB
+and 0.2 degree but the tied AM-PM, which moves by 0.23 degree, so the tied
+figure and the ampm_split stretch row carry about that much settling error.
 The target exits non-zero, as `signoff sim` does, when the ampm row misses.
 
 The measurements (I/Q demodulation over whole periods, P1dB, AM-PM, PAE,
@@ -337,7 +349,14 @@ so that the slope at the tones' level is measured.
 A drive level lasts 50 ns, and the bias settles within that (see Benches). The
 slowest bias pole is the CS gate feed, 3 kohm against about 7.5 pF, near 7 MHz,
 so the model holds for envelopes well below that, such as the 2 MHz tone
-spacing and the 1 and 2 MHz 802.11ah channels. The model's planted fault,
+spacing and the 1 and 2 MHz 802.11ah channels. Two runs on the transistors at
+tt bound it (circuits of commit c2faea3). With 250 ns levels (`make
+drive-long`) the split sweep moves by under 0.1 dB and 0.1 degree, so the
+50 ns levels the table is built from are static. With two tones 10 MHz apart
+(`make twotone TWOTONE_SPACING=10e6`) the two IM3 products part by 1.3 dB,
+which is memory, and the worse one is 0.9 dB above the model's -38.47 dBc,
+against 0.2 dB with 2 MHz spacing. We state the model for envelopes up to
+2 MHz, and it is not checked beyond 10 MHz. The model's planted fault,
 `tests/faults/ibcs_mirror_half.patch`, draws the IBCS mirror with 7 fingers in
 place of 14. The power cell then idles at half its current, its gain expands
 before it compresses, and the model's IM3 must miss its -35 dBc.
@@ -375,27 +394,22 @@ which CI prints.
 
 ## CPU time
 
-CPU seconds of single bench runs, timed with `/usr/bin/time` on this machine
-(8 cores, one ngspice thread a run) on 2026-12-22:
+CPU seconds of single bench runs on this machine (8 cores, one ngspice thread a
+run), on the circuits of commit c2faea3 (2026-12-22):
 
 | Run | CPU (s) |
 |---|---|
-| drive at tt, extracted cell, 8 ps (two sweeps of 32 levels) | 814, 732 at 25 ps |
-| drive at ff_cold, extracted cell, 8 ps | 912 |
-| model at tt, extracted cell (19 levels of 50 ns) | 163 |
-| sparam at tt, extracted cell | 13 |
+| drive at ff_cold, extracted cell, 8 ps (two sweeps of 32 levels), `/usr/bin/time` | 797 |
+| `make drive-long` (drive at tt with 250 ns levels) | 3,358 |
+| the schematic run of the Results (seven benches, four corners, 20 quiescent samples) | 6,198 (18 min 10 s of wall time) |
+| `make signoff` (both configurations, faults included) | 8,410 (23 min 55 s of wall time, with the two make targets above and two `make twotone` runs on the machine at the same time) |
 
-The 8 ps step costs drive only 11% more than 25 ps, because near compression
-ngspice already stepped at about 16 ps. Magic's netlist, one device a finger,
-made sparam 39 CPU seconds against 13 for the merged one, so the merge is what
-keeps the extracted chain near the schematic's cost.
-
-`make sim` runs its seven benches at tt side by side, one ngspice at a time
-each. In the working copy at commit 6bad7b0, with the layout already drawn, it
-took 10 minutes 53 seconds of wall time and 26.5 CPU minutes (1,589 s), set by
-drive and band, the longest benches. A schematic run at the same commit (all
-seven benches at the four corners and 20 quiescent samples) took
-15 minutes 18 seconds and 109 CPU minutes (6,560 s).
+Drive at ff_cold took 912 CPU seconds on the per-instance netlist at commit
+2e160f9, so the per-finger form costs nothing. The 8 ps step costs drive about
+11% more than 25 ps, because near compression ngspice already stepped at about
+16 ps. Magic's netlist, one device a finger, made sparam 39 CPU seconds against
+13 for the merged one, so the merge is what keeps the extracted chain near the
+schematic's cost.
 
 The whole of `.ci/run` on a clean clone of commit 2e160f9, with a read-only
 copy of the shared documents beside it and an empty HOME, took 21 minutes 14
@@ -410,7 +424,5 @@ four corners take about 22 CPU minutes of it, and the 8 ps step in drive and
 band adds about 10. The last run at the 25 ps step
 (commit e1c9875, no model bench) took 18 minutes 26 seconds and 120 CPU minutes.
 On a 2-core machine the run would take a little over an hour, inside CI's 120
-minutes but over the specification's 30-minute aim. The per-finger form writes
-each merged device as one line, as before, and the whole `.ci/run` on it took
-@@FIGURE(wall and CPU time of .ci/run on a clean clone of the per-finger
-commit)@@.
+minutes but over the specification's 30-minute aim. On the per-finger netlist the sign-off part alone
+(`make signoff` above) took 140 CPU minutes.
