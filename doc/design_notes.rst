@@ -1489,3 +1489,53 @@ chain also stays stable (lowest K 469 at tt, 734 at ss_hot, 591 at ss_cold and
 held K as well but cost 0.7 to 1.9 dB of S21, so it was not used. The figures
 of this note are from scratch copies of sparam's deck at commits 6da1646 (one
 gate node) and c2faea3 (as built).
+
+PAE and OP1dB after the per-finger change
+-----------------------------------------
+
+With the per-finger devices OP1dB at tt fell from 15.92 to 14.91 dBm and PAE
+from 26.3% to 23.1%, below its stretch goal (``signoff run`` at commit
+c2faea3 against the clean-clone run at 2e160f9). At P1dB the chain's 1 dB of
+compression now splits into 0.57 dB in the pre-driver stage (RFIN to tank)
+and 0.42 dB in the cell. Inside the pre-driver stage, measured on the same
+drive run, the pre-driver's channel current follows the source within
+0.05 dB, while the tank's voltage against that current falls 0.53 dB and turns
+0.9 degree, so it is the tank's load that changes with drive, not the devices.
+
+Three changes were run as drive at tt on scratch copies of the chain at commit
+c2faea3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - OP1dB (dBm)
+     - PAE (%)
+     - Pre-driver stage at P1dB (dB)
+     - AM-PM split / tied (deg)
+   * - as built
+     - 14.91
+     - 23.1
+     - -0.57
+     - 2.15 / 2.97
+   * - compensation pmos 250 um a gate instead of 350
+     - 15.03
+     - 23.5
+     - -0.59
+     - 1.21 / 2.36
+   * - tank shunts 1.3 kohm instead of 1.9
+     - 14.89
+     - 23.0
+     - -0.56
+     - 2.58 / 3.43
+   * - both
+     - 14.93
+     - 23.2
+     - -0.58
+     - 1.75 / 2.87
+
+None moves the pre-driver stage's compression, so the tank's load does not
+change through the compensation pmos or the tank's own Q. PAE stays on the
+pending list. The smaller compensation pmos flattened AM-PM at tt (the cell
+interstage now rises 2.9 degrees against the cell's 4.1 degree fall, which the
+swinging-gate work can weigh at every corner.

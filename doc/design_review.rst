@@ -155,7 +155,8 @@ First review
      - The layout fault, drawn since, is judged by LVS alone, so it reruns no
        bench.
      - the CPU time of a whole CI run, the layout fault 8 s
-       of wall time and ``make signoff`` 140 CPU minutes at commit c2faea3.
+       of wall time, and the clean-clone ``.ci/run`` at commit 2ef2829
+       131 CPU minutes and 20 minutes 21 seconds.
 
 Second review
 -------------
@@ -270,8 +271,8 @@ first cut's measured figures.
        schematic, so nothing is run twice. Magic's fingers are merged, which
        keeps the extracted chain near the schematic's cost.
      - the README's CPU table, drive at
-       ff_cold 797 CPU seconds and ``make signoff`` 140 CPU minutes at
-       commit c2faea3.
+       ff_cold 797 CPU seconds (commit c2faea3) and the clean-clone
+       ``.ci/run`` at commit 2ef2829 131 CPU minutes.
 
 Fourth review
 -------------
@@ -361,8 +362,9 @@ the next design change and are not built yet, so the fixes of findings 20 to
        carried only about 25 fF, and removing it left 498 fF on each cascode
        node, most of it in the CG units' own interleaved strips.
      - drive at ff_cold took 797 CPU seconds on the drawn cell
-       at commit c2faea3 (912 before the change), and ``make signoff``
-       140 CPU minutes
+       at commit c2faea3 (912 before the change), and the clean-clone
+       ``.ci/run`` at commit 2ef2829 131 CPU minutes and 20 minutes 21
+       seconds, inside 150 and 25
    * - 25
      - A CG gate whose source sits on the capacitive cascode node presents a
        negative conductance (about -0.6 mS at 0.85 GHz and -5 mS at 6 GHz),

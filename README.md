@@ -424,5 +424,9 @@ four corners take about 22 CPU minutes of it, and the 8 ps step in drive and
 band adds about 10. The last run at the 25 ps step
 (commit e1c9875, no model bench) took 18 minutes 26 seconds and 120 CPU minutes.
 On a 2-core machine the run would take a little over an hour, inside CI's 120
-minutes but over the specification's 30-minute aim. On the per-finger netlist the sign-off part alone
-(`make signoff` above) took 140 CPU minutes.
+minutes but over the specification's 30-minute aim. On the per-finger netlist the whole `.ci/run` on a
+clean clone of commit 2ef2829 (read-only copy of the shared documents beside it,
+empty HOME) exited 0 in 20 minutes 21 seconds of wall time and 131 CPU minutes
+(7,889 s user and system), with 202 tests passed, pa_driver SIGNOFF OPEN (only
+ampm open) and power_cell SIGNOFF PASS, and it repeated the extracted table
+above exactly.
