@@ -1536,6 +1536,6 @@ c2faea3:
 
 None moves the pre-driver stage's compression, so the tank's load does not
 change through the compensation pmos or the tank's own Q. PAE stays on the
-pending list. The smaller compensation pmos flattened AM-PM at tt (the cell
+pending list. The smaller compensation pmos flattened AM-PM at tt, because the
 interstage now rises 2.9 degrees against the cell's 4.1 degree fall, which the
 swinging-gate work can weigh at every corner.
