@@ -59,7 +59,7 @@ def cell_device(index, quantity):
 
 
 # CG1 and CG2 of each side by their schematic index; each side's gates sit on
-# their own node (cg1p, cg2p, cg1n, cg2n) behind the 20 ohm feeds
+# their own node (cg1p, cg2p, cg1n, cg2n) behind the 33 ohm feeds
 CASCODES = {"p": {"cg1": 3, "cg2": 5}, "n": {"cg1": 4, "cg2": 6}}
 
 
