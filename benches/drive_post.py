@@ -13,6 +13,8 @@ FREQUENCY = 850e6
 CHAIN = {
     "interstage": ("source", "cs_gate"),
     "predriver": ("source", "tank"),
+    "predriver_gm": ("source", "pd_channel"),
+    "predriver_load": ("pd_channel", "tank"),
     "coupling": ("tank", "cs_gate"),
     "cell": ("cs_gate", "drain"),
     "cell_cs": ("cs_gate", "cs_drain"),

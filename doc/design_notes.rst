@@ -1497,10 +1497,13 @@ With the per-finger devices OP1dB at tt fell from 15.92 to 14.91 dBm and PAE
 from 26.3% to 23.1%, below its stretch goal (``signoff run`` at commit
 c2faea3 against the clean-clone run at 2e160f9). At P1dB the chain's 1 dB of
 compression now splits into 0.57 dB in the pre-driver stage (RFIN to tank)
-and 0.42 dB in the cell. Inside the pre-driver stage, measured on the same
-drive run, the pre-driver's channel current follows the source within
-0.05 dB, while the tank's voltage against that current falls 0.53 dB and turns
-0.9 degree, so it is the tank's load that changes with drive, not the devices.
+and 0.42 dB in the cell. Inside the pre-driver stage the pre-driver's channel
+current follows the source within 0.05 dB (``gain_predriver_gm_p1db_db``,
+-0.045), while the tank's voltage against that current falls 0.53 dB and turns
+0.9 degree (``gain_predriver_load_p1db_db``, -0.526), so it is the tank's load
+that changes with drive, not the devices. drive prints both stages; these
+figures are its post script run again on the drive record of the same
+sign-off run.
 
 Three changes were run as drive at tt on scratch copies of the chain at commit
 c2faea3:

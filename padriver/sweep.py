@@ -11,12 +11,13 @@ PERIODS = 4
 
 # differential signals of the chain, each the sum of its P vectors less the sum of its N vectors:
 # pre-driver tank, power-cell CS gate, CS drain and cell drain, then the channel currents of the
-# CS and of CG1 and CG2 together
+# pre-driver pair, of the CS and of CG1 and CG2 together
 STAGES = {
     "tank": (("v(xdut.xpd.tankp)",), ("v(xdut.xpd.tankn)",)),
     "cs_gate": (("v(xdut.pcgp)",), ("v(xdut.pcgn)",)),
     "cs_drain": (("v(xdut.xpc.csdp)",), ("v(xdut.xpc.csdn)",)),
     "drain": (("v(xdut.drp)",), ("v(xdut.drn)",)),
+    "pd_channel": (("@n.xdut.xpd.xm1.nsg13_hv_nmos[ids]",), ("@n.xdut.xpd.xm2.nsg13_hv_nmos[ids]",)),
     "cs_channel": ((cell_device(1, "ids"),), (cell_device(2, "ids"),)),
     "cg_channel": ((cell_device(3, "ids"), cell_device(5, "ids")), (cell_device(4, "ids"), cell_device(6, "ids"))),
 }

@@ -139,3 +139,13 @@ def test_cg_channel_is_both_devices_of_p_less_both_of_n():
     level = Level(waves, 0.0, 20 / frequency, 0.1, frequency)
     with pytest.raises(MeasurementError):
         level.stage("cg_channel")
+
+
+def test_predriver_channel_is_p_less_n():
+    frequency = 1e9
+    waves = level_waves(frequency)
+    carrier = waves["v(xdut.pcgp)"]
+    waves["@n.xdut.xpd.xm1.nsg13_hv_nmos[ids]"] = 3e-3 * carrier
+    waves["@n.xdut.xpd.xm2.nsg13_hv_nmos[ids]"] = -1e-3 * carrier
+    level = Level(waves, 0.0, 20 / frequency, 0.1, frequency)
+    assert level.stage("pd_channel") == pytest.approx(4e-3, abs=1e-6)

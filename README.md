@@ -273,7 +273,7 @@ current is under 10 mA or the reference current under half of 50 uA.
 
 | Bench | What it runs | Main figures |
 |---|---|---|
-| drive | CW at 0.85 GHz, 32 levels of 50 ns from -20 to +4 dBm, split then tied, 8 ps step ceiling | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, the phase and gain change of each stage (interstage, pre-driver, coupling, cell, and the CS and cascode inside it), the cell's phase split by channel current (CS current against its gate, CG current against CS current, drain against CG current), second harmonic at each drain and in the tank's common mode, pae_pct, vds, vgd and vgs of each stacked device at P1dB and 3 dB beyond, the CG devices' trough vds and share of the period in triode, cs_vds_min_v, pd_imin_ma |
+| drive | CW at 0.85 GHz, 32 levels of 50 ns from -20 to +4 dBm, split then tied, 8 ps step ceiling | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, the phase and gain change of each stage (interstage, pre-driver with its transconductance and tank load apart, coupling, cell, and the CS and cascode inside it), the cell's phase split by channel current (CS current against its gate, CG current against CS current, drain against CG current), second harmonic at each drain and in the tank's common mode, pae_pct, vds, vgd and vgs of each stacked device at P1dB and 3 dB beyond, the CG devices' trough vds and share of the period in triode, cs_vds_min_v, pd_imin_ma |
 | band | the same at 755 MHz, then 928 MHz, split | op1db_min_dbm |
 | sparam | S-parameters 0.1 to 6 GHz split and tied (the rows judge 0.1 to 3 GHz), stage gains, common-mode impedance | gain_min_db, k_min, delta_max, k_min_6ghz, delta_max_6ghz, cm_rmin_ohm, vcg_tie_error_mv |
 | startup | power-up with EN following VDD on 1 us and 1 ms ramps, then an EN restart | iq_min_ma, settle_max_us, ioff_ua |
