@@ -3,9 +3,10 @@
 gatesplit-driver is a linear differential PA driver for 802.11ah radios in IHP
 SG13G2, for the 755 to 928 MHz band. It takes 50 ohm single-ended at RFIN and
 delivers at least 13 dBm at 1 dB compression into 50 ohm at RFOUT, from a single
-3.0 to 3.6 V supply over -40 to 85 C. Both baluns, the bias reference and the
-cascode gate biases are on chip, so the integrator supplies only VDD, VDDPA,
-ground and two static logic pins.
+3.0 to 3.6 V supply over -40 to 85 C. The bias reference and the cascode gate
+biases are on chip, so the integrator supplies only VDD, VDDPA, ground and two
+static logic pins. The two baluns belong to the IP as lumped transformer
+models (k = 0.75, Q = 10) and are not drawn.
 
 The output stage is a thick-oxide differential cascode whose common-gate device
 is split into two cells, CG1 and CG2, with their own gate biases. CG1 sits
