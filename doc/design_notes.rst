@@ -1273,7 +1273,9 @@ each of Cgs and Cgd.
 Every multi-finger RF device is now one finger with ``m`` equal to its finger
 count and the junction areas and perimeters of one drawn finger: the CS, CG1,
 CG2, compensation pmos and replica of the power cell, and the pre-driver's pair
-and cascode. The kit's subcircuits take ``m`` as a parameter of their own, and
+and cascode. The pre-driver is not drawn yet, so its per-finger junctions are
+the kit's own formula for a 30-finger device with shared diffusions, divided
+by 30. The kit's subcircuits take ``m`` as a parameter of their own, and
 the mismatch wrapper scales its sigma with m w l, so each device keeps its
 whole mismatch. ``tools/merge_fingers.py`` writes the extracted cell in the
 same form under the schematic's device names and sets ``pre_layout=1``, so
