@@ -1221,6 +1221,12 @@ degrees. The stage figures and the attempts in the notes above
 reference current, Attempts on the AM-PM row) were therefore judged with a
 phase error that flattered the low levels, and they are superseded.
 
+On the per-finger netlist we halved the ceiling again: drive at tt at 4 ps
+against the 8 ps run of ``signoff run`` at commit c2faea3 moved AM-PM by
+0.014 degree (2.145 to 2.131), OP1dB by 0.01 dB, the peak Vds by 0.014 V, the
+CG1 triode share by 0.0007 and each channel stage of the cell by under
+0.01 degree, each under a tenth of its row's margin.
+
 Envelope model: polynomial against table
 ----------------------------------------
 
