@@ -4,12 +4,6 @@
 * 27.1 nH primary, 8.4 nH secondary: 4:1 step, lowest loss for a flat 200 ohm
 xt1 INP INN CT OUT GND VSS xfmr_ct lct=27.1n lw=8.4n k=0.75
 
-* primary tuning
-* The tuning sits across the drains, since a cap from each drain to VSS would
-* resonate the common mode near the second harmonic.
-* 0.1 pF trims the differential tuning left by the traps
-xcpd INP INN cap_cmim w=8u l=8u
-
 * second-harmonic traps
 * The centre-tapped winding leaves about j60 ohm of common mode at 2f0, where
 * the class-AB current puts 6 to 7 mA per side. A series LC on each drain

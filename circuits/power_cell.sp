@@ -16,18 +16,31 @@ xm4 OUTN cg1n csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=
 xm5 OUTP cg2p csdp VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
 xm6 OUTN cg2n csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
 
-* gate feeds, one a side for each CG
-* The CG's drain-to-source finger wiring (about 225 fF a side) and the
-* capacitive cascode node give each drain a negative conductance above 2 GHz,
-* which took K below 1 from 2.4 to 2.7 GHz with every gate on one node. A
-* resistance on each side's gates damps it, since the two sides no longer
-* share a differential ground at the gate. 33 ohm sits mid-window: 20 ohm
-* fails again with the CG fringe removed, and about 55 ohm takes K below 1
-* in the band at ff_cold.
-xrg1p VCG1 cg1p VSS rppd w=6u l=0.5u
-xrg1n VCG1 cg1n VSS rppd w=6u l=0.5u
-xrg2p VCG2 cg2p VSS rppd w=6u l=0.5u
-xrg2n VCG2 cg2n VSS rppd w=6u l=0.5u
+* CG gate networks, one a CG a side
+* Each CG gate sits on its own node with a finite RF ground, so it follows a
+* part of its own drain's swing and the device stays out of deep triode at the
+* drain trough. The two sides never share a gate node, which also damps the
+* drain's negative conductance from the CG's drain-to-source wiring.
+* 5 kohm feed from the level behind the changeover
+xrf1p VCG1 cg1p VSS rppd w=1u l=19.2u
+xrf1n VCG1 cg1n VSS rppd w=1u l=19.2u
+xrf2p VCG2 cg2p VSS rppd w=1u l=19.2u
+xrf2n VCG2 cg2n VSS rppd w=1u l=19.2u
+* 1.35 pF to VSS behind 20 ohm, which keeps the gate node's real part
+* positive up to 6 GHz against the CG's negative input conductance
+xrs1p cg1p cg1pm VSS rppd w=10u l=0.5u
+xcs1p cg1pm VSS cap_cmim w=29.3u l=29.3u
+xrs1n cg1n cg1nm VSS rppd w=10u l=0.5u
+xcs1n cg1nm VSS cap_cmim w=29.3u l=29.3u
+xrs2p cg2p cg2pm VSS rppd w=10u l=0.5u
+xcs2p cg2pm VSS cap_cmim w=29.3u l=29.3u
+xrs2n cg2n cg2nm VSS rppd w=10u l=0.5u
+xcs2n cg2nm VSS cap_cmim w=29.3u l=29.3u
+* 0.05 pF from the device's own drain
+xcd1p OUTP cg1p cap_cmim w=5.6u l=5.6u
+xcd1n OUTN cg1n cap_cmim w=5.6u l=5.6u
+xcd2p OUTP cg2p cap_cmim w=5.6u l=5.6u
+xcd2n OUTN cg2n cap_cmim w=5.6u l=5.6u
 
 * replica bias
 * two CS fingers, drawn between dummies in a diffusion like a CS unit's, so
