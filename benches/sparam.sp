@@ -18,6 +18,12 @@ iprobe_ct 0 vddpa_pad dc 0 ac 0
 iprobe_cg1 0 xdut.vcg1 dc 0 ac 0
 iprobe_cg2 0 xdut.vcg2 dc 0 ac 0
 
+* CG gate node impedance probes, off until used
+iprobe_cg1p 0 xdut.xpc.cg1p dc 0 ac 0
+iprobe_cg1n 0 xdut.xpc.cg1n dc 0 ac 0
+iprobe_cg2p 0 xdut.xpc.cg2p dc 0 ac 0
+iprobe_cg2n 0 xdut.xpc.cg2n dc 0 ac 0
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -25,7 +31,8 @@ option numdgt=10
 
 * split
 op
-print i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs) v(xdut.vcg1) v(xdut.vcg2) > op_split.txt
+print i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs) v(xdut.vcg1) v(xdut.vcg2)
++ v(xdut.xpc.cg1p) v(xdut.xpc.cg1n) v(xdut.xpc.cg2p) v(xdut.xpc.cg2n) > op_split.txt
 sp lin 5901 0.1e9 6e9
 wrdata sp_split.txt S_1_1 S_1_2 S_2_1 S_2_2
 ac lin 174 755e6 928e6
@@ -46,14 +53,32 @@ alter iprobe_cg2 ac=1
 ac lin 291 0.1e9 3e9
 wrdata zcm_cg2.txt v(xdut.vcg2)
 alter iprobe_cg2 ac=0
+
+* gate node impedance, the same way
+foreach node cg1p cg1n cg2p cg2n
+  alter iprobe_{$node} ac=1
+  ac lin 1181 0.1e9 6e9
+  wrdata zgate_split_{$node}.txt v(xdut.xpc.{$node})
+  alter iprobe_{$node} ac=0
+end
 alter vport1 ac=1
 
 * tied
 alter vtie dc=$&vdd_tie
 op
-print i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs) v(xdut.vcg1) v(xdut.vcg2) > op_tied.txt
+print i(vsup_vdd) i(vsup_vddpa) v(xdut.xbias.rs) v(xdut.vcg1) v(xdut.vcg2)
++ v(xdut.xpc.cg1p) v(xdut.xpc.cg1n) v(xdut.xpc.cg2p) v(xdut.xpc.cg2n) > op_tied.txt
 sp lin 5901 0.1e9 6e9
 wrdata sp_tied.txt S_1_1 S_1_2 S_2_1 S_2_2
+
+* gate node impedance, tied
+alter vport1 ac=0
+foreach node cg1p cg1n cg2p cg2n
+  alter iprobe_{$node} ac=1
+  ac lin 1181 0.1e9 6e9
+  wrdata zgate_tied_{$node}.txt v(xdut.xpc.{$node})
+  alter iprobe_{$node} ac=0
+end
 .endc
 .csparam vdd_tie={vdd}
 .end

@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
-"""Figures of the sparam bench: gain, stability, match, stage gains and the TIE error."""
+"""Figures of the sparam bench: gain, stability, match, stage gains, the gate nodes and the TIE error."""
 
 import numpy as np
 
-from padriver import bias, design, post, sparams
+from padriver import bias, design, gates, post, sparams
 from padriver.waveforms import column, read_values, read_wrdata
 
 BAND = (755e6, 928e6)
 # the rows judge K and delta to 3 GHz; the sweep runs on to 6 GHz
 JUDGED = (0.1e9, 3e9)
 STAGE_POINTS = (755e6, 850e6, 928e6)
+GATES = ("cg1p", "cg1n", "cg2p", "cg2n")
+GATE_SWEEP = (0.1e9, 6e9)
 
 
 def operating_point(path):
@@ -32,6 +34,19 @@ def at(waves, frequency, name):
     if abs(f[index] - frequency) > 1e6:
         raise post.MeasurementError(f"no AC point near {frequency / 1e6:.0f} MHz")
     return column(waves, name)[index]
+
+
+def gate_level(values, node):
+    return column(values, f"v(xdut.xpc.{node})")
+
+
+def gate_resistances(folder, mode):
+    lowest = {}
+    for node in GATES:
+        waves = read_wrdata(folder / f"zgate_{mode}_{node}.txt")
+        lowest[node] = gates.lowest_resistance(column(waves, "frequency"), column(waves, f"v(xdut.xpc.{node})"),
+                                               *GATE_SWEEP)
+    return lowest
 
 
 def measure():
@@ -84,6 +99,15 @@ def measure():
         lowest = min(lowest, resistance)
     post.emit("cm_rmin_ohm", lowest)
 
+    for mode in ("split", "tied"):
+        suffix = "" if mode == "split" else "_tied"
+        nodes = gate_resistances(folder, mode)
+        for node, (resistance, _) in nodes.items():
+            post.emit(f"zgate_{node}_rmin{suffix}_ohm", resistance)
+        _, resistance, frequency = gates.lowest_node(nodes)
+        post.emit(f"gate_rmin{suffix}_ohm", resistance)
+        post.emit(f"gate_rmin{suffix}_ghz", frequency / 1e9)
+
     post.emit("op_iq_ma", 1e3 * supply_split)
     vdd = post.corner_vdd()
     post.emit("vcg1_v", split["v(xdut.vcg1)"])
@@ -91,7 +115,9 @@ def measure():
     post.emit("vcg1_drop_v", vdd - split["v(xdut.vcg1)"])
     post.emit("vcg2_drop_v", vdd - split["v(xdut.vcg2)"])
     post.emit("vcg_split_v", split["v(xdut.vcg1)"] - split["v(xdut.vcg2)"])
-    post.emit("vcg_tie_error_mv", 1e3 * abs(tied["v(xdut.vcg2)"] - split["v(xdut.vcg1)"]))
+    tie_error = gates.tie_error([gate_level(tied, node) for node in GATES],
+                               [gate_level(split, node) for node in ("cg1p", "cg1n")])
+    post.emit("vcg_tie_error_mv", 1e3 * tie_error)
 
 
 if __name__ == "__main__":

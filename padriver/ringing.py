@@ -25,6 +25,8 @@ def amplitudes(time, signal, kick, early, late, before, floor=FLOOR_V):
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
+    if signal.shape != time.shape:
+        raise MeasurementError(f"{signal.size} samples against {time.size} time points")
     if not (early[0] > kick and early[1] <= late[0] and late[1] <= time[-1] * (1 + 1e-9)):
         raise MeasurementError(f"windows out of order: kick {kick}, early {early}, late {late}")
     final = _window(time, signal, *late).mean()
@@ -53,3 +55,16 @@ def growth(amplitude, floor=FLOOR_V):
     ratio = amplitude["late"] / max(amplitude["early"], floor)
     standing = amplitude["before"] / floor if amplitude["before"] > floor else 0.0
     return float(max(ratio, standing))
+
+
+def worst(time, signals, kick, early, late, before, floor=FLOOR_V):
+    """Growth of each named signal, then the worst growth and the largest late peak over all of them."""
+    if not signals:
+        raise MeasurementError("no signal to watch")
+    growths = {}
+    late_peak = 0.0
+    for name, signal in signals.items():
+        amplitude = amplitudes(time, signal, kick, early, late, before, floor)
+        growths[name] = growth(amplitude, floor)
+        late_peak = max(late_peak, amplitude["late"])
+    return growths, max(growths.values()), late_peak

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from padriver.ringing import FLOOR_V, amplitudes, growth
+from padriver.ringing import FLOOR_V, amplitudes, growth, worst
 from padriver.waveforms import MeasurementError
 
 KICK = 150e-9
@@ -72,3 +72,28 @@ def test_window_before_the_record_fails():
     signal = 1e-3 * np.sin(2 * np.pi * 1e9 * time)
     with pytest.raises(MeasurementError):
         amplitudes(time, signal, 20e-9, (120e-9, 220e-9), (300e-9, 400e-9), 30e-9)
+
+
+@pytest.mark.parametrize("order", [("damped", "growing"), ("growing", "damped")])
+def test_worst_picks_the_growing_node_in_either_order(order):
+    signals = {
+        "damped": 2.7 + kicked(850e6, 0.05, -np.log(2) / 20e-9),
+        "growing": 2.7 + kicked(2e9, 1e-3, np.log(4) / 400e-9),
+    }
+    growths, worst_growth, late_peak = worst(TIME, {name: signals[name] for name in order}, KICK, EARLY, LATE, 30e-9)
+    assert list(growths) == list(order)
+    # fourfold in 400 ns, and the late window's peak comes 200 ns after the early one's
+    assert worst_growth == growths["growing"] == pytest.approx(2.0, rel=0.05)
+    assert growths["damped"] < 0.05
+    assert late_peak == pytest.approx(4e-3, rel=0.05)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        worst(TIME, {}, KICK, EARLY, LATE, 30e-9)
+
+
+@pytest.mark.parametrize("signal", [np.zeros(TIME.size - 1), np.where(TIME > 500e-9, np.nan, 2.7)])
+def test_garbled_node_fails(signal):
+    with pytest.raises(MeasurementError):
+        worst(TIME, {"cg1p": 2.7 + 0 * TIME, "cg1n": signal}, KICK, EARLY, LATE, 30e-9)
