@@ -1,5 +1,9 @@
 # Draws power_cell as circuits/power_cell.sp has it, from the kit's PCells (SG13_dev).
 # Run by make layout: klayout -zz -r layout/power_cell.py -rd out=build/gds/power_cell.gds
+# (-rd schematic=FILE reads the gate-network sizes from another copy of the schematic)
+import re
+import sys
+
 import pya
 
 LAYERS = {
@@ -20,6 +24,13 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("power_cell")
+
+
+def stop(message):
+    """Ends the run with the message. KLayout turns SystemExit with a text into a silent
+    exit 0, which would leave make with an old GDS, so we print and exit with 1."""
+    print(f"power_cell.py: {message}", file=sys.stderr)
+    raise SystemExit(1)
 
 
 def snap(value):
@@ -67,11 +78,67 @@ def place(pcell, x, y, mirror=False, turned=False, **params):
     that a turned resistor's width runs up the cell."""
     cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
     if cell is None:
-        raise SystemExit(f"power_cell.py: the kit has no PCell {pcell}; is KLAYOUT_PATH set?")
+        stop(f"the kit has no PCell {pcell}; is KLAYOUT_PATH set?")
     rotation = {(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M90,
                 (False, True): pya.DTrans.R90, (True, True): pya.DTrans.M45}[(mirror, turned)]
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, x, y)))
     return cell
+
+
+# Gate-network sizes, read from the schematic so that a change there redraws the cell.
+# Each device is drawn in room kept for it: (w from, to) and (l from, to) in um.
+NETWORK_ROOM = {
+    "rf": ("rppd", (0.5, 1.0), (10.0, 30.0)),
+    "rs": ("rppd", (2.0, 12.0), (0.5, 1.5)),
+    "cs": ("cap_cmim", (16.0, 36.0), (16.0, 36.0)),
+    "cd": ("cap_cmim", (3.0, 9.0), (3.0, 9.0)),
+}
+MICRONS = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
+
+
+def microns(text):
+    match = re.fullmatch(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?([fpnum]?)", text.lower())
+    if not match:
+        return None
+    return float(match.group(1) + (match.group(2) or "")) * MICRONS[match.group(3)]
+
+
+def network_sizes(path):
+    """w and l in um of the 16 gate-network devices, keyed by instance name."""
+    try:
+        with open(path) as source:
+            lines = source.read().splitlines()
+    except OSError as error:
+        stop(f"cannot read the schematic {path}: {error.strerror}")
+    kinds = {f"x{kind}{gate}{side}": kind for kind in NETWORK_ROOM for gate in "12" for side in "pn"}
+    sizes = {}
+    for line in lines:
+        fields = line.split()
+        name = fields[0].lower() if fields else ""
+        if name not in kinds:
+            continue
+        if name in sizes:
+            stop(f"{path} has more than one line for {name}")
+        model, (w_min, w_max), (l_min, l_max) = NETWORK_ROOM[kinds[name]]
+        params = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        w, l = microns(params.get("w", "")), microns(params.get("l", ""))
+        if model not in (field.lower() for field in fields[1:]) or w is None or l is None:
+            stop(f"{path}: cannot read {name} as a {model} with w and l: {line.strip()!r}")
+        if not (w_min <= w <= w_max and l_min <= l <= l_max):
+            stop(f"{name} asks for w={w:g}u l={l:g}u, but the cell keeps room "
+                 f"for w={w_min:g}u to {w_max:g}u and l={l_min:g}u to {l_max:g}u")
+        sizes[name] = (w, l)
+    missing = sorted(set(kinds) - set(sizes))
+    if missing:
+        stop(f"{path} has no line for {', '.join(missing)}")
+    return sizes
+
+
+try:
+    schematic_path = schematic  # noqa: F821, given by klayout -rd
+except NameError:
+    schematic_path = "circuits/power_cell.sp"
+sizes = network_sizes(schematic_path)
 
 
 # Device units
@@ -151,7 +218,7 @@ def ntap(x1, y1, x2, y2):
 
 # Floorplan, in um. Rows from the bottom: the VSS plane under the capacitors, the comp pmos,
 # the INP and INN buses, the CS row with the VSS bus and the csd straps over it, CG1, CG2,
-# then the OUTP and OUTN buses.
+# the OUTP and OUTN buses, then the CG gate networks.
 CS = dict(fingers=15, finger_w=7.1, length=0.45)    # 6 units a side, 90 fingers of xm1/xm2
 CG = dict(fingers=8, finger_w=10.0, length=0.6)     # 6 units a side, 48 fingers of xm3..xm6
 PMOS = dict(fingers=35, finger_w=5.0, length=0.5)   # 2 units a side, 70 fingers of xmcp/xmcn
@@ -185,10 +252,27 @@ slice_x = [k * SLICE for k in range(6)] + [6 * SLICE + CENTRE + k * SLICE for k 
 array_x1, array_x2 = slice_x[0], slice_x[-1] + SLICE
 centre_x = (slice_x[5] + SLICE + slice_x[6]) / 2
 
-LEFT, RIGHT = array_x1 - 6.0, array_x2 + 7.0
-BOTTOM, TOP = -86.0, 44.3
-IN_X1, IN_X2 = LEFT + 6.0, RIGHT - 6.0     # clear of the VSS plane's arms
+LEFT, RIGHT = centre_x - 101.5, centre_x + 101.5
+BOTTOM, TOP = -86.0, 84.7
+IN_X1, IN_X2 = array_x1, array_x2         # clear of the VSS plane's arms
 PLANES = ((BOTTOM + 0.3, -60.1), (-57.6, -32.0))
+
+# CG gate networks, in the left half's frame; the P side's are their mirror images.
+# Feeds and gate routes stand in a column at the end of the CG rows, and the
+# capacitors in a band above the output buses, with their VSS strips under the top edge.
+FEED_X = {1: -11.6, 2: -8.1}               # left edge of each feed's poly
+FEED_Y = {1: 9.3, 2: 10.9}                 # where its body starts
+# VCG1's feed lands on its line, VCG2's on a Metal5 drop from its line down beside it
+FEED_PAD = {1: (Y_CG1 + VCG_LINE[0], Y_CG1 + VCG_LINE[1]),
+            2: (Y_CG1 + VCG_LINE[1] + 0.5, Y_CG1 + VCG_LINE[1] + 1.7)}
+ROUTES = {1: (-10.1, -8.6), 2: (-6.6, -5.1)}
+NET_Y = 44.1                               # lower edge of every network MIM
+DRAIN_CAP_X = {1: -12.0, 2: 38.7}
+DAMP_X = {gate: x + 10.9 for gate, x in DRAIN_CAP_X.items()}    # east edge of the 20 ohm body
+GROUND_CAP_X = {gate: x + 2.0 for gate, x in DAMP_X.items()}
+CHANNEL = (42.5, 43.5)                     # cg2 route from the end column to its drain MIM, on Metal3
+RISER = (39.2, 40.7)
+NETWORK_VSS = (81.5, 83.5)
 
 
 def track(bus, side, right):
@@ -206,19 +290,25 @@ def gate_track(side, right):
     return upper if (side == "p") != right else lower
 
 
-def crossed_pair(bus, x1, x2, pad=16.0):
-    """Both buses of a pair on TopMetal1 from x1 to x2. At the centre the P bus steps across
-    on TopMetal1 and the N bus bridges it on TopMetal2. Each bridge pad holds 16 TopVia2,
-    enough for the 20 mA peak of three slices even at TopVia1's 1.4 mA a via."""
+def crossed_pair(bus, x1, x2, near_ends=None, pad=16.0):
+    """Both buses of a pair on TopMetal1 from x1 to x2, the near tracks only between
+    near_ends if given. At the centre the P bus steps across on TopMetal1 and the N bus
+    bridges it on TopMetal2. Each bridge pad holds 16 TopVia2, enough for the 20 mA peak of
+    three slices even at TopVia1's 1.4 mA a via."""
     near, far = TRACKS[bus]
     low, high = min(near[0], far[0]), max(near[1], far[1])
     p_left, p_right = track(bus, "p", False), track(bus, "p", True)
     n_left, n_right = track(bus, "n", False), track(bus, "n", True)
-    rect("tm1", x1, p_left[0], centre_x + 2.0, p_left[1])
+    start, end = near_ends or (x1, x2)
+    if NEAR_LEFT[bus] == "p":
+        p_start, p_end, n_start, n_end = start, x2, x1, end
+    else:
+        p_start, p_end, n_start, n_end = x1, end, start, x2
+    rect("tm1", p_start, p_left[0], centre_x + 2.0, p_left[1])
     rect("tm1", centre_x - 2.0, low, centre_x + 2.0, high)
-    rect("tm1", centre_x - 2.0, p_right[0], x2, p_right[1])
-    rect("tm1", x1, n_left[0], centre_x - 4.0, n_left[1])
-    rect("tm1", centre_x + 4.0, n_right[0], x2, n_right[1])
+    rect("tm1", centre_x - 2.0, p_right[0], p_end, p_right[1])
+    rect("tm1", n_start, n_left[0], centre_x - 4.0, n_left[1])
+    rect("tm1", centre_x + 4.0, n_right[0], n_end, n_right[1])
     rect("tm2", centre_x - 4.0 - pad, n_left[0], centre_x + 2.0, n_left[1])
     rect("tm2", centre_x - 2.0, low, centre_x + 2.0, high)
     rect("tm2", centre_x - 2.0, n_right[0], centre_x + 4.0 + pad, n_right[1])
@@ -345,47 +435,127 @@ rect("m4", swap + 0.61, lower[0], swap + 1.4, upper[0] - 0.1)
 cut_array("via4", swap - 1.35, upper[0] + 0.05, swap - 0.66, upper[1] - 0.05, 0.19, 0.29)
 cut_array("via4", swap + 0.66, lower[0] + 0.05, swap + 1.35, lower[1] - 0.05, 0.19, 0.29)
 crossed_pair("in", IN_X1, IN_X2)
-crossed_pair("out", LEFT, RIGHT)
+# The near output tracks stop at the outer slices' drain lines, so that each end's gate routes
+# pass under their own side's bus only.
+crossed_pair("out", LEFT, RIGHT, near_ends=(array_x1 + 5.0, array_x2 - 5.0))
 
 # CG gate buses, one a side in each row, on Metal2 and Metal3 under the row's gate bars.
 # They swap tracks at the centre, where the P bus steps down and the N bus bridges it on
-# Metal4, so that each side sees the same neighbours.
+# Metal4, so that each side sees the same neighbours. The lower tracks run on to the
+# gate routes at the ends of the array.
 gate_x1, gate_x2 = array_x1 + CG_OFFSET, array_x2 - CG_OFFSET
-for row_y in (Y_CG1, Y_CG2):
+for row_y, route in ((Y_CG1, ROUTES[1]), (Y_CG2, ROUTES[2])):
     lower, upper = [(row_y + low, row_y + high) for low, high in GATE_TRACKS]
     stack(gate_x1, upper[0], centre_x - 0.4, upper[1], "m2", "m3")
-    stack(centre_x + 0.4, lower[0], gate_x2, lower[1], "m2", "m3")
+    stack(centre_x + 0.4, lower[0], 2 * centre_x - route[0], lower[1], "m2", "m3")
     for metal in ("m2", "m3"):
         rect(metal, centre_x - 0.4, lower[0], centre_x + 0.4, upper[1])
-    stack(gate_x1, lower[0], centre_x - 0.8, lower[1], "m2", "m3")
+    stack(route[0], lower[0], centre_x - 0.8, lower[1], "m2", "m3")
     stack(centre_x + 0.8, upper[0], gate_x2, upper[1], "m2", "m3")
     rect("m4", centre_x - 2.0, lower[0], centre_x + 2.0, upper[1])
     cut_array("via3", centre_x - 1.95, lower[0] + 0.05, centre_x - 0.85, lower[1] - 0.05, 0.19, 0.29)
     cut_array("via3", centre_x + 0.85, upper[0] + 0.05, centre_x + 1.95, upper[1] - 0.05, 0.19, 0.29)
 
-# VCG1 and VCG2 on Metal5 over the gate buses, to both ends, and 33 ohm from each to each
-# side's bus. The resistors stand in the gaps between the centre slices' CG units and their
-# substrate ties, mirrored about the centre, with the VCG end towards the CG unit so that
-# the gate end sees only the tie. Both centre units are N side, so the VCG end climbs to
-# Metal5 only beside the unit's csd strap, since along the drain strap it added 1.6 fF to
-# OUTN.
-tie_x = slice_x[5] + SLICE
+# VCG1 and VCG2 on Metal5 over the gate buses, from edge to edge
 for row_y in (Y_CG1, Y_CG2):
     rect("m5", LEFT, row_y + VCG_LINE[0], RIGHT, row_y + VCG_LINE[1])
-    for right in (False, True):
-        def across(a, b):
-            return (2 * centre_x - b, 2 * centre_x - a) if right else (a, b)
 
-        origin = 2 * centre_x - (tie_x - 1.19) if right else tie_x - 1.19
-        place("rppd", origin, row_y, mirror=right, turned=True, w="6u", l="0.5u", b=0)
-        vcg_x1, vcg_x2 = across(tie_x - 2.12, tie_x - 1.82)
-        stack(vcg_x1, row_y + 0.02, vcg_x2, row_y + 9.98, "m1", "m2")
-        stack(vcg_x1, row_y + 0.02, vcg_x2, row_y + CG_LOW[1], "m2", "m5")
-        rect("m5", vcg_x1, row_y + VCG_LINE[0], vcg_x2, row_y + 0.02)
-        feed_x1, feed_x2 = across(tie_x - 1.06, tie_x - 0.42)
-        stack(feed_x1, row_y + 0.02, feed_x2, row_y + 9.98, "m1", "m3")
-        for metal in ("m2", "m3"):
-            rect(metal, feed_x1, row_y + GATE_TRACKS[1][1], feed_x2, row_y + 0.02)
+
+# CG gate networks: a feed from the level, 20 ohm into a MIM to VSS, a MIM from the drain.
+# The N networks stand at the left end, where OUTN is the outer output bus, and the P
+# networks are their mirror images at the right end, so each gate node sees its own
+# drain and no other.
+def gate_network(side, gate):
+    right = side == "p"
+
+    def at(x):
+        return 2 * centre_x - x if right else x
+
+    def span(x1, x2):
+        return tuple(sorted((at(x1), at(x2))))
+
+    def box(layer, x1, y1, x2, y2):
+        rect(layer, at(x1), y1, at(x2), y2)
+
+    def column(x1, y1, x2, y2, bottom, upper):
+        left, right_edge = span(x1, x2)
+        stack(left, y1, right_edge, y2, bottom, upper)
+
+    def cuts(name, x1, y1, x2, y2, size, space):
+        left, right_edge = span(x1, x2)
+        cut_array(name, left, y1, right_edge, y2, size, space)
+
+    name = f"{gate}{side}"
+    row_y = {1: Y_CG1, 2: Y_CG2}[gate]
+    route = ROUTES[gate]
+    vcg = (row_y + VCG_LINE[0], row_y + VCG_LINE[1])
+    lower_track = (row_y + GATE_TRACKS[0][0], row_y + GATE_TRACKS[0][1])
+
+    # feed, from its level up the end column
+    feed_w, feed_l = sizes[f"xrf{name}"]
+    feed_x, feed_y, pad = FEED_X[gate], FEED_Y[gate], FEED_PAD[gate]
+    place("rppd", at(feed_x), feed_y, mirror=right, w=f"{feed_w:g}u", l=f"{feed_l:g}u", b=0)
+    box("m1", feed_x + 0.02, pad[0], feed_x + feed_w - 0.02, feed_y)
+    column(feed_x - 0.1, pad[0], feed_x + feed_w + 0.1, pad[1], "m1", "m5")
+    box("m5", feed_x - 0.1, min(pad[0], vcg[0]), feed_x + feed_w + 0.1, max(pad[1], vcg[1]))
+    feed_top = feed_y + feed_l
+    box("m1", feed_x + 0.02, feed_top, route[1], feed_top + 0.43)
+    column(route[0], feed_top - 0.4, route[1], feed_top + 0.83, "m1", "m4")
+
+    # gate route from the bus to the drain MIM
+    column(route[0], lower_track[0] - 1.0, route[1], lower_track[1], "m3", "m4")
+    route_y = min(lower_track[0] - 1.0, feed_top - 0.4)
+    if gate == 1:
+        riser = route
+        box("m4", route[0], route_y, route[1], NET_Y + 1.5)
+    else:
+        riser = RISER
+        box("m4", route[0], route_y, route[1], CHANNEL[1])
+        column(route[0], CHANNEL[0], route[1], CHANNEL[1], "m3", "m4")
+        box("m3", route[0], CHANNEL[0], riser[1], CHANNEL[1])
+        column(riser[0], CHANNEL[0], riser[1], NET_Y + 1.5, "m3", "m4")
+    cuts("via4", riser[0] + 0.05, NET_Y - 0.5, riser[1] - 0.05, NET_Y + 1.4, 0.19, 0.29)
+
+    # drain MIM: the gate node below, the drain above, tied down to the outer output bus
+    drain_w, drain_l = sizes[f"xcd{name}"]
+    drain_x = DRAIN_CAP_X[gate]
+    place("cmim", at(drain_x), NET_Y, mirror=right, w=f"{drain_w:g}u", l=f"{drain_l:g}u")
+    out_bus = track("out", side, right)
+    box("tm1", drain_x + 0.4, out_bus[1] - 1.0, drain_x + drain_w - 0.4, NET_Y + drain_l / 2)
+
+    # 20 ohm, turned so that its heads run up beside the MIMs
+    damp_w, damp_l = sizes[f"xrs{name}"]
+    damp_x, damp_y = DAMP_X[gate], NET_Y + 0.5
+    place("rppd", at(damp_x), damp_y, mirror=right, turned=True,
+          w=f"{damp_w:g}u", l=f"{damp_l:g}u", b=0)
+    head_y = (damp_y + 0.02, damp_y + damp_w - 0.02)
+    west = (damp_x - damp_l - 0.8, damp_x - damp_l)
+    box("m1", west[0], head_y[0], west[1], head_y[1])
+    column(west[0], head_y[0], west[1], head_y[1], "m1", "m5")
+    box("m5", west[0], NET_Y + 1.0, west[1], head_y[1])
+    box("m5", drain_x + 1.0, NET_Y + 1.0, west[1], NET_Y + 2.0)
+    column(damp_x, head_y[0], damp_x + 0.8, head_y[1], "m1", "m5")
+    cuts("topvia1", damp_x + 0.19, head_y[0] + 0.4, damp_x + 0.61, head_y[1] - 0.4, 0.42, 0.42)
+
+    # MIM to VSS: the top plate from the 20 ohm, the bottom plate straight up to the plane
+    ground_w, ground_l = sizes[f"xcs{name}"]
+    ground_x = GROUND_CAP_X[gate]
+    place("cmim", at(ground_x), NET_Y, mirror=right, w=f"{ground_w:g}u", l=f"{ground_l:g}u")
+    box("tm1", damp_x - 0.3, damp_y, ground_x + 2.0, damp_y + damp_w)
+    plate_end = ground_x + ground_w + 0.6
+    box("m5", ground_x - 0.6, NET_Y - 0.6, plate_end, NETWORK_VSS[1])
+    column(ground_x - 0.6, NETWORK_VSS[0], plate_end, NETWORK_VSS[1], "m5", "tm2")
+    # plates that come closer to the axis than their spacing rules allow join across it
+    if centre_x - plate_end < 1.0:
+        box("m5", plate_end, NET_Y - 0.6, centre_x, NETWORK_VSS[1])
+        box("tm1", plate_end, NETWORK_VSS[0], centre_x, NETWORK_VSS[1])
+
+
+for side in "np":
+    for gate in (1, 2):
+        gate_network(side, gate)
+rect("tm2", LEFT, NETWORK_VSS[0] - 0.5, RIGHT, TOP)
+
 
 # Compensation pmos: four units in one row, INP INN INN INP, with S, D and well on ICOMP.
 # Their gate tabs rise at slice boundaries, clear of the CS gate tabs.
@@ -460,14 +630,14 @@ for strips, bar in ((strips_p, bar_p), (strips_n, bar_n)):
 rect("m2", bar_p[0], bar_p[1], bar_n[2], bar_p[3])
 
 # VSS plane on TopMetal2 under the capacitors and the bias stack, in two strips to stay
-# under the width that needs slits. It reaches the VSS bus at both ends of the cell and on
-# either side of the centre, and both MIM bottom plates and the nmos diode go straight up
-# to it.
+# under the width that needs slits. Its arms reach the VSS bus at both ends of the cell and
+# on either side of the centre and go on up to the strip over the gate networks, and the
+# MIM bottom plates and the nmos diode go straight up to it.
 for y1, y2 in PLANES:
     rect("tm2", LEFT, y1, RIGHT, y2)
 for x1, x2, landing in ((LEFT, LEFT + 5.0, LEFT + 16.0), (centre_x - 35.0, centre_x - 30.0, None),
                         (centre_x + 30.0, centre_x + 35.0, None), (RIGHT - 5.0, RIGHT, RIGHT - 16.0)):
-    rect("tm2", x1, PLANES[0][0], x2, VSS_BUS[1])
+    rect("tm2", x1, PLANES[0][0], x2, TOP)
     pad_x1, pad_x2 = (x1, x2) if landing is None else (min(x1, landing), max(x2, landing))
     rect("tm2", pad_x1, VSS_BUS[0], pad_x2, VSS_BUS[1])
     cut_array("topvia2", pad_x1 + 0.5, VSS_BUS[0] + 0.5, pad_x2 - 0.5, VSS_BUS[1] - 0.5, 0.90, 1.06)
@@ -485,9 +655,10 @@ for x in (LEFT, RIGHT - ring):
 
 # ports, on the outermost metal of each net
 for side in "pn":
-    in_bus, out_bus = track("in", side, False), track("out", side, False)
+    in_bus, out_bus = track("in", side, False), track("out", side, side == "p")
+    out_x = RIGHT - 4.0 if side == "p" else LEFT
     label("tm1", f"IN{side.upper()}", IN_X1, in_bus[0], IN_X1 + 4.0, in_bus[1])
-    label("tm1", f"OUT{side.upper()}", LEFT, out_bus[0], LEFT + 4.0, out_bus[1])
+    label("tm1", f"OUT{side.upper()}", out_x, out_bus[0], out_x + 4.0, out_bus[1])
     label("m5", f"csd{side}", array_x1, csd_track(side, False)[0], array_x1 + 2.0, csd_track(side, False)[1])
 for x1, x2 in ((LEFT, LEFT + 4.0), (RIGHT - 4.0, RIGHT)):
     label("tm2", "VSS", x1, VSS_BUS[0], x2, VSS_BUS[1])
@@ -499,5 +670,5 @@ label("tm1", "ICOMP", 30.0, -29.0, 34.0, -26.0)
 try:
     target = out  # noqa: F821, given by klayout -rd out=PATH
 except NameError:
-    raise SystemExit("power_cell.py: give the GDS path, as in klayout -zz -r layout/power_cell.py -rd out=FILE.gds")
+    stop("give the GDS path, as in klayout -zz -r layout/power_cell.py -rd out=FILE.gds")
 layout.write(target)
