@@ -48,7 +48,7 @@ export KLAYOUT_PATH
 
 layout: build/extracted/power_cell_merged.spice
 
-build/gds/power_cell.gds: layout/power_cell.py
+build/gds/power_cell.gds: layout/power_cell.py circuits/power_cell.sp
 	@mkdir -p $(@D)
 	klayout -zz -r layout/power_cell.py -rd out=$@
 

@@ -1,15 +1,23 @@
 # Writes the picture of the drawn power cell for the README and the datasheet.
 # Run by make layout-png: klayout -zz -r tools/plot_layout.py -rd gds=GDS -rd png=PNG
 import os
+import sys
 
 import pya
+
+
+def fail(message):
+    # KLayout exits 0 on SystemExit with a text, so print it and exit with a code
+    print(f"plot_layout.py: {message}", file=sys.stderr)
+    raise SystemExit(1)
+
 
 try:
     source, target = gds, png  # noqa: F821, given by klayout -rd
 except NameError:
-    raise SystemExit("plot_layout.py: give -rd gds=FILE.gds -rd png=FILE.png")
+    fail("give -rd gds=FILE.gds -rd png=FILE.png")
 if not os.path.isfile(source):
-    raise SystemExit(f"plot_layout.py: no layout at {source}; run make layout first")
+    fail(f"no layout at {source}; run make layout first")
 
 view = pya.LayoutView()
 view.load_layout(source, True)
