@@ -11,7 +11,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := drive band sparam startup ringing quiescent model
 CORNER ?= tt
 
-.PHONY: sim test bench pytest signoff pending venv clean drive-long twotone unit crossings layout layout-png \
+.PHONY: sim test bench pytest signoff pending venv clean drive-long twotone unit crossings layout layout-png conventional crossings-drive \
 	touchstone sparams-png drive-png ofdm
 
 $(PYTHON): pyproject.toml
@@ -106,6 +106,16 @@ twotone: $(PYTHON) layout
 	cd $(TWOTONE) && signoff sim signoff/pa_driver.toml twotone --corner tt --out build/run
 	$(PYTHON) tools/twotone_record.py record $(TWOTONE_TABLE) $(TWOTONE)/build/run/spec/twotone/tt $(TWOTONE)/record.txt
 
+# The datasheet's reference: the same chain as a conventional cascode, every CG
+# gate on VCG1 through 33 ohm, drive on the schematics at CORNER, kept out of CI
+CONVENTIONAL := build/conventional
+
+conventional: $(PYTHON)
+	rm -rf $(CONVENTIONAL)_$(CORNER) && mkdir -p $(CONVENTIONAL)_$(CORNER)
+	cp -r circuits benches models signoff pyproject.toml $(CONVENTIONAL)_$(CORNER)/
+	$(PYTHON) tools/conventional.py $(CONVENTIONAL)_$(CORNER)/circuits/power_cell.sp
+	cd $(CONVENTIONAL)_$(CORNER) && signoff sim signoff/pa_driver.toml drive --corner $(CORNER) --schematic -j 1 --out build/run
+
 # a block's unit bench in plain ngspice, e.g. make unit UNIT=balun_out_z CORNER=ss_hot
 unit: $(PYTHON) layout
 	@test -n "$(UNIT)" || { echo "usage: make unit UNIT=balun_out_z CORNER=tt"; exit 2; }
@@ -141,6 +151,18 @@ $(CROSSING_CHAIN)/signoff/pa_driver.toml: build/extracted/power_cell_merged.spic
 	@cp -r circuits benches models signoff pyproject.toml $(CROSSING_CHAIN)/
 	@cp -r build/gds build/extracted $(CROSSING_CHAIN)/build/
 	@sed 's/^\[\[crossing\]\]$$/[[corner]]/' benches/crossings.toml >> $(CROSSING_CHAIN)/signoff/pa_driver.limits.toml
+
+# drive at the two crossings that bound the cascode's trough, slow and cold at
+# 3.6 V and fast and hot at 3.0 V, kept out of CI like the rest
+crossings-drive: $(PYTHON) $(CROSSING_CHAIN)/signoff/pa_driver.toml
+	$(MAKE) --no-print-directory -k -j2 build/crossings/ss_cold_3v6/drive.log build/crossings/ff_hot_3v0/drive.log
+
+build/crossings/%/drive.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
+	@mkdir -p $(@D)
+	@echo "== drive at $*"
+	@cd $(CROSSING_CHAIN) && signoff sim signoff/pa_driver.toml drive --corner $* -j 1 --out build/drive_$* \
+	  > $(CURDIR)/$@ 2>&1; \
+	  status=$$?; grep '^drive' $(CURDIR)/$@; exit $$status
 
 build/crossings/%/sparam.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
 	@mkdir -p $(@D)

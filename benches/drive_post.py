@@ -94,6 +94,10 @@ def measure():
     post.emit("cs_vds_min_v", cs_vds_min(waves, at_p1db.window))
     post.emit("cs_vds_min_tied_v", cs_vds_min(waves, at_p1db_tied.window))
     for suffix, level in (("", at_p1db), ("_tied", at_p1db_tied)):
+        least, share = stress.source_headroom(waves, level.window)
+        post.emit(f"cs_headroom{suffix}_p1db_v", least)
+        post.emit(f"cs_triode_share{suffix}_p1db", share)
+    for suffix, level in (("", at_p1db), ("_tied", at_p1db_tied)):
         for device, (trough, share) in stress.cascode_headroom(waves, level.window).items():
             post.emit(f"{device}_vds_trough{suffix}_p1db_v", trough)
             post.emit(f"{device}_triode_share{suffix}_p1db", share)

@@ -14,11 +14,14 @@ EDGE_NS = 10
 
 
 def schedule():
-    """Available input power of each level in dBm: coarse where the gain is flat, 0.5 dB through compression."""
-    coarse = np.arange(-20.0, -9.0, 2.0)
-    middle = np.array([-9.0, -8.0])
-    fine = np.arange(-7.5, 4.01, 0.5)
-    return np.concatenate((coarse, middle, fine))
+    """Available input power of each level in dBm: coarse where the gain is flat, 0.5 dB through compression.
+
+    The input P1dB lies between about -12 dBm (ff_cold) and -6 dBm (the slow corners), and every
+    corner needs levels to 3 dB past it.
+    """
+    coarse = np.arange(-20.0, -13.0, 2.0)
+    fine = np.arange(-13.0, 1.01, 0.5)
+    return np.concatenate((coarse, fine))
 
 
 def model_schedule():

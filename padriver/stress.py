@@ -58,8 +58,9 @@ def cell_device(index, quantity):
     return f"@n.xdut.xpc.xm{index}.nsg13_hv_nmos[{quantity}]"
 
 
-# CG1 and CG2 of each side by their schematic index; each side's gates sit on
-# their own node (cg1p, cg2p, cg1n, cg2n) behind the 33 ohm feeds
+# CS, CG1 and CG2 of each side by their schematic index; every CG gate sits on
+# its own node (cg1p, cg2p, cg1n, cg2n) with its own network
+SOURCES = {"p": 1, "n": 2}
 CASCODES = {"p": {"cg1": 3, "cg2": 5}, "n": {"cg1": 4, "cg2": 6}}
 
 
@@ -102,3 +103,16 @@ def cascode_headroom(waves, window):
             worst_trough, worst_share = figures.get(device, (np.inf, -np.inf))
             figures[device] = (min(worst_trough, trough), max(worst_share, share))
     return figures
+
+
+def source_headroom(waves, window):
+    """Least CS vds less its saturation voltage over the window, and the share of it in triode, worse side of each."""
+    time = waves["time"]
+    vss = column(waves, "v(vss_pad)")
+    least, share = np.inf, -np.inf
+    for side, index in SOURCES.items():
+        vds = column(waves, f"v(xdut.xpc.csd{side})") - vss
+        vdsat = column(waves, cell_device(index, "vdss"))
+        least = min(least, extreme(time, vds - vdsat, *window, "min"))
+        share = max(share, share_below(time, vds, vdsat, *window))
+    return least, share

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from padriver.stress import cascode_headroom, cell_device, extreme, mean, share_below, stack_peaks
+from padriver.stress import cascode_headroom, cell_device, extreme, mean, share_below, source_headroom, stack_peaks
 from padriver.waveforms import MeasurementError
 
 TIME = np.linspace(0, 10e-6, 10001)
@@ -82,6 +82,8 @@ def stack(positive, negative, vdsat=(1.35, 1.8, 1.35, 1.8)):
         waves[f"v(xdut.pcg{side})"] = 0.9 + sign * swing["gate"] * CARRIER
     for index, level in zip((3, 5, 4, 6), vdsat):
         waves[cell_device(index, "vdss")] = np.full(CLOCK.size, level)
+    for index in (1, 2):
+        waves[cell_device(index, "vdss")] = np.full(CLOCK.size, 0.9)
     return waves
 
 
@@ -124,3 +126,22 @@ def test_stack_with_a_missing_or_garbled_vector_fails():
         stack_peaks(waves, WINDOW)
     with pytest.raises(MeasurementError):
         cascode_headroom(waves, WINDOW)
+
+
+def test_source_headroom_takes_the_worse_side_in_either_order():
+    # against 0.9 V of saturation, the strong side's node swings 1.2 +- 0.5 V and the weak side's 1.2 +- 0.7 V
+    for positive, negative in ((STRONG, WEAK), (WEAK, STRONG)):
+        least, share = source_headroom(stack(positive, negative), WINDOW)
+        assert least == pytest.approx(1.2 - 0.7 - 0.9, abs=1e-5)
+        assert share == pytest.approx(below_sine(0.3, 0.7), abs=1e-4)
+
+
+def test_source_headroom_with_a_missing_or_garbled_vector_fails():
+    waves = stack(STRONG, WEAK)
+    del waves[cell_device(2, "vdss")]
+    with pytest.raises(MeasurementError):
+        source_headroom(waves, WINDOW)
+    waves = stack(STRONG, WEAK)
+    waves["v(xdut.xpc.csdp)"][2000] = np.nan
+    with pytest.raises(MeasurementError):
+        source_headroom(waves, WINDOW)
