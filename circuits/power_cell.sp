@@ -17,30 +17,28 @@ xm5 OUTP cg2p csdp VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=
 xm6 OUTN cg2n csdn VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=48 as=2.275p ad=1.9p ps=12.96u pd=10.38u
 
 * CG gate networks, one a CG a side
-* Each CG gate sits on its own node with a finite RF ground, so it follows a
-* part of its own drain's swing and the device stays out of deep triode at the
-* drain trough. The two sides never share a gate node, which also damps the
-* drain's negative conductance from the CG's drain-to-source wiring.
+* Each CG gate sits on its own node with its own RF ground. The two sides never
+* share a gate node, which also damps the drain's negative conductance from the
+* CG's drain-to-source wiring.
 * 5 kohm feed from the level behind the changeover
 xrf1p VCG1 cg1p VSS rppd w=1u l=19.2u
 xrf1n VCG1 cg1n VSS rppd w=1u l=19.2u
 xrf2p VCG2 cg2p VSS rppd w=1u l=19.2u
 xrf2n VCG2 cg2n VSS rppd w=1u l=19.2u
-* 1.35 pF to VSS behind 20 ohm, which keeps the gate node's real part
-* positive up to 6 GHz against the CG's negative input conductance
-xrs1p cg1p cg1pm VSS rppd w=10u l=0.5u
-xcs1p cg1pm VSS cap_cmim w=29.3u l=29.3u
-xrs1n cg1n cg1nm VSS rppd w=10u l=0.5u
-xcs1n cg1nm VSS cap_cmim w=29.3u l=29.3u
-xrs2p cg2p cg2pm VSS rppd w=10u l=0.5u
+* CG1: 4 pF to VSS, a firm ground, so the cascode node keeps its headroom at
+* the current peak at ss_cold. The 70 ohm in series keeps the network lossy,
+* which flattens AM-PM at ff_cold.
+xrs1p cg1p cg1pm VSS rppd w=2.8u l=0.5u
+xcs1p cg1pm VSS cap_cmim w=51u l=51u
+xrs1n cg1n cg1nm VSS rppd w=2.8u l=0.5u
+xcs1n cg1nm VSS cap_cmim w=51u l=51u
+* CG2: 1.35 pF behind 70 ohm, a looser ground, so its gate follows part of its drain
+xrs2p cg2p cg2pm VSS rppd w=2.8u l=0.5u
 xcs2p cg2pm VSS cap_cmim w=29.3u l=29.3u
-xrs2n cg2n cg2nm VSS rppd w=10u l=0.5u
+xrs2n cg2n cg2nm VSS rppd w=2.8u l=0.5u
 xcs2n cg2nm VSS cap_cmim w=29.3u l=29.3u
-* 0.05 pF from the device's own drain
-xcd1p OUTP cg1p cap_cmim w=5.6u l=5.6u
-xcd1n OUTN cg1n cap_cmim w=5.6u l=5.6u
-xcd2p OUTP cg2p cap_cmim w=5.6u l=5.6u
-xcd2n OUTN cg2n cap_cmim w=5.6u l=5.6u
+* No drain MIM: the CG's own Cgd already couples the gate to its drain, and a
+* drain MIM made ss_cold worse.
 
 * replica bias
 * two CS fingers, drawn between dummies in a diffusion like a CS unit's, so

@@ -86,13 +86,18 @@ def place(pcell, x, y, mirror=False, turned=False, **params):
 
 
 # Gate-network sizes, read from the schematic so that a change there redraws the cell.
-# Each device is drawn in room kept for it: (w from, to) and (l from, to) in um.
+# Each device is drawn in room kept for it: (w from, to) and (l from, to) in um. A key
+# ending in a digit is for that CG alone. The drain MIMs and the CG1 gate stoppers are
+# optional and are drawn only when the schematic has them, on both sides.
 NETWORK_ROOM = {
     "rf": ("rppd", (0.5, 1.0), (10.0, 30.0)),
     "rs": ("rppd", (2.0, 12.0), (0.5, 1.5)),
-    "cs": ("cap_cmim", (16.0, 36.0), (16.0, 36.0)),
-    "cd": ("cap_cmim", (3.0, 9.0), (3.0, 9.0)),
+    "cs1": ("cap_cmim", (16.0, 52.0), (16.0, 52.0)),
+    "cs2": ("cap_cmim", (16.0, 36.0), (16.0, 36.0)),
+    "cd": ("cap_cmim", (3.0, 6.0), (3.0, 6.0)),
+    "rg1": ("rppd", (2.0, 8.0), (0.5, 1.5)),
 }
+OPTIONAL = ("cd", "rg")
 MICRONS = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
 
 
@@ -104,17 +109,23 @@ def microns(text):
 
 
 def network_sizes(path):
-    """w and l in um of the 16 gate-network devices, keyed by instance name."""
+    """w and l in um of the gate-network devices in the schematic, keyed by instance name."""
     try:
         with open(path) as source:
             lines = source.read().splitlines()
     except OSError as error:
         stop(f"cannot read the schematic {path}: {error.strerror}")
-    kinds = {f"x{kind}{gate}{side}": kind for kind in NETWORK_ROOM for gate in "12" for side in "pn"}
+    kinds = {}
+    for key in NETWORK_ROOM:
+        kind, gates = (key[:-1], key[-1]) if key[-1].isdigit() else (key, "12")
+        kinds.update({f"x{kind}{gate}{side}": key for gate in gates for side in "pn"})
+    network = re.compile(r"x(rf|rs|cs|cd|rg)[12][pn]")
     sizes = {}
     for line in lines:
         fields = line.split()
         name = fields[0].lower() if fields else ""
+        if network.fullmatch(name) and name not in kinds:
+            stop(f"{path} has {name}, for which the cell keeps no room")
         if name not in kinds:
             continue
         if name in sizes:
@@ -128,9 +139,14 @@ def network_sizes(path):
             stop(f"{name} asks for w={w:g}u l={l:g}u, but the cell keeps room "
                  f"for w={w_min:g}u to {w_max:g}u and l={l_min:g}u to {l_max:g}u")
         sizes[name] = (w, l)
-    missing = sorted(set(kinds) - set(sizes))
+    optional = tuple(f"x{kind}" for kind in OPTIONAL)
+    missing = sorted(name for name in set(kinds) - set(sizes) if not name.startswith(optional))
     if missing:
         stop(f"{path} has no line for {', '.join(missing)}")
+    # the P and N networks are mirror images, so an optional device comes in pairs
+    unpaired = sorted(name for name in sizes if name[:-1] + ("n" if name[-1] == "p" else "p") not in sizes)
+    if unpaired:
+        stop(f"{path} has {', '.join(unpaired)} on one side only")
     return sizes
 
 
@@ -253,26 +269,38 @@ array_x1, array_x2 = slice_x[0], slice_x[-1] + SLICE
 centre_x = (slice_x[5] + SLICE + slice_x[6]) / 2
 
 LEFT, RIGHT = centre_x - 101.5, centre_x + 101.5
-BOTTOM, TOP = -86.0, 84.7
+BOTTOM = -86.0
 IN_X1, IN_X2 = array_x1, array_x2         # clear of the VSS plane's arms
 PLANES = ((BOTTOM + 0.3, -60.1), (-57.6, -32.0))
 
 # CG gate networks, in the left half's frame; the P side's are their mirror images.
-# Feeds and gate routes stand in a column at the end of the CG rows, and the
-# capacitors in a band above the output buses, with their VSS strips under the top edge.
+# Feeds and gate routes stand in a column at the end of the CG rows, and the MIMs to VSS
+# in a band above the output buses, with their VSS strip under the top edge. The CG1 MIM
+# takes the band's full height, and the CG2 MIM hangs from the top, over its own node.
 FEED_X = {1: -11.6, 2: -8.1}               # left edge of each feed's poly
-FEED_Y = {1: 9.3, 2: 10.9}                 # where its body starts
+FEED_Y = {2: 10.9}                         # where the CG2 feed's body starts
 # VCG1's feed lands on its line, VCG2's on a Metal5 drop from its line down beside it
 FEED_PAD = {1: (Y_CG1 + VCG_LINE[0], Y_CG1 + VCG_LINE[1]),
             2: (Y_CG1 + VCG_LINE[1] + 0.5, Y_CG1 + VCG_LINE[1] + 1.7)}
 ROUTES = {1: (-10.1, -8.6), 2: (-6.6, -5.1)}
-NET_Y = 44.1                               # lower edge of every network MIM
-DRAIN_CAP_X = {1: -12.0, 2: 38.7}
-DAMP_X = {gate: x + 10.9 for gate, x in DRAIN_CAP_X.items()}    # east edge of the 20 ohm body
-GROUND_CAP_X = {gate: x + 2.0 for gate, x in DAMP_X.items()}
-CHANNEL = (42.5, 43.5)                     # cg2 route from the end column to its drain MIM, on Metal3
-RISER = (39.2, 40.7)
-NETWORK_VSS = (81.5, 83.5)
+NET_Y = 43.65                              # lower edge, TopMetal1's space over the output bus
+ROOM_TOP = NET_Y + NETWORK_ROOM["cs1"][2][1]
+GROUND_CAP_X = {1: -3.0, 2: 51.0}
+# CG1's node is a bar on Metal1 to Metal3 from the feed's top to the 70 ohm. A stopper,
+# when drawn, stands on the bar's west end, and the route from the bus lands on its other
+# head.
+CG1_NODE = (NET_Y + 0.1, NET_Y + 0.9)
+CG1_DAMP_X = -5.7                          # east edge of the 70 ohm body
+STOPPER_X = -11.5                          # west edge of the stopper's west head
+# CG2's route runs along a Metal3 channel under the CG1 MIM to a riser under its 70 ohm,
+# which stands below the CG2 MIM
+CHANNEL = (42.5, 43.5)
+CG2_DAMP = (51.0, NET_Y + 1.6)             # west edge and lower end of the 70 ohm body
+RISER = (51.1, 52.6)
+DRAIN_CAP = {1: (-11.4, 58.0), 2: (65.0, NET_Y)}
+# The VSS strip overlaps the guard ring, which is Metal1 only, to keep the cell low.
+NETWORK_VSS = (ROOM_TOP + 1.7, ROOM_TOP + 3.7)
+TOP = NETWORK_VSS[1] + 0.3
 
 
 def track(bus, side, right):
@@ -461,99 +489,177 @@ for row_y in (Y_CG1, Y_CG2):
     rect("m5", LEFT, row_y + VCG_LINE[0], RIGHT, row_y + VCG_LINE[1])
 
 
-# CG gate networks: a feed from the level, 20 ohm into a MIM to VSS, a MIM from the drain.
-# The N networks stand at the left end, where OUTN is the outer output bus, and the P
-# networks are their mirror images at the right end, so each gate node sees its own
-# drain and no other.
-def gate_network(side, gate):
-    right = side == "p"
+# CG gate networks: a feed from the level and 70 ohm into a MIM to VSS, with a drain MIM
+# and, on CG1, a gate stopper where the schematic has them. The N networks stand at the
+# left end, where OUTN is the outer output bus, and the P networks are their mirror images
+# at the right end, so each gate node sees its own drain and no other.
+class Half:
+    """Draws in the left half's frame, mirrored about the axis for the P side."""
 
-    def at(x):
-        return 2 * centre_x - x if right else x
+    def __init__(self, side):
+        self.side = side
+        self.right = side == "p"
 
-    def span(x1, x2):
-        return tuple(sorted((at(x1), at(x2))))
+    def at(self, x):
+        return 2 * centre_x - x if self.right else x
 
-    def box(layer, x1, y1, x2, y2):
-        rect(layer, at(x1), y1, at(x2), y2)
+    def span(self, x1, x2):
+        return tuple(sorted((self.at(x1), self.at(x2))))
 
-    def column(x1, y1, x2, y2, bottom, upper):
-        left, right_edge = span(x1, x2)
-        stack(left, y1, right_edge, y2, bottom, upper)
+    def box(self, layer, x1, y1, x2, y2):
+        rect(layer, self.at(x1), y1, self.at(x2), y2)
 
-    def cuts(name, x1, y1, x2, y2, size, space):
-        left, right_edge = span(x1, x2)
-        cut_array(name, left, y1, right_edge, y2, size, space)
+    def column(self, x1, y1, x2, y2, bottom, upper):
+        left, right = self.span(x1, x2)
+        stack(left, y1, right, y2, bottom, upper)
 
-    name = f"{gate}{side}"
-    row_y = {1: Y_CG1, 2: Y_CG2}[gate]
-    route = ROUTES[gate]
-    vcg = (row_y + VCG_LINE[0], row_y + VCG_LINE[1])
-    lower_track = (row_y + GATE_TRACKS[0][0], row_y + GATE_TRACKS[0][1])
+    def metals(self, x1, y1, x2, y2, bottom, upper):
+        for metal in METALS[METALS.index(bottom):METALS.index(upper) + 1]:
+            self.box(metal, x1, y1, x2, y2)
 
-    # feed, from its level up the end column
-    feed_w, feed_l = sizes[f"xrf{name}"]
-    feed_x, feed_y, pad = FEED_X[gate], FEED_Y[gate], FEED_PAD[gate]
-    place("rppd", at(feed_x), feed_y, mirror=right, w=f"{feed_w:g}u", l=f"{feed_l:g}u", b=0)
-    box("m1", feed_x + 0.02, pad[0], feed_x + feed_w - 0.02, feed_y)
-    column(feed_x - 0.1, pad[0], feed_x + feed_w + 0.1, pad[1], "m1", "m5")
-    box("m5", feed_x - 0.1, min(pad[0], vcg[0]), feed_x + feed_w + 0.1, max(pad[1], vcg[1]))
-    feed_top = feed_y + feed_l
-    box("m1", feed_x + 0.02, feed_top, route[1], feed_top + 0.43)
-    column(route[0], feed_top - 0.4, route[1], feed_top + 0.83, "m1", "m4")
+    def cuts(self, name, x1, y1, x2, y2, size, space):
+        left, right = self.span(x1, x2)
+        cut_array(name, left, y1, right, y2, size, space)
 
-    # gate route from the bus to the drain MIM
-    column(route[0], lower_track[0] - 1.0, route[1], lower_track[1], "m3", "m4")
-    route_y = min(lower_track[0] - 1.0, feed_top - 0.4)
-    if gate == 1:
-        riser = route
-        box("m4", route[0], route_y, route[1], NET_Y + 1.5)
-    else:
-        riser = RISER
-        box("m4", route[0], route_y, route[1], CHANNEL[1])
-        column(route[0], CHANNEL[0], route[1], CHANNEL[1], "m3", "m4")
-        box("m3", route[0], CHANNEL[0], riser[1], CHANNEL[1])
-        column(riser[0], CHANNEL[0], riser[1], NET_Y + 1.5, "m3", "m4")
-    cuts("via4", riser[0] + 0.05, NET_Y - 0.5, riser[1] - 0.05, NET_Y + 1.4, 0.19, 0.29)
+    def place(self, pcell, x, y, turned=False, **params):
+        place(pcell, self.at(x), y, mirror=self.right, turned=turned, **params)
 
-    # drain MIM: the gate node below, the drain above, tied down to the outer output bus
-    drain_w, drain_l = sizes[f"xcd{name}"]
-    drain_x = DRAIN_CAP_X[gate]
-    place("cmim", at(drain_x), NET_Y, mirror=right, w=f"{drain_w:g}u", l=f"{drain_l:g}u")
-    out_bus = track("out", side, right)
-    box("tm1", drain_x + 0.4, out_bus[1] - 1.0, drain_x + drain_w - 0.4, NET_Y + drain_l / 2)
 
-    # 20 ohm, turned so that its heads run up beside the MIMs
+def feed(half, gate, top=None):
+    """The feed from the gate's level, its body starting at FEED_Y or ending at top.
+    Returns the upper end of its body."""
+    feed_w, feed_l = sizes[f"xrf{gate}{half.side}"]
+    x, pad = FEED_X[gate], FEED_PAD[gate]
+    y = FEED_Y[gate] if top is None else top - feed_l
+    line_y = {1: Y_CG1, 2: Y_CG2}[gate]
+    line = (line_y + VCG_LINE[0], line_y + VCG_LINE[1])
+    half.place("rppd", x, y, w=f"{feed_w:g}u", l=f"{feed_l:g}u", b=0)
+    half.box("m1", x + 0.02, pad[0], x + feed_w - 0.02, y)
+    half.column(x - 0.1, pad[0], x + feed_w + 0.1, pad[1], "m1", "m5")
+    half.box("m5", x - 0.1, min(pad[0], line[0]), x + feed_w + 0.1, max(pad[1], line[1]))
+    return y + feed_l
+
+
+def ground_cap(half, gate, y):
+    """The MIM to VSS at height y, its bottom plate straight up to the VSS strip. Returns
+    the plate's east end."""
+    ground_w, ground_l = sizes[f"xcs{gate}{half.side}"]
+    x = GROUND_CAP_X[gate]
+    half.place("cmim", x, y, w=f"{ground_w:g}u", l=f"{ground_l:g}u")
+    half.box("m5", x - 0.6, y - 0.6, x + ground_w + 0.6, NETWORK_VSS[1])
+    return x + ground_w + 0.6
+
+
+def drain_cap(half, gate):
+    """The drain MIM if the schematic has one, its top plate tied down to the outer output
+    bus. The caller joins the bottom plate to the gate node."""
+    name = f"xcd{gate}{half.side}"
+    if name not in sizes:
+        return False
+    drain_w, drain_l = sizes[name]
+    x, y = DRAIN_CAP[gate]
+    half.place("cmim", x, y, w=f"{drain_w:g}u", l=f"{drain_l:g}u")
+    out_bus = track("out", half.side, half.right)
+    half.box("tm1", x + 0.4, out_bus[1] - 1.0, x + 2.6, y + drain_l / 2)
+    return True
+
+
+def cg1_network(half):
+    name = f"1{half.side}"
+    route = ROUTES[1]
+    lower_track = (Y_CG1 + GATE_TRACKS[0][0], Y_CG1 + GATE_TRACKS[0][1])
+    route_y = lower_track[0] - 1.0
+
+    # feed, up the end column to the node
+    feed(half, 1, top=CG1_NODE[0])
+
+    # 70 ohm, turned, from the node to the MIM's top plate
     damp_w, damp_l = sizes[f"xrs{name}"]
-    damp_x, damp_y = DAMP_X[gate], NET_Y + 0.5
-    place("rppd", at(damp_x), damp_y, mirror=right, turned=True,
-          w=f"{damp_w:g}u", l=f"{damp_l:g}u", b=0)
-    head_y = (damp_y + 0.02, damp_y + damp_w - 0.02)
-    west = (damp_x - damp_l - 0.8, damp_x - damp_l)
-    box("m1", west[0], head_y[0], west[1], head_y[1])
-    column(west[0], head_y[0], west[1], head_y[1], "m1", "m5")
-    box("m5", west[0], NET_Y + 1.0, west[1], head_y[1])
-    box("m5", drain_x + 1.0, NET_Y + 1.0, west[1], NET_Y + 2.0)
-    column(damp_x, head_y[0], damp_x + 0.8, head_y[1], "m1", "m5")
-    cuts("topvia1", damp_x + 0.19, head_y[0] + 0.4, damp_x + 0.61, head_y[1] - 0.4, 0.42, 0.42)
+    damp_y = CG1_NODE[0]
+    half.place("rppd", CG1_DAMP_X, damp_y, turned=True, w=f"{damp_w:g}u", l=f"{damp_l:g}u", b=0)
+    heads = (damp_y + 0.02, damp_y + damp_w - 0.02)
+    west = CG1_DAMP_X - damp_l
+    drain = f"xcd{name}" in sizes
+    # The node carries the gate's RF current on three metals. Its vias are those of the
+    # stacks that land on it, whose arrays must not overlap.
+    half.metals(STOPPER_X - 0.4, CG1_NODE[0], west, CG1_NODE[1], "m1", "m3")
+    half.column(west - 0.8, heads[0], west, heads[1], "m1", "m5" if drain else "m3")
+    # two columns of TopVia1, since a short head holds only two rows
+    half.column(CG1_DAMP_X, heads[0], CG1_DAMP_X + 1.46, heads[1], "m1", "m5")
+    half.cuts("topvia1", CG1_DAMP_X + 0.1, heads[0] + 0.4, CG1_DAMP_X + 1.36, heads[1] - 0.4, 0.42, 0.42)
+    half.box("tm1", CG1_DAMP_X - 0.4, damp_y, GROUND_CAP_X[1] + 2.0, damp_y + damp_w)
+    ground_cap(half, 1, NET_Y)
 
-    # MIM to VSS: the top plate from the 20 ohm, the bottom plate straight up to the plane
-    ground_w, ground_l = sizes[f"xcs{name}"]
-    ground_x = GROUND_CAP_X[gate]
-    place("cmim", at(ground_x), NET_Y, mirror=right, w=f"{ground_w:g}u", l=f"{ground_l:g}u")
-    box("tm1", damp_x - 0.3, damp_y, ground_x + 2.0, damp_y + damp_w)
-    plate_end = ground_x + ground_w + 0.6
-    box("m5", ground_x - 0.6, NET_Y - 0.6, plate_end, NETWORK_VSS[1])
-    column(ground_x - 0.6, NETWORK_VSS[0], plate_end, NETWORK_VSS[1], "m5", "tm2")
-    # plates that come closer to the axis than their spacing rules allow join across it
-    if centre_x - plate_end < 1.0:
-        box("m5", plate_end, NET_Y - 0.6, centre_x, NETWORK_VSS[1])
-        box("tm1", plate_end, NETWORK_VSS[0], centre_x, NETWORK_VSS[1])
+    # gate route from the bus, onto the node or into the stopper above it
+    half.column(route[0], route_y, route[1], lower_track[1], "m3", "m4")
+    stopper = f"xrg{name}"
+    if stopper in sizes:
+        stopper_w, stopper_l = sizes[stopper]
+        stopper_x, stopper_y = STOPPER_X + 0.43 + stopper_l, CG1_NODE[1] + 0.6
+        half.place("rppd", stopper_x, stopper_y, turned=True, w=f"{stopper_w:g}u", l=f"{stopper_l:g}u", b=0)
+        ends = (stopper_y + 0.02, stopper_y + stopper_w - 0.02)
+        half.column(STOPPER_X - 0.4, CG1_NODE[0], STOPPER_X + 0.43, ends[1], "m1", "m3")
+        half.box("m1", stopper_x, ends[0], route[1], ends[1])
+        half.column(max(stopper_x, route[0]), ends[0], route[1], ends[1], "m1", "m4")
+        route_top = ends[1]
+    else:
+        half.column(route[0], CG1_NODE[0], route[1], CG1_NODE[1], "m1", "m4")
+        route_top = CG1_NODE[1]
+    half.box("m4", route[0], route_y, route[1], route_top)
+
+    # drain MIM above the stopper, its bottom plate down to the 70 ohm's node head on Metal5
+    if drain_cap(half, 1):
+        drain_x, drain_y = DRAIN_CAP[1]
+        half.box("m5", west - 0.8, heads[0], west, drain_y)
+        half.box("m5", drain_x - 0.6, drain_y - 0.6, west, drain_y)
 
 
+def cg2_network(half):
+    """Returns the east end of the MIM's bottom plate."""
+    name = f"2{half.side}"
+    route = ROUTES[2]
+    lower_track = (Y_CG2 + GATE_TRACKS[0][0], Y_CG2 + GATE_TRACKS[0][1])
+
+    # feed, up the end column to the route
+    feed_top = feed(half, 2)
+    half.box("m1", FEED_X[2] + 0.02, feed_top, route[1], feed_top + 0.43)
+    half.column(route[0], feed_top - 0.4, route[1], feed_top + 0.83, "m1", "m4")
+
+    # gate route: up the end column, along the channel, up the riser to the 70 ohm's foot
+    route_y = min(lower_track[0] - 1.0, feed_top - 0.4)
+    damp_x, damp_y = CG2_DAMP
+    foot = (NET_Y + 0.2, damp_y)
+    half.column(route[0], lower_track[0] - 1.0, route[1], lower_track[1], "m3", "m4")
+    half.box("m4", route[0], route_y, route[1], CHANNEL[1])
+    half.column(route[0], CHANNEL[0], route[1], CHANNEL[1], "m3", "m4")
+    half.box("m3", route[0], CHANNEL[0], RISER[1], CHANNEL[1])
+    half.column(RISER[0], CHANNEL[0], RISER[1], CHANNEL[1], "m3", "m4")
+    half.box("m4", RISER[0], CHANNEL[0], RISER[1], foot[1])
+    half.box("m1", damp_x + 0.02, foot[0], damp_x + sizes[f"xrs{name}"][0] - 0.02, foot[1])
+    half.column(RISER[0], foot[0], RISER[1], foot[1], "m1", "m4")
+
+    # 70 ohm, standing, its upper end on TopMetal1 up into the MIM's top plate
+    damp_w, damp_l = sizes[f"xrs{name}"]
+    half.place("rppd", damp_x, damp_y, w=f"{damp_w:g}u", l=f"{damp_l:g}u", b=0)
+    head = damp_y + damp_l
+    half.column(damp_x + 0.02, head, damp_x + damp_w - 0.02, head + 1.4, "m1", "tm1")
+    ground_y = ROOM_TOP - sizes[f"xcs{name}"][1]
+    half.box("tm1", damp_x, head, damp_x + damp_w, ground_y + 2.0)
+    plate_end = ground_cap(half, 2, ground_y)
+
+    # drain MIM beside the 70 ohm, its bottom plate on a Metal5 bar from the riser
+    if drain_cap(half, 2):
+        half.box("m5", RISER[0], foot[0], DRAIN_CAP[2][0], foot[0] + 1.0)
+        half.cuts("via4", RISER[0] + 0.05, foot[0] + 0.05, RISER[1] - 0.05, foot[0] + 0.95, 0.19, 0.29)
+    return plate_end
+
+
+# one VSS strip a side over both MIMs, up to the plane
 for side in "np":
-    for gate in (1, 2):
-        gate_network(side, gate)
+    half = Half(side)
+    cg1_network(half)
+    plate_end = cg2_network(half)
+    half.column(GROUND_CAP_X[1] - 0.6, NETWORK_VSS[0], plate_end, NETWORK_VSS[1], "m5", "tm2")
 rect("tm2", LEFT, NETWORK_VSS[0] - 0.5, RIGHT, TOP)
 
 
