@@ -11,7 +11,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := drive band sparam startup ringing quiescent model
 CORNER ?= tt
 
-.PHONY: sim test bench pytest signoff pending venv clean drive-long twotone unit crossings layout layout-png conventional crossings-drive \
+.PHONY: sim test bench pytest signoff pending venv clean drive-long twotone unit crossings layout layout-png conventional conventional-png crossings-drive \
 	touchstone sparams-png drive-png ofdm
 
 $(PYTHON): pyproject.toml
@@ -115,6 +115,15 @@ conventional: $(PYTHON)
 	cp -r circuits benches models signoff pyproject.toml $(CONVENTIONAL)_$(CORNER)/
 	$(PYTHON) tools/conventional.py $(CONVENTIONAL)_$(CORNER)/circuits/power_cell.sp
 	cd $(CONVENTIONAL)_$(CORNER) && signoff sim signoff/pa_driver.toml drive --corner $(CORNER) --schematic -j 1 --out build/run
+
+# the conventional copy beside the split and tied curves, both on the schematics;
+# SCHEMATIC_RUNS holds the drive runs of signoff sim ... --schematic at tt
+SCHEMATIC_RUNS ?= build/schematic/spec/drive
+
+conventional-png: $(PYTHON)
+	$(PYTHON) tools/plot_drive.py $(SCHEMATIC_RUNS)/tt --modes split tied \
+	  --reference $(CONVENTIONAL)_tt/build/run/spec/drive/tt \
+	  --run "signoff sim signoff/pa_driver.toml drive --schematic, make conventional" --out doc/drive_conventional.png
 
 # a block's unit bench in plain ngspice, e.g. make unit UNIT=balun_out_z CORNER=ss_hot
 unit: $(PYTHON) layout

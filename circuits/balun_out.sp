@@ -13,9 +13,15 @@ xt1 INP INN CT OUT GND VSS xfmr_ct lct=27.1n lw=8.4n k=0.75
 xltp INP trapp VSS ind_q10 l=10n
 * 0.88 pF resonates 10 nH at 1.7 GHz
 xctp trapp VSS cap_cmim w=24.2u l=24.2u
+* Near 3.2 GHz the trap's inductor resonates with the drain's own capacitance,
+* and through the CG's Cgd that puts a negative real part on each CG1 gate
+* node. 1 kohm across the inductor damps it and lets about 0.1 V of second
+* harmonic back onto the drain at P1dB.
+xrtp INP trapp VSS rppd w=1u l=3.8u
 * the same trap on the other drain
 xltn INN trapn VSS ind_q10 l=10n
 xctn trapn VSS cap_cmim w=24.2u l=24.2u
+xrtn INN trapn VSS rppd w=1u l=3.8u
 
 * secondary tuning
 * 2.68 pF flattens the load across 755 to 928 MHz

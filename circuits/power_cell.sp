@@ -25,13 +25,14 @@ xrf1p VCG1 cg1p VSS rppd w=1u l=19.2u
 xrf1n VCG1 cg1n VSS rppd w=1u l=19.2u
 xrf2p VCG2 cg2p VSS rppd w=1u l=19.2u
 xrf2n VCG2 cg2n VSS rppd w=1u l=19.2u
-* CG1: 4 pF to VSS, a firm ground, so the cascode node keeps its headroom at
-* the current peak at ss_cold. The 70 ohm in series keeps the network lossy,
-* which flattens AM-PM at ff_cold.
-xrs1p cg1p cg1pm VSS rppd w=2.8u l=0.5u
-xcs1p cg1pm VSS cap_cmim w=51u l=51u
-xrs1n cg1n cg1nm VSS rppd w=2.8u l=0.5u
-xcs1n cg1nm VSS cap_cmim w=51u l=51u
+* CG1: 3.3 pF behind 45 ohm, a firm ground, so the cascode node keeps its
+* headroom at the current peak at ss_cold. The series resistance keeps the
+* network lossy, which flattens AM-PM at ff_cold. A firmer ground costs OP1dB at
+* the band edges at ss_hot, a looser one AM-PM at ss_cold.
+xrs1p cg1p cg1pm VSS rppd w=4.4u l=0.5u
+xcs1p cg1pm VSS cap_cmim w=46.5u l=46.5u
+xrs1n cg1n cg1nm VSS rppd w=4.4u l=0.5u
+xcs1n cg1nm VSS cap_cmim w=46.5u l=46.5u
 * CG2: 1.35 pF behind 70 ohm, a looser ground, so its gate follows part of its drain
 xrs2p cg2p cg2pm VSS rppd w=2.8u l=0.5u
 xcs2p cg2pm VSS cap_cmim w=29.3u l=29.3u

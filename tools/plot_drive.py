@@ -46,14 +46,22 @@ def main():
     parser.add_argument("--modes", nargs="+", choices=MODES, default=list(MODES))
     parser.add_argument("--run", default="signoff run signoff/pa_driver.toml",
                         help="command that made the runs, for the title")
+    parser.add_argument("--reference", type=Path,
+                        help="drive run folder of the conventional-cascode copy (make conventional), drawn beside one run")
     args = parser.parse_args()
+    if args.reference and len(args.runs) != 1:
+        sys.exit("plot_drive.py: --reference goes with exactly one run")
     corners = [folder.name for folder in args.runs]
     if len(set(corners)) != len(corners):
         sys.exit(f"plot_drive.py: two run folders for one corner in {', '.join(corners)}")
     try:
         loaded = [curves(folder, args.modes) for folder in args.runs]
+        reference = curves(args.reference, ["split"]) if args.reference else None
     except MeasurementError as error:
         sys.exit(f"plot_drive.py: {error}")
+    if reference and (reference[0].corner, reference[0].netlist) != (loaded[0][0].corner, loaded[0][0].netlist):
+        sys.exit(f"plot_drive.py: the reference run ({reference[0].corner}, {reference[0].netlist}) does not match "
+                 f"the run ({loaded[0][0].corner}, {loaded[0][0].netlist})")
     netlists = {run.netlist for run, _ in loaded}
     if len(netlists) != 1:
         sys.exit(f"plot_drive.py: the runs come from different netlists: {' / '.join(sorted(netlists))}")
@@ -71,6 +79,13 @@ def main():
             phase_axis.plot(pout, ampm, marker=".", markersize=4, label=label)
             for axis, value in ((gain_axis, point[1]), (phase_axis, point[2])):
                 axis.plot(point[0], value, marker="o", markersize=7, fillstyle="none", color=line.get_color())
+    if reference:
+        _, pout, gain, ampm, point = reference[1][0]
+        line, = gain_axis.plot(pout, gain, linestyle="--", color="grey",
+                               label=f"conventional cascode, P1dB {point[0]:.1f} dBm")
+        phase_axis.plot(pout, ampm, linestyle="--", color="grey", label="conventional cascode")
+        for axis, value in ((gain_axis, point[1]), (phase_axis, point[2])):
+            axis.plot(point[0], value, marker="o", markersize=7, fillstyle="none", color="grey")
 
     if len(loaded) == 1:
         run = loaded[0][0]
