@@ -1550,3 +1550,178 @@ change through the compensation pmos or the tank's own Q. PAE stays on the
 pending list. The smaller compensation pmos flattened AM-PM at tt, because the
 interstage now rises 2.9 degrees against the cell's 4.1 degree fall, which the
 swinging-gate work can weigh at every corner.
+
+Swinging CG gates
+-----------------
+
+Each CG device now has a gate node of its own (cg1p, cg1n, cg2p, cg2n), fed
+from its level behind the TIE changeover through 5 kohm and grounded for RF by
+a MIM behind a series rppd. We sized the networks with short sweeps on copies
+of the extracted cell, with the networks written into the merged netlist by
+hand: drive through ``signoff sim`` with 19 levels of 50 ns a sweep (-20 to 0
+dBm, 0.5 dB steps from -9 dBm), split then tied, at the bench's 8 ps step. The
+figures below are AM-PM of the whole chain in degrees, and rank variants
+against each other. Every copy has the 0.1 pF across the drains removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy (CG1 ground / CG2 ground, drain MIM)
+     - ff_cold
+     - ss_cold
+     - tt
+     - ss_hot
+     - cs_vds_min at ss_cold (V)
+   * - 1.35 pF / 1.35 pF, both behind 20 ohm, 0.05 pF from the drain
+     - 1.47
+     - 6.60
+     - 1.90
+     - 1.95
+     - 0.22
+   * - the same without drain MIM
+     - 1.41
+     - 5.28
+     -
+     -
+     - 0.22
+   * - the same with 0.027 pF from the drain
+     - 1.35
+     - 6.02
+     -
+     -
+     - 0.22
+   * - 2.7 pF / 2.7 pF behind 20 ohm
+     - 3.52
+     - 3.14
+     -
+     -
+     - 0.27
+   * - 4 pF / 4 pF behind 20 ohm
+     - 4.17
+     - 2.36
+     -
+     -
+     - 0.30
+   * - 1.35 pF / 1.35 pF behind 70 ohm
+     - 1.29
+     - 5.45
+     -
+     -
+     - 0.24
+   * - 4 pF / 1.35 pF, both behind 70 ohm
+     - 2.44
+     - 2.10
+     - 0.78
+     - 0.85
+     - 0.36
+   * - 1.35 pF / 4 pF behind 70 ohm
+     - 1.37
+     - 4.77
+     -
+     -
+     - 0.25
+   * - 2 pF / 1.35 pF behind 70 ohm
+     - 1.28
+     - 4.07
+     -
+     -
+     - 0.28
+   * - 4 pF behind 20 ohm / 1.35 pF behind 70 ohm
+     - 4.03
+     - 2.08
+     -
+     -
+     - 0.29
+   * - CG1 on VCG1 through 33 ohm as before / 1.35 pF behind 70 ohm
+     - 4.84
+     - 1.02
+     -
+     -
+     - 0.49
+   * - 3 pF / 1.35 pF behind 70 ohm
+     - 2.04
+     - 2.68
+     -
+     - 0.72
+     - 0.32
+
+A drain MIM adds nothing. At the trough the CG is in triode and its own Cgd
+already couples the gate to the drain, so the 0.05 pF MIM made ss_cold worse
+and left ff_cold alone. The built cell has none.
+
+The networks move the phase through two effects with opposite corners. A gate
+that follows its drain lets the cascode node follow it too, which raises the
+CS gate's Miller capacitance at small signal and lets it fall as the cell
+compresses. The interstage then leads by 3 to 4 degrees at P1dB, which
+cancels the cell's lag at ff_cold (-5 degrees, nearly all of it the CS
+channel current against its gate). At ss_cold the same dip takes the CS below
+its saturation voltage on the current peak. The CG current then leads the CS
+current by 3.5 degrees and the cell's phase turns positive, adding to the
+interstage instead of cancelling it. A firm CG1 ground holds the cascode node
+at the peak, while a loose CG2 ground keeps part of the swing. The series
+resistance matters as much as the capacitance, since 4 pF behind 20 ohm lost
+ff_cold (4.03 degrees) where 4 pF behind 70 ohm held it (2.44).
+
+Three other effects decided the final sizes. With 4 pF on CG1 OP1dB at ss_hot
+fell to 13.27 dBm and 12.71 dBm at 928 MHz, below the specification's 13 dBm
+(``band`` at ss_hot on the same copy), so CG1's ground had to be looser. With
+3 pF the band edge read 13.05 dBm. Every CG1 ground from 3 to 4 pF behind 70
+ohm gave the CG1 gate node a negative real part near 3.1 GHz (-7.9 ohm at tt,
+sparam's ``gate_rmin_ohm``). The admittance of everything else on the node,
+found by taking the network's own from the measured impedance, has a sharp
+negative lobe there (-28 mS at 3.2 GHz at tt). With the output balun's
+second-harmonic traps removed the lobe went (+2.0 ohm), so it is the trap's
+10 nH resonating with the drain's own capacitance, seen through the CG's Cgd.
+A 500 ohm rppd across each trap inductor gave +6.2 ohm but cost 0.15 dB of
+band-edge OP1dB at ss_hot (12.90 dBm), through 0.13 V of second harmonic back
+on the drain. A second branch on the CG1 gate (1.45 pF behind 15 ohm) gave
++0.4 ohm and 13.84 dBm at the band edge, but 3.52 degrees at ff_cold.
+
+The built networks sit between these. CG1 has 3.3 pF behind 45 ohm, CG2 1.35
+pF behind 70 ohm, and each trap inductor 1 kohm across it. The short sweeps
+gave 2.41 degrees at ff_cold and 2.59 at ss_cold, 13.51 dBm at 928 MHz at
+ss_hot, and +5.4 ohm as the least real part into a gate node at tt. The copy
+with the CG1 ground alone (no trap damping) gave 2.83 at ff_cold, so the
+damping also helps the phase there.
+
+Other levers that were run and not kept:
+
+* A 33 ohm stopper between a 4 pF CG1 network and the CG1 gates. It held the
+  network node's real part positive (+9.9 ohm) and gave 1.40 degrees at
+  ff_cold and 2.59 at ss_cold, but OP1dB at ss_hot fell to 12.09 dBm and K at
+  tt fell from 89 to 3.1, with S22 at 0.998 near 0.77 GHz.
+* The pre-driver tank retuned upwards (trim removed, and trim removed with 36
+  nH). Gain rose about 2 dB, but the tank's load compressed more (-0.58 and
+  -0.71 dB at P1dB at ss_cold) and OP1dB at the band edge at ss_hot fell to
+  12.94 and 12.72 dBm.
+* 20% more pre-driver current (replica 5 um). The band edge at ss_hot moved
+  from 13.05 to 13.07 dBm, so the pre-driver's current is not what limits it.
+* The 0.1 pF across the drains kept. The band edge at ss_hot fell from 13.05
+  to 12.81 dBm.
+* A ladder that holds VDD - VCG2 independently of the supply (a pmos diode
+  of w=180u l=2u across the VCG2 drop, with the VCG1 tap from a 3.5 and 1.7
+  kohm string across it and 5.7 kohm to the EN switch, in place of the nmos
+  diode). Its drops moved by 31 mV or less from 3.0 to 3.6 V at every corner
+  and crossing (before, 140 and 220 mV), and on the schematic it brought
+  ``vgd_peak_v`` at ff_cold from 4.14 to 3.64 V. The pmos threshold sets the
+  drop, so at the 3.0 V corners both levels sat 50 to 80 mV lower than the
+  ladder's (VCG1 drop 0.558 V at ss_cold against 0.479 V), which takes the
+  same amount from the cascode node at the current peak, where ss_cold is
+  already short. The built cell holds ``vgd_peak_v`` under 3.9 V at ff_cold
+  with the ladder as it was (3.44 V on the short sweep), so the ladder was kept
+  and VDD - VCG2 still follows the supply (0.99 V at ff_cold).
+
+The trough rule
+~~~~~~~~~~~~~~~
+
+The cascode node at P1dB at the 3.0 V corners should stay at or above the CS
+saturation voltage plus 0.05 V, about 0.5 V (row cs_trough). It holds at
+ss_hot and not at ss_cold. At ss_cold the drain bottoms near 0.6 V at P1dB even
+with every CG gate held (0.49 V on the node with the earlier 33 ohm feeds to
+VCG1, whose drop already sits near its 0.45 V floor there), and PSP's own
+saturation voltage of the CS at that instant is 0.46 to 0.49 V. Every network
+that flattens ff_cold takes 0.15 to 0.3 V more from the node at ss_cold. The
+CS headroom against its own saturation voltage (``cs_headroom_p1db_v``) and its
+share of the period in triode (``cs_triode_share_p1db``) are printed beside
+``cs_vds_min_v``. A gate level that rises with the CG threshold at cold would
+give the node its headroom back, and is the next lever.

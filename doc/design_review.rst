@@ -280,9 +280,9 @@ Fourth review
 The fourth review read the change that follows the drawn power cell: every
 multi-finger RF device written per finger, and a finite RF ground on each CG
 gate of its own, so that the gate follows part of its drain swing (the
-swinging CG gates). The per-finger devices are built. The swinging CG gates are
-the next design change and are not built yet, so the fixes of findings 20 to
-23 and 25 are not in the circuit and no run covers them yet.
+swinging CG gates). Both are built, drawn and extracted. The figures below come
+from ``signoff run signoff/pa_driver.toml`` at commit 2f6b00b unless they name
+another run (Design notes, Swinging CG gates).
 
 .. list-table::
    :header-rows: 1
@@ -300,13 +300,19 @@ the next design change and are not built yet, so the fixes of findings 20 to
        saturation voltage (about 0.47 V at the 45 mA peak) on every peak, so
        the interstage rises and OP1dB falls.
      - serious
-     - Not built yet. The coupling is to be sized on a trough rule first: at
-       P1dB at the 3.0 V corners and the ff_hot_3v0 crossing the cascode node
-       stays at or above the CS saturation voltage plus 0.05 V. AM-PM is not
-       bought with CS current, which lowers the node further.
-     - Nothing yet. The change brings a row of the project's own on drive's
-       ``cs_vds_min_v`` at ss_cold and ss_hot, and a short drive run at
-       ff_hot_3v0.
+     - Sized on the rule, which is met at ss_hot and not at ss_cold. Every
+       network that flattened ff_cold took 0.15 to 0.3 V from the node at
+       ss_cold, and the earlier cell with every gate held read 0.49 V there.
+       CG1 got the firmest ground that the band-edge OP1dB at ss_hot allows
+       (3.3 pF behind 45 ohm), CG2 a looser one (1.35 pF behind 70 ohm), and
+       no drain MIM, since the CG's own Cgd already couples the gate. AM-PM
+       was not bought with CS current. A gate level that rises with the CG
+       threshold at cold is the next lever.
+     - Row cs_trough on drive's ``cs_vds_min_v`` at ss_hot and ss_cold: 0.539
+       V at ss_hot, 0.295 V at ss_cold (pending), with the CS 0.19 V below
+       its own saturation voltage (``cs_headroom_p1db_v``). drive at the
+       ss_cold_3v6 and ff_hot_3v0 crossings (``make crossings-drive``, Design
+       notes, Swinging CG gates).
    * - 21
      - At the drain peak the CG is cut off and only its overlap and the drain
        MIM couple to the gate, about 0.08 of the swing, so the swinging gate
@@ -314,42 +320,43 @@ the next design change and are not built yet, so the fixes of findings 20 to
        3.3 V oxide rating at ff_cold. About 0.5 pF from the drain would be
        needed to reach 3.6 V, which breaks finding 20.
      - serious
-     - Not built yet. The change holds VDD - VCG2 near its 0.7 V floor
-       whatever the supply, which gives back about 0.3 V, aims at 3.9 V or
-       less on every device's peak Vgd at P1dB at ff_cold, and states the
-       result against the 3.3 V rating in the datasheet.
-     - drive prints ``vgd_peak_v`` and the Vgd of every stacked device at
-       P1dB and 3 dB beyond, 3.67 V at ff_cold on CG2, 4.10 V
-       3 dB beyond P1dB (``signoff run`` at commit c2faea3). A row on ``vgd_peak_v`` comes with the
-       change.
+     - A ladder that holds VDD - VCG2 within 31 mV from 3.0 to 3.6 V was
+       built on a branch and run, and not kept. Its pmos threshold put both
+       levels 50 to 80 mV lower at the 3.0 V corners, which ss_cold's trough
+       cannot spare, while the built cell already holds the peak Vgd at 3.34 V
+       at ff_cold with the ladder as it was (VDD - VCG2 still 0.99 V there).
+       The datasheet states the peak against the 3.3 V rating and the drain
+       peak against the 12 V junction rating.
+     - Row vgd_peak on drive's ``vgd_peak_v`` at every corner (at most 3.9 V):
+       3.34 V at ff_cold on CG2, 3.86 V 3 dB beyond P1dB.
    * - 22
      - With the swinging gates, OP1dB at ss_hot falls about 1.1 dB to near
        13.5 dBm, and the extra CS current that restores the cell's phase puts
        the worst quiescent sample near 28.8 mA. Pre-driver gain cannot buy
        OP1dB, which is set in the power cell.
      - serious
-     - Not built yet. The change recovers OP1dB inside the cell (finding 20),
-       spends the per-finger gain surplus on less pre-driver current, keeps
-       the band-edge OP1dB at 13.5 dBm or more at ss_hot and the worst
-       quiescent sample at 28.5 mA or less.
-     - Nothing yet. With the change, band at ss_hot, quiescent with 20
-       samples, and ``pd_imin_ma`` at ss_cold.
+     - OP1dB at the band edges at ss_hot is 13.51 dBm, held inside the cell
+       by the CG1 ground and 1 kohm across each trap inductor, and AM-PM took
+       no CS current. The worst quiescent sample is 25.8 mA. The per-finger
+       gain surplus was not spent on less pre-driver current: S21 at the
+       worst band edge is 18.7 dB at ss_hot, under the 20 dB the plan kept,
+       and 20% more pre-driver current moved the band edge by 0.02 dB only.
+     - band at ss_hot (13.51 dBm at 928 MHz), quiescent with 20 samples (25.8
+       mA worst), sparam's ``gain_min_db``, ``pd_imin_ma`` at every corner.
    * - 23
      - TIE moves only the DC fed to CG2's gate nodes, so with swinging gates
        the tied mode keeps all four gate networks and is no longer a
        conventional cascode. Feeds taken ahead of the changeover would let
        TIE move nothing while the tie error at the VCG2 pin still passed.
      - serious
-     - Not built yet. In the present circuit each side's CG2 gates hang on
-       VCG2 through 33 ohm, a gate node held near AC ground, so TIE still gives
-       a conventional cascode. With the change the
-       feeds hang behind the changeover, the tie error is read on the four
-       gate nodes, split must not lose to tied at any corner (the 1.5 degree
-       stretch row stays printed), and a conventional-cascode copy is run once
-       outside CI as the reference.
-     - Nothing yet. With the change, drive's ``ampm_deg``, ``ampm_tied_deg``
-       and ``ampm_gain_deg`` at every corner, and sparam's tie error on the
-       four gate nodes.
+     - Built: the feeds hang behind the changeover, the tie error is read on
+       the four gate nodes, and ``make conventional`` runs the chain once as a
+       conventional cascode (every CG gate on VCG1 through 33 ohm) outside CI,
+       drawn beside the split and tied curves in the datasheet. Split loses to
+       tied at ss_cold (2.62 against 1.64 degrees), so that part is not met.
+     - drive's ``ampm_deg``, ``ampm_tied_deg`` and ``ampm_gain_deg`` (-0.97 at
+       ss_cold to 0.88 at tt, stretch row pending), sparam's tie error on the
+       gate nodes (0.0013 mV at worst).
    * - 24
      - Without the LVS-only cascode-node bus, each slice keeps its own
        cascode net and the merge joins fingers only within a slice (43
@@ -371,15 +378,15 @@ the next design change and are not built yet, so the fixes of findings 20 to
        which a 5 kohm feed cannot cancel, so each swinging gate node would
        fail a positive-real-part check.
      - minor
-     - Not built yet. The change puts about 20 ohm of rppd in series with
-       each gate MIM to VSS. The present VCG1 and VCG2 bypasses already carry
-       a few ohms for the same reason (Design notes, CG gate nodes with a
-       negative real part), and each side's CG gates now hang behind 33 ohm,
-       which the per-finger netlist needed to hold K (Design notes, Stability
-       on the per-finger netlist).
-     - Nothing yet. With the change, sparam's real part at every gate node
-       to 6 GHz and ringing on the gate nodes. The present VCG nodes are held
-       by the row cm_resistance.
+     - Built, with a twist. The series rppd alone did not hold the CG1 node
+       positive. Its negative lobe near 3.1 GHz is the trap's 10 nH
+       resonating with the drain's own capacitance, seen through the CG's
+       Cgd, and went away with the traps removed. 1 kohm across each trap
+       inductor damps it, and the CG1 ground sits behind 45 ohm and CG2's
+       behind 70 ohm.
+     - Rows gate_resistance and gate_resistance_tied on sparam's real part
+       into each gate node, 0.1 to 6 GHz: at least 4.1 ohm (ff_cold). The
+       ringing bench kicks cg1n and watches all four nodes, split and tied.
    * - 26
      - Besides the gate resistance, the kit's wrapper scales the bulk and
        well resistances and the gate fringe by ``ng``, so one 90-finger CS

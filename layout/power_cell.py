@@ -283,7 +283,7 @@ FEED_Y = {2: 10.9}                         # where the CG2 feed's body starts
 FEED_PAD = {1: (Y_CG1 + VCG_LINE[0], Y_CG1 + VCG_LINE[1]),
             2: (Y_CG1 + VCG_LINE[1] + 0.5, Y_CG1 + VCG_LINE[1] + 1.7)}
 ROUTES = {1: (-10.1, -8.6), 2: (-6.6, -5.1)}
-NET_Y = 43.65                              # lower edge, TopMetal1's space over the output bus
+NET_Y = 43.75                              # lower edge, TopMetal1's space over the output bus and the MIMs' own margin
 ROOM_TOP = NET_Y + NETWORK_ROOM["cs1"][2][1]
 GROUND_CAP_X = {1: -3.0, 2: 51.0}
 # CG1's node is a bar on Metal1 to Metal3 from the feed's top to the 70 ohm. A stopper,

@@ -7,8 +7,12 @@ output stage is a thick-oxide differential cascode whose common-gate device is
 split into two cells, CG1 and CG2, with two gate biases. CG1 sits higher and
 carries the idle current. As drive rises, the cascode node swings lower and CG2
 turns on, so the gate-capacitance changes of the two cells pull the phase in
-opposite directions. A TIE pin joins both gates to one level, for comparison
-with a conventional cascode.
+opposite directions. Each CG gate sits on a node of its own with a finite RF
+ground, firm for CG1 and looser for CG2, so that the CG2 gates follow part of
+their drain's swing. A TIE pin feeds both levels from the VCG1 tap. Each gate
+keeps its own network, so the tied mode is a single-bias version of the same
+cascode, and a conventional cascode with every CG gate on one bypassed node is
+run apart as the reference (`make conventional`).
 
 ```
           balun_in        predriver                power_cell                balun_out
@@ -135,7 +139,7 @@ commit c2faea3 (`make drive-png` after `make signoff`).
 | VDDPA | supply | same as VDD | output stage, through the output balun's centre tap |
 | VSS | ground | 0 V | core ground |
 | EN | input | 0 or VDD | high turns the amplifier on; low turns every bias branch off and holds VCG1 and VCG2 at VDD |
-| TIE | input | 0 or VDD | high feeds VCG2 from the VCG1 tap (conventional cascode), low splits them |
+| TIE | input | 0 or VDD | high feeds VCG2 from the VCG1 tap, so all four CG gate nodes sit at the VCG1 level; low splits them |
 
 ## Blocks
 
@@ -157,8 +161,8 @@ coupled by 0.5, each coupled to the other winding by 0.65.
 |---|---|
 | balun_in | 12 nH to 22 nH centre-tapped transformer, series and shunt MIM tuning, secondary tuned below the tank |
 | predriver | 150 um CS pair at 5 mA per side under a 150 um cascode, 38 nH tank with 1.9 kohm shunts, 6.1 pF coupling, replica gate bias from IBPD, cascode gate on two diodes fed from IBCAS |
-| power_cell | 639 um CS, CG1 and CG2 of 480 um each at L = 0.6 um, class-AB replica at 1/46 fed from IBCS through 3 kohm, a 350 um pmos on each CS gate on a Vtn + Vtp stack fed from ICOMP |
-| balun_out | 27.1 nH centre-tapped primary to 8.4 nH secondary, 0.1 pF across the drains, a series LC trap at 1.7 GHz on each drain, flat 200 ohm differential at the drains |
+| power_cell | 639 um CS, CG1 and CG2 of 480 um each at L = 0.6 um, each CG gate on its own node fed through 5 kohm (CG1 with 3.3 pF behind 45 ohm to VSS, CG2 with 1.35 pF behind 70 ohm), class-AB replica at 1/45 fed from IBCS through 3 kohm, a 350 um pmos on each CS gate on a Vtn + Vtp stack fed from ICOMP |
+| balun_out | 27.1 nH centre-tapped primary to 8.4 nH secondary, a series LC trap at 1.7 GHz on each drain with 1 kohm across its inductor, flat 200 ohm differential at the drains |
 | bias_ref | cascoded beta multiplier (50 uA, 2.64 kohm rppd), start-up, EN power-down, cascoded pmos mirrors of 200 uA (IBPD, less a sink that follows VDD), 140 uA (IBCS) and 10 uA (ICOMP, IBCAS) |
 | cg_bias | ladder from VDD into a diode-connected nmos with an EN switch, VCG1 near VDD - 0.56 V and VCG2 near VDD - 0.86 V at tt, 1 kohm and a damped 10 pF at each output, TIE changeover |
 
@@ -207,9 +211,18 @@ compensation bias stack take the lower part, and their bottom plates go straight
 up to a TopMetal2 VSS plane that reaches the TopMetal1 VSS bus at both ends.
 
 Each CG row has two gate buses, one for the P slices' units and one for the N
-slices', on Metal2 and Metal3 under the gate bars. Four 33 ohm rppd feeds (6 by
-0.5 um) near the centre tie them to VCG1 and VCG2, which run on Metal5 from edge
-to edge and are labelled at both ends. The cascode node of each side is one net,
+slices', on Metal2 and Metal3 under the gate bars. Each bus is one gate node,
+and its network hangs at the end of the array on its own side: the N networks
+at the left end, the P networks mirrored at the right. The 5 kohm feeds run up a
+column at each end from VCG1 and VCG2, which run on Metal5 from edge to edge and
+are labelled at both ends. The MIMs to VSS sit in a band above the output
+buses, each with its series rppd beside it and its bottom plate strapped to a
+TopMetal2 VSS strip along the top of the cell. The script reads the sizes of
+the network devices from `circuits/power_cell.sp` when it draws, and
+stops with the device's name when one is missing or outside the room kept for
+it. Because the networks sit at the bus ends, the far slices see up to about
+19 ohm of Metal2 and Metal3 bus (an estimate by hand, since the extraction is
+capacitance only). The cascode node of each side is one net,
 joined by a narrow Metal5 strap over the CS row, clear of the drain lines. The
 P and N straps, gate buses and input and output buses swap tracks at the centre,
 so that both sides see the same crossings.
@@ -233,17 +246,20 @@ The split of the current comes from `power_cell_drive` at tt (schematic,
 CG1 carries 27 mA and CG2 13 mA, and the two sides together peak at about the
 same 40 mA, since one side is near cut-off while the other peaks.
 
-Magic's extraction (capacitance only, `make layout` at commit c2faea3) puts the
+Magic's extraction (capacitance only, `make layout` on the circuits of this
+release, see Results) puts the
 following wiring and junction capacitance on each net, summed over the
 capacitors that touch it:
 
 | Net | P side (fF) | N side (fF) |
 |---|---|---|
-| cascode node (csd) | 545 | 549 |
-| drain (OUT) | 328 | 330 |
-| CS gate (IN) | 211 | 211 |
-| CG1 gate bus | 160 | 160 |
-| CG2 gate bus | 154 | 154 |
+| cascode node (csd) | 547 | 546 |
+| drain (OUT) | 334 | 335 |
+| CS gate (IN) | 210 | 210 |
+| CG1 gate node | 167 | 167 |
+| CG2 gate node | 164 | 164 |
+| CG1 MIM node | 20 | 20 |
+| CG2 MIM node | 17 | 17 |
 
 Of each cascode node's 545 fF, 226 fF lies between the CG units' interleaved
 source and drain strips, which is the drain-to-source capacitance behind the

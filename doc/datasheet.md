@@ -12,8 +12,13 @@ The output stage is a thick-oxide differential cascode whose common-gate device
 is split into two cells, CG1 and CG2, with their own gate biases. CG1 sits
 higher and carries the current at low drive. As drive rises the cascode node
 swings lower and CG2 turns on, so the input-capacitance changes of the two cells
-have opposite sign and partly cancel in the output phase. The TIE pin joins both
-gates to one level, which turns the stage into a conventional cascode.
+have opposite sign and partly cancel in the output phase. Each CG gate sits on a
+node of its own with a finite RF ground, firm for CG1 and looser for CG2, so the
+CG2 gates follow part of their drain's swing. The TIE pin feeds both gate levels
+from the VCG1 tap. Every gate keeps its own network when tied, so tied mode is a
+single-bias version of the same cascode, not a conventional one. The curves
+below show a conventional cascode (every CG gate on one bypassed node) beside it
+for reference.
 
 ## Block diagram
 
@@ -31,10 +36,10 @@ EN --------------- bias_ref: beta multiplier, start-up        cg_bias: self-bias
 |---|---|
 | balun_in | lumped transformer (k = 0.75, Q = 10), 50 ohm to the pre-driver gates, gate bias through its centre tap |
 | predriver | cascoded CS pair, 5 mA a side, with a tuned centre-tapped tank and MIM coupling to the power cell |
-| power_cell | 639 um CS pair under CG1 and CG2 cells of 480 um each (L = 0.6 um), class-AB replica bias, a pmos on each CS gate against its capacitance change. Drawn, common-centroid |
-| balun_out | lumped transformer (k = 0.75, Q = 10), a flat 200 ohm differential at the drains, VDDPA through its centre tap, second-harmonic traps |
+| power_cell | 639 um CS pair under CG1 and CG2 cells of 480 um each (L = 0.6 um), each CG gate on its own node with a 5 kohm feed and an RF ground to VSS, class-AB replica bias, a pmos on each CS gate against its capacitance change. Drawn, common-centroid |
+| balun_out | lumped transformer (k = 0.75, Q = 10), a flat 200 ohm differential at the drains, VDDPA through its centre tap, damped second-harmonic traps |
 | bias_ref | cascoded beta multiplier with start-up and power-down, mirrors for the pre-driver, the power cell and its compensation |
-| cg_bias | self-biased resistor ladder that sets VCG1 and VCG2 from VDD, TIE changeover |
+| cg_bias | self-biased resistor ladder that sets VCG1 and VCG2 below VDD (drops that grow with the supply), TIE changeover |
 
 ## Pins
 
@@ -48,7 +53,7 @@ EN --------------- bias_ref: beta multiplier, start-up        cg_bias: self-bias
 | VDDPA | supply | same as VDD | output stage, through the output balun's centre tap |
 | VSS | ground | 0 V | core ground |
 | EN | input | 0 or VDD | high turns the amplifier on; low turns every bias branch off and holds VCG1 and VCG2 at VDD |
-| TIE | input | 0 or VDD | low splits the CG biases (normal use); high feeds VCG2 from the VCG1 tap |
+| TIE | input | 0 or VDD | low splits the CG biases (normal use); high feeds VCG2 from the VCG1 tap, so all four CG gate nodes sit at the VCG1 level |
 
 EN and TIE are static CMOS inputs on the VDD rail. EN may follow VDD at power-up,
 since the reference starts by itself.
