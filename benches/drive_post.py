@@ -32,6 +32,13 @@ def cs_vds_min(waves, window):
                for side in "pn")
 
 
+def drain_peak(waves, window):
+    """Highest drain voltage against VSS, the drain junction's stress, worse side."""
+    vss = column(waves, "v(vss_pad)")
+    return max(stress.extreme(waves["time"], column(waves, f"v(xdut.dr{side})") - vss, *window, "max")
+               for side in "pn")
+
+
 def second_harmonic(waves, level):
     """Second-harmonic amplitude at each drain and in the tank's common mode over a level's last periods."""
     time = waves["time"]
@@ -91,6 +98,8 @@ def measure():
         post.emit(f"{key}_p1db3_v", value)
     post.emit("vds_peak_v", max(value for key, value in stressed.items() if key.startswith("vds")))
     post.emit("vgd_peak_v", max(value for key, value in stressed.items() if key.startswith("vgd")))
+    post.emit("drain_peak_p1db_v", drain_peak(waves, at_p1db.window))
+    post.emit("drain_peak_p1db3_v", drain_peak(waves, beyond.window))
     post.emit("cs_vds_min_v", cs_vds_min(waves, at_p1db.window))
     post.emit("cs_vds_min_tied_v", cs_vds_min(waves, at_p1db_tied.window))
     for suffix, level in (("", at_p1db), ("_tied", at_p1db_tied)):

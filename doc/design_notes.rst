@@ -1711,6 +1711,19 @@ Other levers that were run and not kept:
   with the ladder as it was (3.44 V on the short sweep), so the ladder was kept
   and VDD - VCG2 still follows the supply (0.99 V at ff_cold).
 
+On the drawn cell (``signoff run signoff/pa_driver.toml`` at commit 2529201,
+the networks drawn and extracted) AM-PM reads 0.73 degrees at tt, 0.77 at
+ss_hot, 2.62 at ss_cold and 2.54 at ff_cold, and the band edge at ss_hot 13.51
+dBm. The short sweeps of the same networks gave 2.59 and 2.41 at ss_cold and
+ff_cold, so they rank the variants within about 0.1 degree of the full bench.
+
+At a 4 ps step ceiling (drive at ss_cold and ff_cold on an edited copy, against
+the 8 ps run on the extraction before the band moved up 0.1 um for a TopMetal1
+space, commit 2f6b00b) AM-PM moved from 2.617 to 2.611 degrees at ss_cold and
+from 2.534 to 2.540 at ff_cold, against a tenth of their margins of 0.038 and
+0.047. OP1dB moved by 0.01 dB, the drain peak by 0.01 V, the gate-drain peak by
+0.012 V and ``cs_vds_min_v`` by 0.003 V.
+
 The trough rule
 ~~~~~~~~~~~~~~~
 
@@ -1725,3 +1738,20 @@ CS headroom against its own saturation voltage (``cs_headroom_p1db_v``) and its
 share of the period in triode (``cs_triode_share_p1db``) are printed beside
 ``cs_vds_min_v``. A gate level that rises with the CG threshold at cold would
 give the node its headroom back, and is the next lever.
+
+Crossings and the conventional cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings-drive`` ran drive at the two crossings that bound the trough
+(commit 2529201). At ss_cold_3v6 AM-PM reads 2.17 degrees and the cascode node
+0.38 V at P1dB. At ff_hot_3v0 AM-PM reads 3.43 degrees, over the limit, with
+the node at 0.67 V. There the interstage lags by 1.07 degrees at P1dB, while it
+leads at every sign-off corner, and the cell turns -2.36 degrees, so nothing
+cancels. It stands in ``signoff/pending`` as a listed miss, not mended yet.
+
+``make conventional`` (every CG gate on VCG1 through 33 ohm, drive at tt on the
+schematics) reads 5.18 degrees split and 4.90 tied, with OP1dB 14.96 dBm,
+against 1.54 and 2.76 degrees and 15.98 dBm for the built networks on the same
+schematics. ``make conventional`` exits non-zero, as ``signoff sim`` does,
+because that copy misses the ampm row.
+

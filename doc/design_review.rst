@@ -401,9 +401,11 @@ another run (Design notes, Swinging CG gates).
        devices). Told apart on scratch copies, the CG's gate and bulk
        resistances had each been damping a negative drain conductance above
        2 GHz, while the fringe was not part of the loop. A 33 ohm feed on each
-       side's CG gates now holds K (Design notes, Stability on the per-finger
-       netlist).
-     - sparam's ``k_min`` and ``k_min_6ghz`` at every corner in CI, and
-       scratch copies of sparam's deck at tt and ff_cold on both forms at
-       commit c2faea3, recorded outside CI (lowest K to 6 GHz 169 and 106 per
-       finger, 469 and 278 per instance).
+       side's CG gates held K then (Design notes, Stability on the per-finger
+       netlist), and each CG gate's own network holds it now.
+     - sparam's ``k_min`` and ``k_min_6ghz`` at every corner in CI (at least
+       162 at ff_cold at commit 2529201), and scratch copies of sparam's deck
+       at tt and ff_cold on both forms at commit c2faea3, with the 33 ohm
+       feeds, recorded outside CI (lowest K to 6 GHz 169 and 106 per finger,
+       469 and 278 per instance). The per-instance form was not run again on
+       the gate networks.

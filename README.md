@@ -40,7 +40,7 @@ drawn layout, extracted by Magic (capacitance only) with its fingers merged,
 and the other five blocks are schematics. The power cell's schematic carries no
 estimated wire loads, since its drawn wiring is extracted instead. The other
 five blocks still carry them, in their own files and in `circuits/pa_driver.sp`.
-Both runs were made on the circuits and benches of commit c2faea3 (2026-12-22),
+Both runs were made on the circuits and benches of commit 2529201 (2026-12-23),
 and the extracted run ends SIGNOFF OPEN. The clean-clone `.ci/run` named under
 CPU time repeats its table. The tt columns are
 the typical corner (3.3 V, 27 C), and the worst columns are the worst of tt,
@@ -54,70 +54,90 @@ signoff/pa_driver.toml "schematic", because five of the six blocks are.
 
 | Row | Limit | Schematic tt | Schematic worst (corner) | Extracted tt | Extracted worst (corner) | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 dBm | 15.69 | 15.69 (tt) | 14.91 | 14.91 (tt) | met on the extracted layout (signoff: met on the schematic) |
-| op1db | at least 13 dBm | 15.69 | 14.33 (ss_hot) | 14.91 | 13.62 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
-| op1db_band | at least 13 dBm | 16.35 | 14.97 (ss_hot) | 15.22 | 13.29 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
-| gain | at least 18 dB | 24.38 | 22.09 (ss_hot) | 22.73 | 19.41 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
-| ampm | at most 3 deg | 2.986 | 5.305 (ff_cold) | 2.145 | 3.62 (ff_cold) | missed on the extracted layout (signoff: missed on the schematic) |
-| vds_peak | at most 5.3 V | not a tt row | 4.852 (ff_cold) | not a tt row | 3.994 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
-| im3 | at most -35 dBc | -38.2 | -37.72 (ff_cold) | -38.47 | -38.47 (tt) | met on the model (signoff: met on the schematic) |
-| model_p1db | at most 1 dB | 0.02569 | 0.2059 (ss_cold) | 0.171 | 0.171 (tt) | met on the model (signoff: met on the schematic) |
-| k_factor | at least 1 | 455.5 | 327.6 (ff_cold) | 168.6 | 105.8 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
-| delta | at most 1 | 0.8287 | 0.8299 (ff_cold) | 0.8287 | 0.8299 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| function_tt | at least 13 dBm | 15.98 | 15.98 (tt) | 16.04 | 16.04 (tt) | met on the extracted layout (signoff: met on the schematic) |
+| op1db | at least 13 dBm | 15.98 | 14.07 (ss_hot) | 16.04 | 14 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| op1db_band | at least 13 dBm | 16.48 | 14.31 (ss_hot) | 16.2 | 13.51 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| gain | at least 18 dB | 24.12 | 21.22 (ss_hot) | 21.76 | 18.71 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| ampm | at most 3 deg | 1.539 | 3.745 (ff_cold) | 0.7326 | 2.615 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
+| vds_peak | at most 5.3 V | not a tt row | 4.351 (ff_cold) | not a tt row | 4.015 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| im3 | at most -35 dBc | -37.89 | -36.04 (ff_cold) | -37.91 | -37.91 (tt) | met on the model (signoff: met on the schematic) |
+| model_p1db | at most 1 dB | 0.2156 | 0.2156 (tt) | 0.00157 | 0.2078 (ff_cold) | met on the model (signoff: met on the schematic) |
+| k_factor | at least 1 | 307.8 | 228.9 (ff_cold) | 211 | 162.4 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| delta | at most 1 | 0.8285 | 0.8298 (ff_cold) | 0.8285 | 0.8298 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 | startup_bias | at least 10 mA | 24.72 | 18.22 (ss_cold) | 24.72 | 18.22 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
-| startup_time | at most 5 us | 0.3617 | 0.5798 (ss_cold) | 0.374 | 0.5808 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
-| undriven | at most 0.5 | 0.0004834 | 0.002351 (ss_hot) | 0.0006485 | 0.003067 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
-| iq | at most 30 mA | 22.67 to 25.95 (20 samples) | 25.95 (tt sample 9) | 23.57 to 25.72 (20 samples) | 25.72 (tt sample 12) | met on the extracted layout (signoff: met on the schematic) |
-| pae | at least 25 % | 25.57 | 25.57 (tt) | 23.12 | 23.12 (tt) | missed on the extracted layout (stretch, signoff: missed on the schematic) |
-| ampm_split | at least 1.5 deg | 1.102 | -0.9079 (ss_cold) | 0.8249 | -0.1576 (ss_cold) | missed on the extracted layout (stretch, signoff: missed on the schematic) |
-| tie_error | at most 10 mV | 0.001145 | 0.001347 (ff_cold) | 0.001146 | 0.001347 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
-| drive_settling_gain | at most 0.02 dB | 0.001514 | 0.001899 (ss_cold) | 0.0005859 | 0.0009906 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
-| drive_settling_phase | at most 0.1 deg | 0.03211 | 0.04588 (ff_cold) | 0.01241 | 0.01661 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
-| cm_resistance | at least 0 ohm | 0.1181 | 0.1163 (ff_cold) | 0.1181 | 0.1163 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| startup_time | at most 5 us | 0.3795 | 0.5899 (ss_cold) | 0.3754 | 0.5873 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
+| undriven | at most 0.5 | 0.01894 | 0.04259 (ss_hot) | 0.02065 | 0.04556 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| iq | at most 30 mA | 23.3 to 25.46 (20 samples) | 25.46 (tt sample 20) | 23.21 to 25.82 (20 samples) | 25.82 (tt sample 4) | met on the extracted layout (signoff: met on the schematic) |
+| pae | at least 25 % | 26.38 | 26.38 (tt) | 26.84 | 26.84 (tt) | met on the extracted layout (stretch, signoff: met on the schematic) |
+| ampm_split | at least 1.5 deg | 1.224 | -0.8271 (ss_cold) | 0.8837 | -0.9713 (ss_cold) | missed on the extracted layout (stretch, signoff: missed on the schematic) |
+| tie_error | at most 10 mV | 0.001146 | 0.001347 (ff_cold) | 0.001145 | 0.001347 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| drive_settling_gain | at most 0.02 dB | 0.001381 | 0.001913 (ss_cold) | 0.0004299 | 0.0008327 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
+| drive_settling_phase | at most 0.1 deg | 0.01314 | 0.02866 (ff_cold) | 0.006126 | 0.01429 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| cm_resistance | at least 0 ohm | 0.1181 | 0.1163 (ff_cold) | 0.1181 | 0.1164 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 | vcg1_drop | at least 0.45 and at most 0.75 V | 0.5574 | 0.4754 to 0.6416 | 0.5574 | 0.4754 to 0.6416 | met on the extracted layout (signoff: met on the schematic) |
 | vcg2_drop | at least 0.7 and at most 1.1 V | 0.8589 | 0.7318 to 0.9897 | 0.8589 | 0.7318 to 0.9897 | met on the extracted layout (signoff: met on the schematic) |
 | vcg_split | at least 0.2 V | 0.3015 | 0.2564 (ss_hot) | 0.3015 | 0.2564 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
-| iq_supply | at least -3 and at most 3 % | 0.2532 | 0.04664 to 0.6054 | 0.2532 | 0.04665 to 0.6054 | met on the extracted layout (signoff: met on the schematic) |
-| ringing_floor | at most 100 uV | 0.04834 | 0.2351 (ss_hot) | 0.06485 | 0.3067 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| iq_supply | at least -3 and at most 3 % | 0.2532 | 0.04664 to 0.6054 | 0.2532 | 0.04666 to 0.6054 | met on the extracted layout (signoff: met on the schematic) |
+| ringing_floor | at most 100 uV | 21.84 | 50.29 (ss_hot) | 23.93 | 53.77 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| gate_resistance | at least 0 ohm | 13.07 | 11.99 (ff_cold) | 5.52 | 4.139 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| gate_resistance_tied | at least 0 ohm | 14.38 | 13.03 (ff_cold) | 7.772 | 7.133 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| cs_trough | at least 0.5 V | not a tt row | 0.2782 (ss_cold) | not a tt row | 0.2954 (ss_cold) | missed on the extracted layout (signoff: missed on the schematic) |
+| vgd_peak | at most 3.9 V | 2.98 | 3.521 (ff_cold) | 2.906 | 3.343 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 
 The rows down to ampm_split are the specification's, and the rows from tie_error
 on are the project's own. im3 and model_p1db are judged on the envelope model
 (see Envelope model), whose table comes from the model bench's own sweep at the
 same corner.
 
-AM-PM is the open row, 3.62 degrees at ff_cold against its 3-degree limit,
-while tt (2.15), ss_hot (1.16) and ss_cold (1.25) meet it. At ff_cold the power
-cell turns 4.74 degrees from CS gate to drain and the interstage 1.12.
-drive steps at 8 ps, because at a 25 ps ceiling the phase at low drive was off
-by about 3 degrees (Design notes, Integration step and the measured phase), and
-it prints the chain's stages apart. Every earlier attempt on this row was judged
-at 25 ps and is superseded. The next design change, the swinging CG gates, is
-aimed at the power cell's share and is not built yet (Design review, fourth
-review).
+AM-PM is met at every corner on the extracted cell: 0.73 degrees at tt, 0.77 at
+ss_hot, 2.62 at ss_cold and 2.53 at ff_cold, so the 2-degree goal holds at tt
+and ss_hot only. Each CG gate now sits on a node of its own with a finite RF
+ground, firm for CG1 (3.3 pF behind 45 ohm) and looser for CG2 (1.35 pF behind
+70 ohm), and the chain's phase at ff_cold and ss_cold is a balance between the
+cell's lag and the interstage's lead (Design notes, Swinging CG gates). The
+drain MIMs of the plan were left out, since the CG's own Cgd already couples
+the gate and a drain MIM made ss_cold worse. drive steps at 8 ps, and 4 ps
+moves the phase by far less than a tenth of the margin (Design notes,
+Swinging CG gates).
 
-The per-finger devices (Design notes, Per-finger devices) moved the chain
-against the earlier extracted run at commit 2e160f9. The pre-driver gained
-about 3 dB, and output P1dB at tt fell from 15.92 to 14.91 dBm, because at
-P1dB the pre-driver stage is now 0.57 dB compressed and the cell only 0.42 dB
-(drive's gain_predriver_p1db_db and gain_cell_p1db_db at tt). PAE at tt fell
-with it from 26.3% to 23.1%, below its stretch goal, and OP1dB at the band
-edges at ss_hot is 13.29 dBm against the 13 dBm limit. The extracted cell also
-gives about 0.7 dB less OP1dB at ss_hot than its schematic (13.62 against
-14.33 dBm), which the next change has to recover inside the cell. The chain needed a 33 ohm feed on each side's CG gates to stay
-stable (Design notes, Stability on the per-finger netlist), and its K is now
-at least 106 from 0.1 to 6 GHz at every corner.
+On the schematics alone, without the drawn wiring, AM-PM reads 3.75 degrees
+at ff_cold. The drawn cell's wiring capacitance on the gate nodes and the
+cascode node is part of the balance, so the extracted figure is the one that
+is signed off, and the schematic column is not a design target.
+
+Two aims of the change are not reached. The trough rule (row cs_trough, at
+least 0.5 V on the cascode node at P1dB at the 3.0 V corners) holds at ss_hot
+(0.54 V) but reads 0.30 V at ss_cold, where the CS sits 0.19 V below its own
+saturation voltage at the current peak. The cell with every CG gate held read
+0.49 V there, and every network that flattened ff_cold took more. And at
+ss_cold the tied mode beats the split one (1.64 against 2.62 degrees), so
+ampm_split is negative there. Both stand in `signoff/pending`, with one more
+miss outside the corners: at the fast-hot 3.0 V crossing (`make
+crossings-drive`) AM-PM reads 3.43 degrees, because the interstage lags there
+(-1.07 degrees at P1dB) where it leads at every corner.
+
+The networks also moved OP1dB. At tt it rose from 14.91 to 16.04 dBm, and PAE
+at tt from 23.1% to 26.8%, so the PAE stretch goal is met again. At ss_hot OP1dB
+is 14.00 dBm at 0.85 GHz and 13.51 dBm at the worse band edge. The firmer CG1
+ground that ss_cold's phase wants costs that band edge, and a 1 kohm rppd
+across each second-harmonic trap inductor of the output balun, which damps a
+negative real part on the CG1 gate nodes near 3.1 GHz, gave some of it back.
+Small-signal gain at the worse band edge is 18.7 dB at ss_hot, so the
+pre-driver's current was not cut. The peak gate-drain voltage is 3.34 V at
+ff_cold (CG2), 3.86 V 3 dB beyond P1dB, against the kit's 3.3 V oxide rating
+(row vgd_peak, at most 3.9 V).
 
 The output is not matched. The drains see the balun's flat 200 ohm through a
 cascode whose own output impedance is far higher, so RFOUT looks into the next
 stage close to a current source, and S22 is
-between -0.5 dB (ff_cold) and -0.9 dB (ss_hot) at its
-worst in the band (`make touchstone` on the circuits of commit c2faea3). The next stage must present 50 ohm, because a mismatched load
+between -0.8 dB (ff_cold) and -1.1 dB (ss_hot) at its
+worst in the band (`make touchstone` on the circuits of commit 2529201). The next stage must present 50 ohm, because a mismatched load
 moves P1dB and gain.
 
 The power cell's own configuration, `signoff/power_cell.toml`, runs DRC, LVS
 and extraction on the drawn cell, checks that LVS catches the planted layout
 fault, and holds cell_gain to at least 11.1 dB at every corner. In the same
-sign-off run it gives SIGNOFF PASS, with cell_gain at 11.56 dB at
+sign-off run it gives SIGNOFF PASS, with cell_gain at 11.38 dB at
 its worst corner (ss_hot) on the extracted cell. signoff does not run the kit's
 antenna or density rules (see Layout).
 
@@ -125,7 +145,7 @@ antenna or density rules (see Layout).
 
 The plot is drawn by `tools/plot_drive.py` (`make drive-png`) from
 the drive run at tt of `signoff run signoff/pa_driver.toml` at
-commit c2faea3 (`make drive-png` after `make signoff`).
+commit 2529201 (`make drive-png` after `make signoff`).
 
 ## Ports
 
@@ -181,15 +201,18 @@ and draws the wiring as straight stripes. `make layout` writes the GDS to
 ![The drawn power cell](doc/power_cell_layout.png)
 
 The picture is drawn by `tools/plot_layout.py` (`make layout-png`) from the GDS
-of `make layout`. The cell is 190 um by 130 um (24,776 um2, the area figure of
-`signoff run signoff/power_cell.toml` at commit c2faea3).
+of `make layout`. The cell is 203 um by 186 um (37,731 um2, the area figure of
+`signoff run signoff/power_cell.toml` at commit 2529201). The CG gate networks'
+MIMs take most of the 13,000 um2 added since the networks came in.
 
 signoff checks the cell with the kit's DRC deck and with LVS. It does not run
 the kit's antenna or density rules on this cell, so neither is checked in CI.
-The kit's antenna deck was run by hand once on the GDS of commit c2faea3
+The kit's antenna deck was run by hand once on the GDS of commit a71b0c0, the
+gate networks as drawn with CG1's MIM at 4 pF
 (`klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc`
-with `run_mode=flat` and one thread) and found no violation in its 31 rules.
-Its density deck, run the same way, fails the minimum densities of Activ,
+with `run_mode=flat` and one thread) and found no violation in its 31 rules. It
+was not run again after CG1's MIM shrank to 3.3 pF.
+Its density deck, run the same way on the GDS of commit c2faea3, fails the minimum densities of Activ,
 GatPoly and Metal1 to Metal5 (19.2% Activ against 35%, for example), as any
 unfilled cell does, so fill is left to the chip that places the cell. signoff
 runs density rules only on cells marked `density = true`, which this cell is
@@ -289,11 +312,11 @@ current is under 10 mA or the reference current under half of 50 uA.
 
 | Bench | What it runs | Main figures |
 |---|---|---|
-| drive | CW at 0.85 GHz, 32 levels of 50 ns from -20 to +4 dBm, split then tied, 8 ps step ceiling | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, the phase and gain change of each stage (interstage, pre-driver with its transconductance and tank load apart, coupling, cell, and the CS and cascode inside it), the cell's phase split by channel current (CS current against its gate, CG current against CS current, drain against CG current), second harmonic at each drain and in the tank's common mode, pae_pct, vds, vgd and vgs of each stacked device at P1dB and 3 dB beyond, the CG devices' trough vds and share of the period in triode, cs_vds_min_v, pd_imin_ma |
+| drive | CW at 0.85 GHz, 33 levels of 50 ns from -20 to +1 dBm (0.5 dB steps from -13 dBm), split then tied, 8 ps step ceiling | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, the phase and gain change of each stage (interstage, pre-driver with its transconductance and tank load apart, coupling, cell, and the CS and cascode inside it), the cell's phase split by channel current (CS current against its gate, CG current against CS current, drain against CG current), second harmonic at each drain and in the tank's common mode, pae_pct, vds, vgd and vgs of each stacked device at P1dB and 3 dB beyond, the drain's peak against VSS (drain_peak_p1db_v), the CG devices' trough vds and share of the period in triode, cs_vds_min_v, the CS's least vds less its own saturation voltage and its share in triode (cs_headroom_p1db_v, cs_triode_share_p1db), pd_imin_ma |
 | band | the same at 755 MHz, then 928 MHz, split | op1db_min_dbm |
-| sparam | S-parameters 0.1 to 6 GHz split and tied (the rows judge 0.1 to 3 GHz), stage gains, common-mode impedance | gain_min_db, k_min, delta_max, k_min_6ghz, delta_max_6ghz, cm_rmin_ohm, vcg_tie_error_mv |
+| sparam | S-parameters 0.1 to 6 GHz split and tied (the rows judge 0.1 to 3 GHz), stage gains, common-mode impedance | gain_min_db, k_min, delta_max, k_min_6ghz, delta_max_6ghz, cm_rmin_ohm, gate_rmin_ohm (the least real part into any CG gate node, 0.1 to 6 GHz, split and tied), vcg_tie_error_mv (read on the four gate nodes) |
 | startup | power-up with EN following VDD on 1 us and 1 ms ramps, then an EN restart | iq_min_ma, settle_max_us, ioff_ua |
-| ringing | one drain kicked by a 200 ps pulse and VDDPA stepped 10 mV, split and tied, 10 ps steps | growth |
+| ringing | one drain and one CG gate node kicked by 200 ps pulses and VDDPA stepped 10 mV, split and tied, 10 ps steps, the four gate nodes watched | growth |
 | quiescent | undriven current at the corner's supply, then with the supplies and EN stepped to 90.5% in the same run, 20 mismatch samples at tt | iq_ma, iq_supply_pct |
 | model | a command bench (`benches/model.py`): CW at 0.85 GHz, 19 levels of 50 ns from -34 to -1 dBm, split, 8 ps step ceiling, then the envelope model taken from every other level | p1db_sweep_dbm, p1db_model_dbm, p1db_error_db, im3_dbc, and the model's gain and phase error at the levels it left out |
 
@@ -312,9 +335,13 @@ the same circuits, and the two must agree within 0.1 dB and 0.2 degree:
 | pae_pct | 23.12 | 23.12 |
 
 The 50 ns run is drive at tt in `signoff run` at commit c2faea3, and the 250 ns
-run is `make drive-long` on the same circuits. Everything agrees within 0.1 dB
-and 0.2 degree but the tied AM-PM, which moves by 0.23 degree, so the tied
-figure and the ampm_split stretch row carry about that much settling error.
+run is `make drive-long` on the same circuits, before the CG gate networks.
+Everything agrees within 0.1 dB and 0.2 degree but the tied AM-PM, which moves
+by 0.23 degree, so the tied figure and the ampm_split stretch row carry about
+that much settling error. `make drive-long` was not run again on the gate
+networks. Their 5 kohm feeds against the MIM and the gate (about 2.3 pF on CG2
+and 4.2 pF on CG1) set time constants of about 12 and 21 ns, near the CS gate
+feed's 22 ns, and the drive_settling rows still hold.
 The target exits non-zero, as `signoff sim` does, when the ampm row misses.
 
 The measurements (I/Q demodulation over whole periods, P1dB, AM-PM, PAE,
@@ -366,7 +393,8 @@ A drive level lasts 50 ns, and the bias settles within that (see Benches). The
 slowest bias pole is the CS gate feed, 3 kohm against about 7.5 pF, near 7 MHz,
 so the model holds for envelopes well below that, such as the 2 MHz tone
 spacing and the 1 and 2 MHz 802.11ah channels. Two runs on the transistors at
-tt bound it (circuits of commit c2faea3). With 250 ns levels (`make
+tt bound it (circuits of commit c2faea3, before the CG gate networks, whose
+feeds settle in about 12 and 21 ns). With 250 ns levels (`make
 drive-long`) the split sweep moves by under 0.1 dB and 0.1 degree, so the
 50 ns levels the table is built from are static. With two tones 10 MHz apart
 (`make twotone TWOTONE_SPACING=10e6`) the two IM3 products part by 1.3 dB,
@@ -403,6 +431,9 @@ python3 -m venv .venv
 | `make sparams-png`, `make drive-png` | redraw the datasheet's S-parameter and drive plots from those runs |
 | `make unit UNIT=balun_out_z CORNER=tt` | a block's unit bench from `benches/unit/` in plain ngspice (the pre-driver's take `PARAMS=ibpd=200u`), at a corner or at a crossing of `benches/crossings.toml` |
 | `make crossings` | each block's shortest unit bench and the chain's sparam at the four corners and the crossings, outside CI (logs in `build/crossings/`) |
+| `make crossings-drive` | drive at the ss_cold_3v6 and ff_hot_3v0 crossings, outside CI (`build/crossings/CROSSING/drive.log`) |
+| `make conventional CORNER=tt` | drive on a copy of the schematics rewritten as a conventional cascode by `tools/conventional.py`, outside CI; it exits non-zero, since that copy misses the ampm row |
+| `make conventional-png` | draws `doc/drive_conventional.png` from that run beside the schematic run's drive at tt (`SCHEMATIC_RUNS`) |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
