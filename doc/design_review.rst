@@ -371,7 +371,9 @@ another run (Design notes, Swinging CG gates).
      - drive at ff_cold took 797 CPU seconds on the drawn cell
        at commit c2faea3 (912 before the change), and the clean-clone
        ``.ci/run`` at commit 2ef2829 131 CPU minutes and 20 minutes 21
-       seconds, inside 150 and 25
+       seconds, inside 150 and 25. With the gate networks (17 passives in the
+       cell against 9) the clean-clone ``.ci/run`` at commit c17d520 took 130
+       CPU minutes and 20 minutes 25 seconds
    * - 25
      - A CG gate whose source sits on the capacitive cascode node presents a
        negative conductance (about -0.6 mS at 0.85 GHz and -5 mS at 6 GHz),

@@ -477,3 +477,12 @@ empty HOME) exited 0 in 20 minutes 21 seconds of wall time and 131 CPU minutes
 (7,889 s user and system), with 202 tests passed, pa_driver SIGNOFF OPEN (only
 ampm open) and power_cell SIGNOFF PASS, and it repeated the extracted table
 above exactly.
+
+With the CG gate networks, the whole `.ci/run` on a clean clone of commit
+c17d520 (read-only copy of the shared documents beside it, empty HOME) exited 0
+in 20 minutes 25 seconds of wall time and 130 CPU minutes (7,820 s user and
+system), with 229 tests passed, pa_driver SIGNOFF OPEN (cs_trough open, with the
+stretch row and the crossing miss on the pending list) and power_cell SIGNOFF
+PASS, and it repeated the extracted table of Results exactly. The per-bench
+figures of the table above were not measured again, since every other run of
+this change shared the machine with others.
