@@ -90,7 +90,7 @@ on are the project's own. im3 and model_p1db are judged on the envelope model
 same corner.
 
 AM-PM is met at every corner on the extracted cell: 0.73 degrees at tt, 0.77 at
-ss_hot, 2.62 at ss_cold and 2.53 at ff_cold, so the 2-degree goal holds at tt
+ss_hot, 2.62 at ss_cold and 2.54 at ff_cold, so the 2-degree goal holds at tt
 and ss_hot only. Each CG gate now sits on a node of its own with a finite RF
 ground, firm for CG1 (3.3 pF behind 45 ohm) and looser for CG2 (1.35 pF behind
 70 ohm), and the chain's phase at ff_cold and ss_cold is a balance between the
@@ -102,8 +102,8 @@ Swinging CG gates).
 
 On the schematics alone, without the drawn wiring, AM-PM reads 3.75 degrees
 at ff_cold. The drawn cell's wiring capacitance on the gate nodes and the
-cascode node is part of the balance, so the extracted figure is the one that
-is signed off, and the schematic column is not a design target.
+cascode node moves the balance, and the extracted figure is the one that is
+signed off.
 
 Two aims of the change are not reached. The trough rule (row cs_trough, at
 least 0.5 V on the cascode node at P1dB at the 3.0 V corners) holds at ss_hot
