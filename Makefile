@@ -166,19 +166,20 @@ $(CROSSING_CHAIN)/signoff/pa_driver.toml: build/extracted/power_cell_merged.spic
 crossings-drive: $(PYTHON) $(CROSSING_CHAIN)/signoff/pa_driver.toml
 	$(MAKE) --no-print-directory -k -j2 build/crossings/ss_cold_3v6/drive.log build/crossings/ff_hot_3v0/drive.log
 
-build/crossings/%/drive.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
+# one chain bench, $(1), at a corner or crossing in the chain copy
+define chain_bench
 	@mkdir -p $(@D)
-	@echo "== drive at $*"
-	@cd $(CROSSING_CHAIN) && signoff sim signoff/pa_driver.toml drive --corner $* -j 1 --out build/drive_$* \
+	@echo "== $(1) at $*"
+	@cd $(CROSSING_CHAIN) && signoff sim signoff/pa_driver.toml $(1) --corner $* -j 1 --out build/$(1)_$* \
 	  > $(CURDIR)/$@ 2>&1; \
-	  status=$$?; grep '^drive' $(CURDIR)/$@; exit $$status
+	  status=$$?; grep '^$(1)' $(CURDIR)/$@; exit $$status
+endef
+
+build/crossings/%/drive.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
+	$(call chain_bench,drive)
 
 build/crossings/%/sparam.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
-	@mkdir -p $(@D)
-	@echo "== sparam at $*"
-	@cd $(CROSSING_CHAIN) && signoff sim signoff/pa_driver.toml sparam --corner $* -j 1 --out build/sparam_$* \
-	  > $(CURDIR)/$@ 2>&1; \
-	  status=$$?; grep '^sparam' $(CURDIR)/$@; exit $$status
+	$(call chain_bench,sparam)
 
 # Touchstone files of the sparam bench at the corners of the limits file, split and tied,
 # two runs at a time and kept out of CI; one log a run in build/touchstone

@@ -26,17 +26,21 @@ CHAIN = {
 CHANNELS = ("channel_cs", "channel_cg", "channel_load")
 
 
-def cs_vds_min(waves, window):
+def side_extreme(waves, node, window, kind):
+    """Least or greatest of a node of either side against VSS, node given as a pattern of the side."""
     vss = column(waves, "v(vss_pad)")
-    return min(stress.extreme(waves["time"], column(waves, f"v(xdut.xpc.csd{side})") - vss, *window, "min")
-               for side in "pn")
+    values = (stress.extreme(waves["time"], column(waves, node.format(side=side)) - vss, *window, kind)
+              for side in "pn")
+    return min(values) if kind == "min" else max(values)
+
+
+def cs_vds_min(waves, window):
+    return side_extreme(waves, "v(xdut.xpc.csd{side})", window, "min")
 
 
 def drain_peak(waves, window):
-    """Highest drain voltage against VSS, the drain junction's stress, worse side."""
-    vss = column(waves, "v(vss_pad)")
-    return max(stress.extreme(waves["time"], column(waves, f"v(xdut.dr{side})") - vss, *window, "max")
-               for side in "pn")
+    """Highest drain voltage against VSS, the drain junction's stress."""
+    return side_extreme(waves, "v(xdut.dr{side})", window, "max")
 
 
 def second_harmonic(waves, level):

@@ -1,6 +1,7 @@
 # Draws power_cell as circuits/power_cell.sp has it, from the kit's PCells (SG13_dev).
 # Run by make layout: klayout -zz -r layout/power_cell.py -rd out=build/gds/power_cell.gds
 # (-rd schematic=FILE reads the gate-network sizes from another copy of the schematic)
+import os
 import re
 import sys
 
@@ -98,14 +99,17 @@ NETWORK_ROOM = {
     "rg1": ("rppd", (2.0, 8.0), (0.5, 1.5)),
 }
 OPTIONAL = ("cd", "rg")
-MICRONS = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
+
+# the netlist merge's own reader of SPICE numbers
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+from merge_fingers import NetlistError, value  # noqa: E402
 
 
 def microns(text):
-    match = re.fullmatch(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?([fpnum]?)", text.lower())
-    if not match:
+    try:
+        return value(text.lower()) * 1e6
+    except NetlistError:
         return None
-    return float(match.group(1) + (match.group(2) or "")) * MICRONS[match.group(3)]
 
 
 def network_sizes(path):

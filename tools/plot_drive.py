@@ -81,8 +81,7 @@ def main():
                 axis.plot(point[0], value, marker="o", markersize=7, fillstyle="none", color=line.get_color())
     if reference:
         _, pout, gain, ampm, point = reference[1][0]
-        line, = gain_axis.plot(pout, gain, linestyle="--", color="grey",
-                               label=f"conventional cascode, P1dB {point[0]:.1f} dBm")
+        gain_axis.plot(pout, gain, linestyle="--", color="grey", label=f"conventional cascode, P1dB {point[0]:.1f} dBm")
         phase_axis.plot(pout, ampm, linestyle="--", color="grey", label="conventional cascode")
         for axis, value in ((gain_axis, point[1]), (phase_axis, point[2])):
             axis.plot(point[0], value, marker="o", markersize=7, fillstyle="none", color="grey")
