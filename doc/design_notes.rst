@@ -1557,7 +1557,8 @@ Swinging CG gates
 Each CG device now has a gate node of its own (cg1p, cg1n, cg2p, cg2n), fed
 from its level behind the TIE changeover through 5 kohm and grounded for RF by
 a MIM behind a series rppd. We sized the networks with short sweeps on copies
-of the extracted cell, with the networks written into the merged netlist by
+of the circuits of commit 09b9a12 with the extracted cell of commit 7ebf86c,
+its 33 ohm feeds replaced by the networks written into the merged netlist by
 hand: drive through ``signoff sim`` with 19 levels of 50 ns a sweep (-20 to 0
 dBm, 0.5 dB steps from -9 dBm), split then tied, at the bench's 8 ps step. The
 figures below are AM-PM of the whole chain in degrees, and rank variants
@@ -1722,7 +1723,16 @@ the 8 ps run on the extraction before the band moved up 0.1 um for a TopMetal1
 space, commit 2f6b00b) AM-PM moved from 2.617 to 2.611 degrees at ss_cold and
 from 2.534 to 2.540 at ff_cold, against a tenth of their margins of 0.038 and
 0.047. OP1dB moved by 0.01 dB, the drain peak by 0.01 V, the gate-drain peak by
-0.012 V and ``cs_vds_min_v`` by 0.003 V.
+0.012 V and ``cs_vds_min_v`` by 0.003 V. The present drive post script, run
+again on both records, moves ``cs_headroom_p1db_v`` by 0.003 V at ss_cold and
+0.004 V at ff_cold, and ``drain_peak_p1db_v`` by 0.01 V (6.42 V against the
+12 V junction rating at ff_cold).
+
+Drawn at 3.3 pF, the CG1 MIM left its top plate 1.595 um from the TopMetal1 of
+the output bus, under the 1.64 um space (DRC TM1.b at both ends of the cell),
+since the script had been checked at the ends of its size range only. The
+network band now starts 0.1 um higher (commit 2529201), and DRC, LVS and the
+layout fault pass.
 
 The trough rule
 ~~~~~~~~~~~~~~~
