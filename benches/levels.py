@@ -16,22 +16,27 @@ EDGE_NS = 10
 def schedule():
     """Available input power of each level in dBm: coarse where the gain is flat, 0.5 dB through compression.
 
-    The input P1dB lies between about -12 dBm (ff_cold) and -6 dBm (the slow corners), and every
-    corner needs levels to 3 dB past it.
+    The gain at -20 dBm already sits 0.15 to 0.4 dB below small signal, so -40 and -35 dBm come
+    first and set P1dB's reference. AM-PM is taken from -20 dBm. The input P1dB lies between
+    about -13 dBm (ff_cold) and -6 dBm (the slow corners), and every corner needs levels to 3 dB
+    past it.
     """
+    small_signal = np.array([-40.0, -35.0])
     coarse = np.arange(-20.0, -13.0, 2.0)
     fine = np.arange(-13.0, 1.01, 0.5)
-    return np.concatenate((coarse, fine))
+    return np.concatenate((small_signal, coarse, fine))
 
 
 def model_schedule():
     """Levels of the model bench, an odd count so that every other level ends on the last.
 
     The low levels fix the gain's slope in input power, which sets the two-tone IM3 at 10 dB
-    below P1dB. 1 dB steps then run to -1 dBm, about 6 dB past the slowest corner's P1dB, so
-    that a cell whose gain first expands still reaches its P1dB inside the sweep.
+    below P1dB, and -40 dBm sets P1dB's small-signal reference. 1 dB steps then run to -1 dBm,
+    about 6 dB past the slowest corner's P1dB, so that a cell whose gain first expands still
+    reaches its P1dB inside the sweep.
     """
-    return np.concatenate(([-34.0, -30.0, -26.0, -23.0], np.arange(-20.0, -10.5, 2.0), np.arange(-10.0, -0.9, 1.0)))
+    low = [-40.0, -37.0, -34.0, -30.0, -26.0, -23.0]
+    return np.concatenate((low, np.arange(-20.0, -10.5, 2.0), np.arange(-10.0, -0.9, 1.0)))
 
 
 def amplitude(dbm):

@@ -89,8 +89,7 @@ def measure():
     post.emit("im3_dbc", products.max() - tones.min())
     post.emit("im3_tone_out_dbm", tones.min())
     post.emit("im3_tone_in_dbm", envelope.envelope_to_dbm(tone))
-    reference = np.argmin(np.abs(pin - envelope.REFERENCE_DBM))
-    post.emit("gain_db", pout[reference] - pin[reference])
+    post.emit("gain_db", pout[0] - pin[0])
     post.emit("model_gain_error_db", np.max(np.abs(gain_error)))
     post.emit("model_phase_error_deg", np.max(np.abs(phase_error)))
 

@@ -22,7 +22,6 @@ from . import compression
 from .waveforms import MeasurementError
 
 TABLE_HEADER = "pin_dbm,pout_dbm,phase_deg"
-REFERENCE_DBM = -20.0
 
 
 def dbm_to_envelope(dbm):
@@ -90,18 +89,19 @@ class EnvelopeModel:
     def am_am_db(self, pin_dbm):
         return 20 * np.log10(np.abs(self.gain(dbm_to_envelope(pin_dbm))))
 
-    def am_pm_deg(self, pin_dbm, reference_dbm=REFERENCE_DBM):
+    def am_pm_deg(self, pin_dbm, reference_dbm=compression.AM_PM_START_DBM):
         """Phase of G against its value at the reference level."""
         gain = self.gain(dbm_to_envelope(pin_dbm)) / self.gain(dbm_to_envelope(reference_dbm))
         return np.degrees(np.angle(gain))
 
-    def p1db(self, drop_db=1.0, reference_dbm=REFERENCE_DBM, points=4001):
-        """(input, output) dBm where |G| has fallen drop_db below its value at the reference level.
+    def p1db(self, drop_db=1.0, points=4001):
+        """(input, output) dBm where |G| has fallen drop_db below its small-signal value.
 
-        Found on a fine grid of input power from the reference to the last level and refined
-        linearly, as the sweep's own compression point is.
+        The table's first level is the small-signal reference, as in the sweep's own
+        compression point. Found on a fine grid of input power from there to the last level
+        and refined linearly.
         """
-        pin = np.linspace(reference_dbm, envelope_to_dbm(self.r_max), points)
+        pin = np.linspace(envelope_to_dbm(self.r_min), envelope_to_dbm(self.r_max), points)
         gain = self.am_am_db(pin)
         mark = gain[0] - drop_db
         below = np.nonzero(gain < mark)[0]
@@ -115,12 +115,9 @@ class EnvelopeModel:
 
 
 def sweep_p1db(pin_dbm, pout_dbm):
-    """(input, output) P1dB of a drive table, with the gain at REFERENCE_DBM as its reference."""
+    """(input, output) P1dB of a drive table, against the gain of its first level."""
     pin, pout, _ = check_table(pin_dbm, pout_dbm, np.zeros(np.shape(pin_dbm)))
-    counted = pin >= REFERENCE_DBM - 0.01
-    if not counted.any() or abs(pin[counted][0] - REFERENCE_DBM) > 0.01:
-        raise MeasurementError(f"the table has no level at {REFERENCE_DBM:g} dBm, P1dB's reference")
-    return compression.compression_point(pin[counted], pout[counted])
+    return compression.compression_point(pin, pout)
 
 
 def model_of_record(pin_dbm, pout_dbm, phase_deg):

@@ -136,14 +136,19 @@ def verify_lead_in(waves, sweep):
 
 
 def stage_changes(sweep, chain, pin, pin_point):
-    """Each stage up to the P1dB input: largest phase change, phase change and gain change at P1dB."""
+    """Each stage up to the P1dB input: largest phase change, phase change and gain change at P1dB.
+
+    The phase is taken against the AM-PM start level, as the chain's AM-PM is, and the
+    gain against the first level, the small-signal reference of P1dB.
+    """
+    start = compression.level_index(pin, compression.AM_PM_START_DBM)
     figures = {}
-    for name, (start, end) in chain.items():
-        ratio = np.array([level.stage(end) / level.stage(start) for level in sweep])
+    for name, (begin, end) in chain.items():
+        ratio = np.array([level.stage(end) / level.stage(begin) for level in sweep])
         phase = np.degrees(np.unwrap(np.angle(ratio)))
         gain = 20 * np.log10(np.abs(ratio))
         figures[name] = (compression.am_pm(pin, phase, pin_point),
-                         compression.interpolate_at(pin, phase - phase[0], pin_point),
+                         compression.interpolate_at(pin, phase - phase[start], pin_point),
                          compression.interpolate_at(pin, gain - gain[0], pin_point))
     return figures
 

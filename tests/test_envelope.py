@@ -33,6 +33,14 @@ def test_p1db_of_a_rapp_characteristic():
     assert pout_point == pytest.approx(rapp_p1db(), abs=0.05)
 
 
+def test_p1db_against_the_small_signal_gain():
+    # smooth 1 is already 0.2 dB down at -20 dBm, so a -20 dBm reference would read 0.7 dB high
+    pin = np.concatenate(([-40.0, -34.0], np.arange(-20.0, -1.9, 1.0)))
+    model = EnvelopeModel(*rapp_table(smooth=1.0, pin=pin))
+    _, pout_point = model.p1db()
+    assert pout_point == pytest.approx(rapp_p1db(smooth=1.0), abs=0.05)
+
+
 def test_am_pm_between_levels():
     pin, pout, phase = rapp_table(phase_slope=0.05)
     model = EnvelopeModel(pin[::2], pout[::2], phase[::2])

@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from padriver.compression import AM_PM_START_DBM, level_index  # noqa: E402
 from padriver.runs import read_run  # noqa: E402
 from padriver.sweep import compress, split_levels  # noqa: E402
 from padriver.waveforms import MeasurementError, read_wrdata  # noqa: E402
@@ -33,7 +34,8 @@ def curves(folder, modes):
     for mode in modes:
         pin, pout, phase, pin_point, pout_point = compressed[mode]
         phase = np.degrees(np.unwrap(np.radians(phase)))
-        gain, ampm = pout - pin, phase - phase[0]
+        start = level_index(pin, AM_PM_START_DBM)
+        gain, ampm = pout - pin, phase - phase[start]
         point = (pout_point, np.interp(pin_point, pin, gain), np.interp(pin_point, pin, ampm))
         found.append((mode, pout, gain, ampm, point))
     return run, found
@@ -94,7 +96,7 @@ def main():
     gain_axis.set_title(f"Drive at {FREQUENCY / 1e9:g} GHz {where}, circles at P1dB\n{args.run}, {netlist}",
                         fontsize=8)
     gain_axis.set_ylabel("gain (dB)")
-    phase_axis.set_ylabel("AM-PM (deg)")
+    phase_axis.set_ylabel(f"AM-PM from {AM_PM_START_DBM:g} dBm input (deg)")
     phase_axis.set_xlabel("output power at RFOUT (dBm)")
     for axis in (gain_axis, phase_axis):
         axis.grid(True, alpha=0.4)

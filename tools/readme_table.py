@@ -21,8 +21,11 @@ class TableError(RuntimeError):
 
 def rows():
     config = tomllib.loads((ROOT / "signoff/pa_driver.toml").read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
-    return limits["spec"] + config.get("spec", [])
+    included = config["include"]
+    specs = []
+    for path in [included] if isinstance(included, str) else included:
+        specs += tomllib.loads((ROOT / path).read_text()).get("spec", [])
+    return specs + config.get("spec", [])
 
 
 def limit_text(row):

@@ -312,13 +312,28 @@ current is under 10 mA or the reference current under half of 50 uA.
 
 | Bench | What it runs | Main figures |
 |---|---|---|
-| drive | CW at 0.85 GHz, 33 levels of 50 ns from -20 to +1 dBm (0.5 dB steps from -13 dBm), split then tied, 8 ps step ceiling | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, the phase and gain change of each stage (interstage, pre-driver with its transconductance and tank load apart, coupling, cell, and the CS and cascode inside it), the cell's phase split by channel current (CS current against its gate, CG current against CS current, drain against CG current), second harmonic at each drain and in the tank's common mode, pae_pct, vds, vgd and vgs of each stacked device at P1dB and 3 dB beyond, the drain's peak against VSS (drain_peak_p1db_v), the CG devices' trough vds and share of the period in triode, cs_vds_min_v, the CS's least vds less its own saturation voltage and its share in triode (cs_headroom_p1db_v, cs_triode_share_p1db), pd_imin_ma |
+| drive | CW at 0.85 GHz, 35 levels of 50 ns from -40 to +1 dBm (-40 and -35 dBm, 2 dB steps from -20 dBm, 0.5 dB steps from -13 dBm), split then tied, 8 ps step ceiling | op1db_dbm, gain_db, ampm_deg, ampm_tied_deg, the phase and gain change of each stage (interstage, pre-driver with its transconductance and tank load apart, coupling, cell, and the CS and cascode inside it), the cell's phase split by channel current (CS current against its gate, CG current against CS current, drain against CG current), second harmonic at each drain and in the tank's common mode, pae_pct, vds, vgd and vgs of each stacked device at P1dB and 3 dB beyond, the drain's peak against VSS (drain_peak_p1db_v), the CG devices' trough vds and share of the period in triode, cs_vds_min_v, the CS's least vds less its own saturation voltage and its share in triode (cs_headroom_p1db_v, cs_triode_share_p1db), pd_imin_ma |
 | band | the same at 755 MHz, then 928 MHz, split | op1db_min_dbm |
 | sparam | S-parameters 0.1 to 6 GHz split and tied (the rows judge 0.1 to 3 GHz), stage gains, common-mode impedance | gain_min_db, k_min, delta_max, k_min_6ghz, delta_max_6ghz, cm_rmin_ohm, gate_rmin_ohm (the least real part into any CG gate node, 0.1 to 6 GHz, split and tied), vcg_tie_error_mv (read on the four gate nodes) |
 | startup | power-up with EN following VDD on 1 us and 1 ms ramps, then an EN restart | iq_min_ma, settle_max_us, ioff_ua |
 | ringing | one drain and one CG gate node kicked by 200 ps pulses and VDDPA stepped 10 mV, split and tied, 10 ps steps, the four gate nodes watched | growth |
 | quiescent | undriven current at the corner's supply, then with the supplies and EN stepped to 90.5% in the same run, 20 mismatch samples at tt | iq_ma, iq_supply_pct |
-| model | a command bench (`benches/model.py`): CW at 0.85 GHz, 19 levels of 50 ns from -34 to -1 dBm, split, 8 ps step ceiling, then the envelope model taken from every other level | p1db_sweep_dbm, p1db_model_dbm, p1db_error_db, im3_dbc, and the model's gain and phase error at the levels it left out |
+| model | a command bench (`benches/model.py`): CW at 0.85 GHz, 21 levels of 50 ns from -40 to -1 dBm, split, 8 ps step ceiling, then the envelope model taken from every other level | p1db_sweep_dbm, p1db_model_dbm, p1db_error_db, im3_dbc, and the model's gain and phase error at the levels it left out |
+
+P1dB is the output power 1 dB below the small-signal gain, which drive, band
+and model take at their first level, -40 dBm. The gain at -20 dBm already sits
+0.15 to 0.4 dB below small signal at 0.85 GHz, so a sweep that started there
+would read P1dB up to 0.8 dB high. `padriver.compression` extends the first two
+levels to zero drive and refuses a sweep whose first level sits more than
+0.02 dB from it. AM-PM is still taken from -20 dBm up to P1dB, as the
+specification states.
+
+`signoff/crossings.toml` runs drive and band on the same chain at three
+crossings of the specification's ranges beyond the four corners: typical and
+fast transistors at 3.0 V and 85 C, and fast at 3.6 V and 85 C. Its rows hold
+OP1dB at 0.85 GHz and at both band edges at the two 3.0 V crossings, and AM-PM
+at all three. `signoff/chain.inc` holds the cells and benches that both
+configurations share.
 
 A drive level lasts 50 ns, about two time constants of the 3 kohm gate feed
 and five of the first cut's 1.5 kohm. To check that this is long enough,
@@ -373,7 +388,7 @@ between levels G follows a monotone piecewise-cubic curve in P (scipy's PCHIP,
 real and imaginary parts each). Below the first level it follows the first
 interval's straight line, as a smooth characteristic does near zero drive, and
 beyond the last level the model refuses. The model bench takes the table's every other
-level, so its P1dB (1 dB below the gain at -20 dBm input) is compared with the
+level, so its P1dB (1 dB below the small-signal gain of its first level) is compared with the
 P1dB of all the levels, between the points that the model was given. Its IM3
 is that of two tones 2 MHz apart whose total output is the sweep's P1dB less
 10 dB, the worse product against the weaker tone.
