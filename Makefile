@@ -161,10 +161,13 @@ $(CROSSING_CHAIN)/signoff/pa_driver.toml: build/extracted/power_cell_merged.spic
 	@cp -r build/gds build/extracted $(CROSSING_CHAIN)/build/
 	@sed 's/^\[\[crossing\]\]$$/[[corner]]/' benches/crossings.toml >> $(CROSSING_CHAIN)/signoff/pa_driver.limits.toml
 
-# drive at the two crossings that bound the cascode's trough, slow and cold at
-# 3.6 V and fast and hot at 3.0 V, kept out of CI like the rest
+# drive and band at every crossing of tt, ss and ff with 3.0 and 3.6 V and
+# -40 and 85 C that neither signoff/pa_driver.limits.toml nor signoff/crossings.toml
+# runs, three runs at a time and kept out of CI like the rest
+DRIVE_CROSSINGS := tt_cold_3v0 tt_cold_3v6 tt_hot_3v6 ss_cold_3v6 ss_hot_3v6 ff_cold_3v0
+
 crossings-drive: $(PYTHON) $(CROSSING_CHAIN)/signoff/pa_driver.toml
-	$(MAKE) --no-print-directory -k -j2 build/crossings/ss_cold_3v6/drive.log build/crossings/ff_hot_3v0/drive.log
+	$(MAKE) --no-print-directory -k -j3 $(foreach corner,$(DRIVE_CROSSINGS),build/crossings/$(corner)/drive.log build/crossings/$(corner)/band.log)
 
 # one chain bench, $(1), at a corner or crossing in the chain copy
 define chain_bench
@@ -180,6 +183,9 @@ build/crossings/%/drive.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
 
 build/crossings/%/sparam.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
 	$(call chain_bench,sparam)
+
+build/crossings/%/band.log: $(CROSSING_CHAIN)/signoff/pa_driver.toml
+	$(call chain_bench,band)
 
 # Touchstone files of the sparam bench at the corners of the limits file, split and tied,
 # two runs at a time and kept out of CI; one log a run in build/touchstone

@@ -65,9 +65,9 @@ xmsubd sub2 sub2 VSS VSS sg13_hv_nmos w=8u l=2u ng=2
 * finger (10 uA) for every sink finger: 20 + 8 fingers.
 xmpd opd pg VDD VDD sg13_hv_pmos w=224u l=2u ng=28
 xmpdc IBPD vcp opd VDD sg13_hv_pmos w=224u l=1u ng=28
-* 140 uA, 14 fingers
-xmcs ocs pg VDD VDD sg13_hv_pmos w=112u l=2u ng=14
-xmcsc IBCS vcp ocs VDD sg13_hv_pmos w=112u l=1u ng=14
+* 220 uA, 22 fingers, less the 80 uA that xmvs sinks: 140 uA at tt
+xmcs ocs pg VDD VDD sg13_hv_pmos w=176u l=2u ng=22
+xmcsc IBCS vcp ocs VDD sg13_hv_pmos w=176u l=1u ng=22
 * 10 uA, one finger, for the power cell's compensation bias
 xmcomp ocomp pg VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 xmcompc ICOMP vcp ocomp VDD sg13_hv_pmos w=8u l=1u ng=1
@@ -81,10 +81,29 @@ xmcasc IBCAS vcp ocas VDD sg13_hv_pmos w=8u l=1u ng=1
 * strength is its finger count (10 uA a finger at tt), matched by the same
 * count of extra fingers in the IBPD mirror. Retrim both on the measured
 * iq_supply_pct whenever the stages change.
-* IBCS has no sink of its own, because one lowers the power cell's idle
+* IBCS has no supply-following sink, because one lowers the power cell's idle
 * current at ff_cold and raises it at ss_hot, which costs vds_peak there and
 * op1db_band at ss_hot.
 xmsubpd IBPD sub2 VSS VSS sg13_hv_nmos w=32u l=2u ng=8
+
+* IBCS corner flattening
+* The loop's current goes as 1/(mu R^2), so a plain copy of it idles the
+* class-AB cell 18% high at 85 C and 36% high at fast-hot with low resistors,
+* where the cell compresses below 13 dBm at 3.0 V, and 26% low at slow-cold,
+* where its cascode node runs out of headroom. Here a wide diode takes 60 uA
+* less what 22 kohm draws at its near-threshold 0.73 V, and three times its
+* current is sunk from IBCS. The share of IBCS that follows Vth/R falls with
+* temperature, so IBCS runs from 127 uA at ss_cold to 159 uA at ff_hot_3v0.
+* The leg is kept narrow on pg, whose gate load slows the loop's start.
+* 60 uA, 6 fingers
+xmvd ovd pg VDD VDD sg13_hv_pmos w=48u l=2u ng=6
+xmvdc vd vcp ovd VDD sg13_hv_pmos w=48u l=1u ng=6
+* 32 um at L = 1 um, in weak inversion, so its gate sits near threshold
+xmvn vd vd VSS VSS sg13_hv_nmos w=32u l=1u ng=2
+* 22 kohm draws 33 uA at tt
+xrv vd VSS VSS rppd w=1u l=83.5u
+* three times xmvn, sinks 80 uA from IBCS
+xmvs IBCS vd VSS VSS sg13_hv_nmos w=96u l=1u ng=6
 
 * wire loads
 xcwpg pg VSS cparasitic c=50f
@@ -92,4 +111,5 @@ xcwpd IBPD VSS cparasitic c=30f
 xcwcs IBCS VSS cparasitic c=30f
 xcwcomp ICOMP VSS cparasitic c=30f
 xcwcas IBCAS VSS cparasitic c=30f
+xcwvd vd VSS cparasitic c=30f
 .ends bias_ref
