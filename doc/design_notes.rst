@@ -1747,7 +1747,9 @@ that flattens ff_cold takes 0.15 to 0.3 V more from the node at ss_cold. The
 CS headroom against its own saturation voltage (``cs_headroom_p1db_v``) and its
 share of the period in triode (``cs_triode_share_p1db``) are printed beside
 ``cs_vds_min_v``. A gate level that rises with the CG threshold at cold would
-give the node its headroom back, and is the next lever.
+give the node its headroom back. More idle current at cold does too, and the
+IBCS of OP1dB at the hot 3.0 V crossings raised the node at ss_cold to
+0.47 V.
 
 Crossings and the conventional cascode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1757,11 +1759,153 @@ Crossings and the conventional cascode
 0.38 V at P1dB. At ff_hot_3v0 AM-PM reads 3.43 degrees, over the limit, with
 the node at 0.67 V. There the interstage lags by 1.07 degrees at P1dB, while it
 leads at every sign-off corner, and the cell turns -2.36 degrees, so nothing
-cancels. It stands in ``signoff/pending`` as a listed miss, not mended yet.
+cancels. It stood in ``signoff/pending`` as a listed miss, with P1dB then
+taken against the -20 dBm gain, until the change in OP1dB at the hot 3.0 V
+crossings, after which ``signoff/crossings.toml`` reads 2.25 degrees there.
 
 ``make conventional`` (every CG gate on VCG1 through 33 ohm, drive at tt on the
 schematics) reads 5.18 degrees split and 4.90 tied, with OP1dB 14.96 dBm,
 against 1.54 and 2.76 degrees and 15.98 dBm for the built networks on the same
 schematics. ``make conventional`` exits non-zero, as ``signoff sim`` does,
 because that copy misses the ampm row.
+
+
+OP1dB at the hot 3.0 V crossings
+--------------------------------
+
+drive, band and the model bench had taken P1dB 1 dB below the gain at their
+first level, -20 dBm. At 0.85 GHz the chain's gain there already sits 0.15 to
+0.4 dB below small signal, so OP1dB read 0.25 to 0.8 dB high. With -40 and
+-35 dBm ahead of the sweep (commit 9ebf48f) the new crossings configuration
+read 12.91 and 12.85 dBm at 0.85 GHz at tt_hot_3v0 and ff_hot_3v0, 12.77 and
+12.71 dBm at 928 MHz, and AM-PM 3.01 degrees at ff_hot_3v6 (``signoff run
+signoff/crossings.toml`` on that commit). At the signoff corners ss_hot still
+met its 13 dBm, with 13.31 and 13.21 dBm.
+
+Stage by stage
+~~~~~~~~~~~~~~
+
+drive at tt_hot_3v0 splits the 1 dB at P1dB into -0.49 dB in the interstage
+and -0.51 dB in the cell. In the interstage the pre-driver's channel current
+follows the source within 0.06 dB, and the tank's voltage against it falls
+0.40 dB (``gain_predriver_load_p1db_db``). Taking the admittance of each
+branch from the tank and gate phasors of that run (6.14 pF coupling), the
+tank's conductance per side rises from 1.667 to 1.733 mS at P1dB, and all of
+the rise is in the branch into the CS gate (0.288 to 0.363 mS), while its
+capacitance stays within 0.03 pF. The CS gate's conductance comes through its
+Cgd, about 0.29 pF, from the cascode node, which swings 1.47 times the gate
+at 175 degrees at small signal and 1.38 times at 171 degrees at P1dB. The
+growing lag adds the conductance. In the cell the CS channel current against
+its gate falls 0.43 dB (``gain_channel_cs_p1db_db``) with the CS out of
+triode, and the CG devices and the drain follow it.
+
+The cell's compression tracks its idle current. The power cell idles at
+13.95 mA at tt, 13.64 mA at ss_hot, 15.69 mA at tt_hot_3v0 and 18.31 mA at
+ff_hot_3v0 (VDDPA current of the quiescent bench), because IBCS is a copy of
+the beta multiplier's current, which goes as 1/(mu R^2): 140, 145, 165 and
+191 uA at those four. ss_hot meets the row with the least current of the four
+hot cases.
+
+Attempts
+~~~~~~~~
+
+Each was run on a copy of the circuits of commit 9ebf48f with the extracted
+cell, as a scratch bench through ``signoff sim``: CW at 0.85 GHz, 755 MHz and
+928 MHz in one transient, split, 30 levels a sweep (-40, -35, -20, -17 and
+-15 dBm, then 0.5 dB steps from -14 to -2 dBm), 50 ns a level at the 8 ps
+step, with P1dB against the -40 dBm gain. The figures rank the copies. The
+unmodified copy read 12.90 and 12.77 dBm (0.85 GHz and 928 MHz) at tt_hot_3v0
+and 12.76 and 12.70 dBm at ff_hot_3v0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - tt_hot_3v0, 0.85 GHz / 928 MHz (dBm)
+     - ff_hot_3v0, 0.85 GHz / 928 MHz (dBm)
+     - AM-PM at ff_hot_3v0 (deg)
+     - What else it cost
+   * - IBCS 130 uA (13 mirror fingers)
+     - 13.33 / 13.27
+     - 12.98 / 12.81
+     - 2.73
+     - cell_gain 11.02 dB at ss_hot with 130 uA in its unit bench, under 11.1
+   * - IBCS 120 uA
+     - 13.87 / 13.91
+     - 13.27 / 13.10
+     - 2.41
+     - sparam gain at ss_hot 18.04 dB
+   * - IBCS 135 uA
+     - 13.09 / 12.99
+     - 12.89 / 12.73
+     -
+     -
+   * - output balun secondary 9.3 nH instead of 8.4 (about 10% less drain load)
+     - 13.19 / 13.03
+     - 12.97 / 12.79
+     - 2.66
+     - cell_gain 10.61 dB at ss_hot
+   * - 0.25 pF from each CS gate to the other side's cascode node
+     - 12.73 / 11.88
+     - 13.05 / 12.48
+     - 4.28
+     - interstage compression at ff_hot_3v0 0.13 dB less, but the tank lost
+       its tuning and AM-PM 3.43 degrees at tt_hot_3v0
+   * - VCG1 and VCG2 0.05 V higher (top ladder resistor 15.5 um)
+     - 12.90 / 12.81
+     - 12.80 / 12.68
+     - 3.11
+     -
+   * - VCG1 and VCG2 0.05 V lower (18.5 um)
+     - 12.90 / 12.71
+     - 12.87 / 12.71
+     - 2.89
+     -
+   * - IBCS with a Vth/R share (first cut of the built leg)
+     - 13.70 / 13.70
+     - 13.41 / 13.26
+     - 2.25
+     - sparam gain at ss_hot 18.36 dB
+
+Less idle current is the lever, but IBCS at tt is the cell's design bias,
+which its own unit bench holds at 140 uA, and below 135 uA cell_gain misses
+its 11.1 dB. Less drain load costs cell_gain as much. The neutralising
+capacitors answer the interstage's cause, but they take the Miller
+capacitance that the tank's tuning and the chain's AM-PM balance rest on.
+The VCG levels move the headroom between CS and CG without gain. At ss_cold,
+on the same scratch bench, IBCS 160 uA raised ``cs_vds_min_v`` from 0.33 to
+0.44 V and cut AM-PM from 2.27 to 1.34 degrees, and 120 uA did the reverse,
+so the cold corners want more idle current, not less.
+
+Two changes of the reference itself were tried on operating points alone.
+Half of the beta multiplier's rppd as rsil (+3100 ppm/K) flattened the
+temperature coefficient, but rsil's wider corner spread made IBCS 124 uA at
+ss_hot and 174 uA at ff_hot_3v0. A degenerated IBCS mirror copies 1/(mu R^2)
+as well, and moved nothing.
+
+Built: IBCS keeps 140 uA at tt and takes a share that follows Vth/R. A wide
+nmos diode in weak inversion takes 60 uA from the loop less what 22 kohm
+draws at its 0.73 V, and three times its current is sunk from a 220 uA copy.
+IBCS then reads 127 uA at ss_cold, 134 uA at ss_hot, 145 uA at tt_hot_3v0 and
+159 uA at ff_hot_3v0. The first cut of the leg took 180 uA from pg directly,
+and its gate load slowed the loop's start with the planted start-up fault so
+much that tt started inside the bench's final window and voided the run. The
+leg now takes a third of that from pg and gains three in its nmos mirror.
+
+On the built circuit (``signoff run`` of signoff/pa_driver.toml and
+signoff/crossings.toml at commit b5cf432) OP1dB is 13.41 dBm at 0.85 GHz and
+13.27 dBm at 928 MHz at ff_hot_3v0, 13.70 and 13.71 dBm at tt_hot_3v0, and
+13.97 and 13.88 dBm at ss_hot. AM-PM is 2.25 degrees at ff_hot_3v0, 2.15 at
+ff_hot_3v6, 0.98 at tt_hot_3v0 and at most 1.64 at the four corners. The small-signal gain at
+ss_hot's band edge fell from 18.71 to 18.36 dB, cell_gain did not move, and
+``cs_vds_min_v`` at ss_cold rose from 0.33 V (the scratch bench with a plain
+copy) to 0.47 V. ``ampm_gain_deg`` at ss_cold reads -0.48 degrees (-0.97 at
+commit 2529201, with the -20 dBm reference). Both faults are still caught.
+``make crossings-drive`` on the same circuit gives at least 14.20 dBm and at
+most 1.44 degrees at the other six crossings (datasheet, Crossings).
+
+At a 4 ps step ceiling (drive and band at ff_hot_3v0 on an edited copy of
+commit b5cf432) OP1dB moved by under 0.005 dB at 0.85 GHz and 928 MHz, against
+a tenth of the 0.27 dB margin, and AM-PM from 2.248 to 2.254 degrees, against
+a tenth of 0.75.
 

@@ -411,3 +411,9 @@ another run (Design notes, Swinging CG gates).
        feeds, recorded outside CI (lowest K to 6 GHz 169 and 106 per finger,
        469 and 278 per instance). The per-instance form was not run again on
        the gate networks.
+   * - 27
+     - P1dB referred to the -20 dBm gain read high; tt and ff at 3.0 V, 85 C
+       miss 13 dBm.
+     - minor
+     - Sweeps start at -40 dBm; IBCS follows Vth/R in part.
+     - signoff/crossings.toml rows; ``make crossings-drive``.

@@ -40,7 +40,7 @@ drawn layout, extracted by Magic (capacitance only) with its fingers merged,
 and the other five blocks are schematics. The power cell's schematic carries no
 estimated wire loads, since its drawn wiring is extracted instead. The other
 five blocks still carry them, in their own files and in `circuits/pa_driver.sp`.
-Both runs were made on the circuits and benches of commit 2529201 (2026-12-23),
+Both runs were made on the circuits and benches of commit b5cf432 (2026-12-23),
 and the extracted run ends SIGNOFF OPEN. The clean-clone `.ci/run` named under
 CPU time repeats its table. The tt columns are
 the typical corner (3.3 V, 27 C), and the worst columns are the worst of tt,
@@ -54,84 +54,98 @@ signoff/pa_driver.toml "schematic", because five of the six blocks are.
 
 | Row | Limit | Schematic tt | Schematic worst (corner) | Extracted tt | Extracted worst (corner) | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 dBm | 15.98 | 15.98 (tt) | 16.04 | 16.04 (tt) | met on the extracted layout (signoff: met on the schematic) |
-| op1db | at least 13 dBm | 15.98 | 14.07 (ss_hot) | 16.04 | 14 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
-| op1db_band | at least 13 dBm | 16.48 | 14.31 (ss_hot) | 16.2 | 13.51 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
-| gain | at least 18 dB | 24.12 | 21.22 (ss_hot) | 21.76 | 18.71 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
-| ampm | at most 3 deg | 1.539 | 3.745 (ff_cold) | 0.7326 | 2.615 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
-| vds_peak | at most 5.3 V | not a tt row | 4.351 (ff_cold) | not a tt row | 4.015 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
-| im3 | at most -35 dBc | -37.89 | -36.04 (ff_cold) | -37.91 | -37.91 (tt) | met on the model (signoff: met on the schematic) |
-| model_p1db | at most 1 dB | 0.2156 | 0.2156 (tt) | 0.00157 | 0.2078 (ff_cold) | met on the model (signoff: met on the schematic) |
-| k_factor | at least 1 | 307.8 | 228.9 (ff_cold) | 211 | 162.4 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| function_tt | at least 13 dBm | 15.38 | 15.38 (tt) | 15.44 | 15.44 (tt) | met on the extracted layout (signoff: met on the schematic) |
+| op1db | at least 13 dBm | 15.38 | 13.87 (ss_hot) | 15.44 | 13.97 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| op1db_band | at least 13 dBm | 16.17 | 14.48 (ss_hot) | 15.9 | 13.88 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| gain | at least 18 dB | 24.12 | 20.88 (ss_hot) | 21.76 | 18.36 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| ampm | at most 3 deg | 0.9778 | 2.096 (ff_cold) | 0.6529 | 1.643 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| vds_peak | at most 5.3 V | not a tt row | 4.018 (ff_cold) | not a tt row | 3.652 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| im3 | at most -35 dBc | -37.95 | -36.13 (ff_cold) | -38.54 | -37.28 (ss_cold) | met on the model (signoff: met on the schematic) |
+| model_p1db | at most 1 dB | 0.1391 | 0.1391 (tt) | 0.0454 | 0.06607 (ss_hot) | met on the model (signoff: met on the schematic) |
+| k_factor | at least 1 | 307.9 | 209.6 (ff_cold) | 211.1 | 148.1 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 | delta | at most 1 | 0.8285 | 0.8298 (ff_cold) | 0.8285 | 0.8298 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
-| startup_bias | at least 10 mA | 24.72 | 18.22 (ss_cold) | 24.72 | 18.22 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
-| startup_time | at most 5 us | 0.3795 | 0.5899 (ss_cold) | 0.3754 | 0.5873 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
-| undriven | at most 0.5 | 0.01894 | 0.04259 (ss_hot) | 0.02065 | 0.04556 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
-| iq | at most 30 mA | 23.3 to 25.46 (20 samples) | 25.46 (tt sample 20) | 23.21 to 25.82 (20 samples) | 25.82 (tt sample 4) | met on the extracted layout (signoff: met on the schematic) |
-| pae | at least 25 % | 26.38 | 26.38 (tt) | 26.84 | 26.84 (tt) | met on the extracted layout (stretch, signoff: met on the schematic) |
-| ampm_split | at least 1.5 deg | 1.224 | -0.8271 (ss_cold) | 0.8837 | -0.9713 (ss_cold) | missed on the extracted layout (stretch, signoff: missed on the schematic) |
-| tie_error | at most 10 mV | 0.001146 | 0.001347 (ff_cold) | 0.001145 | 0.001347 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
-| drive_settling_gain | at most 0.02 dB | 0.001381 | 0.001913 (ss_cold) | 0.0004299 | 0.0008327 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
-| drive_settling_phase | at most 0.1 deg | 0.01314 | 0.02866 (ff_cold) | 0.006126 | 0.01429 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| startup_bias | at least 10 mA | 24.86 | 20.31 (ss_cold) | 24.86 | 20.31 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
+| startup_time | at most 5 us | 0.3961 | 0.6403 (ss_cold) | 0.3946 | 0.64 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
+| undriven | at most 0.5 | 0.01895 | 0.04244 (ss_hot) | 0.02065 | 0.04539 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| iq | at most 30 mA | 23.66 to 25.49 (20 samples) | 25.49 (tt sample 4) | 23.54 to 25.83 (20 samples) | 25.83 (tt sample 4) | met on the extracted layout (signoff: met on the schematic) |
+| pae | at least 25 % | 24.15 | 24.15 (tt) | 24.59 | 24.59 (tt) | missed on the extracted layout (stretch, signoff: missed on the schematic) |
+| ampm_split | at least 1.5 deg | 0.9974 | -1.034 (ss_cold) | 0.6012 | -0.4766 (ss_cold) | missed on the extracted layout (stretch, signoff: missed on the schematic) |
+| tie_error | at most 10 mV | 0.001145 | 0.001443 (ff_cold) | 0.001145 | 0.001446 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| drive_settling_gain | at most 0.02 dB | 0.001378 | 0.001606 (ss_cold) | 0.0003939 | 0.001245 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
+| drive_settling_phase | at most 0.1 deg | 0.01312 | 0.02869 (ff_cold) | 0.005622 | 0.01345 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 | cm_resistance | at least 0 ohm | 0.1181 | 0.1163 (ff_cold) | 0.1181 | 0.1164 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 | vcg1_drop | at least 0.45 and at most 0.75 V | 0.5574 | 0.4754 to 0.6416 | 0.5574 | 0.4754 to 0.6416 | met on the extracted layout (signoff: met on the schematic) |
-| vcg2_drop | at least 0.7 and at most 1.1 V | 0.8589 | 0.7318 to 0.9897 | 0.8589 | 0.7318 to 0.9897 | met on the extracted layout (signoff: met on the schematic) |
+| vcg2_drop | at least 0.7 and at most 1.1 V | 0.859 | 0.7318 to 0.9897 | 0.859 | 0.7318 to 0.9897 | met on the extracted layout (signoff: met on the schematic) |
 | vcg_split | at least 0.2 V | 0.3015 | 0.2564 (ss_hot) | 0.3015 | 0.2564 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
-| iq_supply | at least -3 and at most 3 % | 0.2532 | 0.04664 to 0.6054 | 0.2532 | 0.04666 to 0.6054 | met on the extracted layout (signoff: met on the schematic) |
-| ringing_floor | at most 100 uV | 21.84 | 50.29 (ss_hot) | 23.93 | 53.77 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
-| gate_resistance | at least 0 ohm | 13.07 | 11.99 (ff_cold) | 5.52 | 4.139 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
-| gate_resistance_tied | at least 0 ohm | 14.38 | 13.03 (ff_cold) | 7.772 | 7.133 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
-| cs_trough | at least 0.5 V | not a tt row | 0.2782 (ss_cold) | not a tt row | 0.2954 (ss_cold) | missed on the extracted layout (signoff: missed on the schematic) |
-| vgd_peak | at most 3.9 V | 2.98 | 3.521 (ff_cold) | 2.906 | 3.343 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| iq_supply | at least -3 and at most 3 % | 0.2949 | 0.06274 to 0.6849 | 0.2949 | 0.06275 to 0.6849 | met on the extracted layout (signoff: met on the schematic) |
+| ringing_floor | at most 100 uV | 21.84 | 50.26 (ss_hot) | 23.93 | 53.73 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
+| gate_resistance | at least 0 ohm | 13.07 | 11.66 (ff_cold) | 5.52 | 3.949 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| gate_resistance_tied | at least 0 ohm | 14.38 | 12.87 (ff_cold) | 7.772 | 7.045 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| cs_trough | at least 0.5 V | not a tt row | 0.4301 (ss_cold) | not a tt row | 0.4722 (ss_cold) | missed on the extracted layout (signoff: missed on the schematic) |
+| vgd_peak | at most 3.9 V | 2.772 | 3.213 (ff_cold) | 2.816 | 2.967 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 
 The rows down to ampm_split are the specification's, and the rows from tie_error
 on are the project's own. im3 and model_p1db are judged on the envelope model
 (see Envelope model), whose table comes from the model bench's own sweep at the
 same corner.
 
-AM-PM is met at every corner on the extracted cell: 0.73 degrees at tt, 0.77 at
-ss_hot, 2.62 at ss_cold and 2.54 at ff_cold, so the 2-degree goal holds at tt
-and ss_hot only. Each CG gate now sits on a node of its own with a finite RF
-ground, firm for CG1 (3.3 pF behind 45 ohm) and looser for CG2 (1.35 pF behind
-70 ohm), and the chain's phase at ff_cold and ss_cold is a balance between the
-cell's lag and the interstage's lead (Design notes, Swinging CG gates). The
-drain MIMs of the plan were left out, since the CG's own Cgd already couples
-the gate and a drain MIM made ss_cold worse. drive steps at 8 ps, and 4 ps
-moves the phase by far less than a tenth of the margin (Design notes,
-Swinging CG gates).
+AM-PM is specified at 0.85 GHz, from -20 dBm input up to P1dB (see Benches
+for P1dB). At 755 MHz it exceeds 3 degrees at tt, ss_cold and ff_cold (5.98,
+3.92 and 9.76 degrees), and at 928 MHz it stays within 1.4 degrees (band's
+`ampm_755_deg` and `ampm_928_deg`, the band post script run again on the
+band records of the extracted run).
 
-On the schematics alone, without the drawn wiring, AM-PM reads 3.75 degrees
+At 0.85 GHz AM-PM is met at every corner on the extracted cell: 0.65 degrees
+at tt, 0.69 at ss_hot, 0.98 at ss_cold and 1.64 at ff_cold, so the 2-degree
+goal holds at all four. Each CG gate sits on a node of its own with a finite
+RF ground, firm for CG1 (3.3 pF behind 45 ohm) and looser for CG2 (1.35 pF
+behind 70 ohm), and the chain's phase at ff_cold and ss_cold is a balance
+between the cell's lag and the interstage's lead (Design notes, Swinging CG
+gates). The drain MIMs of the plan were left out, since the CG's own Cgd
+already couples the gate and a drain MIM made ss_cold worse. drive steps at
+8 ps. At 4 ps AM-PM at ff_hot_3v0 moved by 0.006 degree and OP1dB by under
+0.005 dB, far less than a tenth of their margins (Design notes, OP1dB at the
+hot 3.0 V crossings).
+
+IBCS, which sets the class-AB cell's idle current, is 140 uA at tt and follows
+the reference less than a plain copy would. A share of it follows Vth/R, so
+it reads 127 uA at ss_cold and 159 uA at the fast-hot 3.0 V crossing, where a
+plain copy of the beta multiplier gave 104 and 191 uA. At 3.0 V and 85 C the
+cell compresses early when it idles high, and at the cold corners its cascode
+node runs out of headroom when it idles low (Design notes, OP1dB at the hot
+3.0 V crossings). OP1dB is 15.44 dBm at tt, 13.97 dBm at ss_hot at 0.85 GHz
+and 13.88 dBm at its worse band edge. `signoff/crossings.toml` gives 13.41
+dBm at 0.85 GHz and 13.27 dBm at the band edge at ff_hot_3v0, 13.70 and 13.71
+dBm at tt_hot_3v0, and AM-PM of at most 2.25 degrees at its three crossings.
+`make crossings-drive` covers the other six crossings of process, supply and
+temperature (see the datasheet). Small-signal gain at the worse band edge is
+18.36 dB at ss_hot.
+
+On the schematics alone, without the drawn wiring, AM-PM reads 2.10 degrees
 at ff_cold. The drawn cell's wiring capacitance on the gate nodes and the
 cascode node moves the balance, and the extracted figure is the one that is
 signed off.
 
-Two aims of the change are not reached. The trough rule (row cs_trough, at
-least 0.5 V on the cascode node at P1dB at the 3.0 V corners) holds at ss_hot
-(0.54 V) but reads 0.30 V at ss_cold, where the CS sits 0.19 V below its own
-saturation voltage at the current peak. The cell with every CG gate held read
-0.49 V there, and every network that flattened ff_cold took more. And at
-ss_cold the tied mode beats the split one (1.64 against 2.62 degrees), so
-ampm_split is negative there. Both stand in `signoff/pending`, with one more
-miss outside the corners: at the fast-hot 3.0 V crossing (`make
-crossings-drive`) AM-PM reads 3.43 degrees, because the interstage lags there
-(-1.07 degrees at P1dB) where it leads at every corner.
+Two aims are not reached. The trough rule (row cs_trough, at least 0.5 V on
+the cascode node at P1dB at the 3.0 V corners) holds at ss_hot (0.55 V) but
+reads 0.47 V at ss_cold, where the CS now sits 0.03 V above its own saturation
+voltage at the current peak. And at ss_cold the tied mode beats the split one
+(0.50 against 0.98 degrees), so ampm_split is negative there (-0.48 degrees).
+Both stand in `signoff/pending`.
 
-The networks also moved OP1dB. At tt it rose from 14.91 to 16.04 dBm, and PAE
-at tt from 23.1% to 26.8%, so the PAE stretch goal is met again. At ss_hot OP1dB
-is 14.00 dBm at 0.85 GHz and 13.51 dBm at the worse band edge. The firmer CG1
-ground that ss_cold's phase wants costs that band edge, and a 1 kohm rppd
-across each second-harmonic trap inductor of the output balun, which damps a
-negative real part on the CG1 gate nodes near 3.1 GHz, gave some of it back.
-Small-signal gain at the worse band edge is 18.7 dB at ss_hot, so the
-pre-driver's current was not cut. The peak gate-drain voltage is 3.34 V at
-ff_cold (CG2), 3.86 V 3 dB beyond P1dB, against the kit's 3.3 V oxide rating
-(row vgd_peak, at most 3.9 V).
+PAE at P1dB at tt is 24.6%, so the PAE stretch goal of 25% is missed and
+stands in `signoff/pending`. The peak gate-drain voltage is 2.97 V at ff_cold
+(CG2), 3.56 V 3 dB beyond P1dB, against the kit's 3.3 V oxide rating (row
+vgd_peak, at most 3.9 V).
+
+Every figure of this section is from `signoff run` of signoff/pa_driver.toml
+and signoff/crossings.toml at commit b5cf432 unless it names another run.
 
 The output is not matched. The drains see the balun's flat 200 ohm through a
 cascode whose own output impedance is far higher, so RFOUT looks into the next
 stage close to a current source, and S22 is
 between -0.8 dB (ff_cold) and -1.1 dB (ss_hot) at its
-worst in the band (`make touchstone` on the circuits of commit 2529201). The next stage must present 50 ohm, because a mismatched load
+worst in the band (`make touchstone` on the circuits of commit b5cf432). The next stage must present 50 ohm, because a mismatched load
 moves P1dB and gain.
 
 The power cell's own configuration, `signoff/power_cell.toml`, runs DRC, LVS
@@ -145,7 +159,7 @@ antenna or density rules (see Layout).
 
 The plot is drawn by `tools/plot_drive.py` (`make drive-png`) from
 the drive run at tt of `signoff run signoff/pa_driver.toml` at
-commit 2529201 (`make drive-png` after `make signoff`).
+commit b5cf432 (`make drive-png` after `make signoff`).
 
 ## Ports
 
@@ -183,7 +197,7 @@ coupled by 0.5, each coupled to the other winding by 0.65.
 | predriver | 150 um CS pair at 5 mA per side under a 150 um cascode, 38 nH tank with 1.9 kohm shunts, 6.1 pF coupling, replica gate bias from IBPD, cascode gate on two diodes fed from IBCAS |
 | power_cell | 639 um CS, CG1 and CG2 of 480 um each at L = 0.6 um, each CG gate on its own node fed through 5 kohm (CG1 with 3.3 pF behind 45 ohm to VSS, CG2 with 1.35 pF behind 70 ohm), class-AB replica at 1/45 fed from IBCS through 3 kohm, a 350 um pmos on each CS gate on a Vtn + Vtp stack fed from ICOMP |
 | balun_out | 27.1 nH centre-tapped primary to 8.4 nH secondary, a series LC trap at 1.7 GHz on each drain with 1 kohm across its inductor, flat 200 ohm differential at the drains |
-| bias_ref | cascoded beta multiplier (50 uA, 2.64 kohm rppd), start-up, EN power-down, cascoded pmos mirrors of 200 uA (IBPD, less a sink that follows VDD), 140 uA (IBCS) and 10 uA (ICOMP, IBCAS) |
+| bias_ref | cascoded beta multiplier (50 uA, 2.64 kohm rppd), start-up, EN power-down, cascoded pmos mirrors of 200 uA (IBPD, less a sink that follows VDD), 140 uA at tt (IBCS, with a share that follows Vth/R, 127 uA at ss_cold to 159 uA at ff_hot_3v0) and 10 uA (ICOMP, IBCAS) |
 | cg_bias | ladder from VDD into a diode-connected nmos with an EN switch, VCG1 near VDD - 0.56 V and VCG2 near VDD - 0.86 V at tt, 1 kohm and a damped 10 pF at each output, TIE changeover |
 
 `doc/design_review.rst` keeps the findings of the four design reviews, what was
@@ -331,8 +345,8 @@ specification states.
 `signoff/crossings.toml` runs drive and band on the same chain at three
 crossings of the specification's ranges beyond the four corners: typical and
 fast transistors at 3.0 V and 85 C, and fast at 3.6 V and 85 C. Its rows hold
-OP1dB at 0.85 GHz and at both band edges at the two 3.0 V crossings, and AM-PM
-at all three. `signoff/chain.inc` holds the cells and benches that both
+OP1dB at 0.85 GHz and at both band edges, and AM-PM at 0.85 GHz, at all
+three. `signoff/chain.inc` holds the cells and benches that both
 configurations share.
 
 A drive level lasts 50 ns, about two time constants of the 3 kohm gate feed
@@ -446,7 +460,7 @@ python3 -m venv .venv
 | `make sparams-png`, `make drive-png` | redraw the datasheet's S-parameter and drive plots from those runs |
 | `make unit UNIT=balun_out_z CORNER=tt` | a block's unit bench from `benches/unit/` in plain ngspice (the pre-driver's take `PARAMS=ibpd=200u`), at a corner or at a crossing of `benches/crossings.toml` |
 | `make crossings` | each block's shortest unit bench and the chain's sparam at the four corners and the crossings, outside CI (logs in `build/crossings/`) |
-| `make crossings-drive` | drive at the ss_cold_3v6 and ff_hot_3v0 crossings, outside CI (`build/crossings/CROSSING/drive.log`) |
+| `make crossings-drive` | drive and band at the six crossings of process, supply and temperature that neither configuration runs, outside CI (`build/crossings/CROSSING/drive.log`, `band.log`) |
 | `make conventional CORNER=tt` | drive on a copy of the schematics rewritten as a conventional cascode by `tools/conventional.py`, outside CI; it exits non-zero, since that copy misses the ampm row |
 | `make conventional-png` | draws `doc/drive_conventional.png` from that run beside the schematic run's drive at tt (`SCHEMATIC_RUNS`) |
 
