@@ -275,7 +275,7 @@ centre_x = (slice_x[5] + SLICE + slice_x[6]) / 2
 LEFT, RIGHT = centre_x - 101.5, centre_x + 101.5
 BOTTOM = -86.0
 IN_X1, IN_X2 = array_x1, array_x2         # clear of the VSS plane's arms
-PLANES = ((BOTTOM + 0.3, -60.1), (-57.6, -32.0))
+PLANES = ((BOTTOM + 0.3, -60.1), (-55.1, -32.0))
 
 # CG gate networks, in the left half's frame; the P side's are their mirror images.
 # Feeds and gate routes stand in a column at the end of the CG rows, and the MIMs to VSS
@@ -740,7 +740,9 @@ for strips, bar in ((strips_p, bar_p), (strips_n, bar_n)):
 rect("m2", bar_p[0], bar_p[1], bar_n[2], bar_p[3])
 
 # VSS plane on TopMetal2 under the capacitors and the bias stack, in two strips to stay
-# under the width that needs slits. Its arms reach the VSS bus at both ends of the cell and
+# under the width that needs slits. The strips are 5 um apart, the kit's least TopMetal2
+# space beside a line wider than 5 um over a run of more than 50 um (the runs between the
+# arms are 60 to 62 um); nothing lands on TopMetal2 in the gap. Its arms reach the VSS bus at both ends of the cell and
 # on either side of the centre and go on up to the strip over the gate networks, and the
 # MIM bottom plates and the nmos diode go straight up to it.
 for y1, y2 in PLANES:
