@@ -40,9 +40,9 @@ drawn layout, extracted by Magic (capacitance only) with its fingers merged,
 and the other five blocks are schematics. The power cell's schematic carries no
 estimated wire loads, since its drawn wiring is extracted instead. The other
 five blocks still carry them, in their own files and in `circuits/pa_driver.sp`.
-Both runs were made on the circuits and benches of commit b5cf432 (2026-12-23),
-and the extracted run ends SIGNOFF OPEN. The clean-clone `.ci/run` named under
-CPU time repeats its table. The tt columns are
+Both runs were made on the circuits and benches of commit cc0333b (2026-12-24),
+and the extracted run, the sign-off part of a clean-clone `.ci/run` of that
+commit, ends SIGNOFF OPEN. The tt columns are
 the typical corner (3.3 V, 27 C), and the worst columns are the worst of tt,
 ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). Every
 row that misses stands in `signoff/pending` with its reason.
@@ -61,18 +61,18 @@ signoff/pa_driver.toml "schematic", because five of the six blocks are.
 | ampm | at most 3 deg | 0.9778 | 2.096 (ff_cold) | 0.6529 | 1.643 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 | vds_peak | at most 5.3 V | not a tt row | 4.018 (ff_cold) | not a tt row | 3.652 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 | im3 | at most -35 dBc | -37.95 | -36.13 (ff_cold) | -38.54 | -37.28 (ss_cold) | met on the model (signoff: met on the schematic) |
-| model_p1db | at most 1 dB | 0.1391 | 0.1391 (tt) | 0.0454 | 0.06607 (ss_hot) | met on the model (signoff: met on the schematic) |
+| model_p1db | at most 1 dB | 0.1391 | 0.1391 (tt) | 0.04541 | 0.06607 (ss_hot) | met on the model (signoff: met on the schematic) |
 | k_factor | at least 1 | 307.9 | 209.6 (ff_cold) | 211.1 | 148.1 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 | delta | at most 1 | 0.8285 | 0.8298 (ff_cold) | 0.8285 | 0.8298 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 | startup_bias | at least 10 mA | 24.86 | 20.31 (ss_cold) | 24.86 | 20.31 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
-| startup_time | at most 5 us | 0.3961 | 0.6403 (ss_cold) | 0.3946 | 0.64 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
+| startup_time | at most 5 us | 0.3961 | 0.6403 (ss_cold) | 0.4064 | 0.6402 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
 | undriven | at most 0.5 | 0.01895 | 0.04244 (ss_hot) | 0.02065 | 0.04539 (ss_hot) | met on the extracted layout (signoff: met on the schematic) |
 | iq | at most 30 mA | 23.66 to 25.49 (20 samples) | 25.49 (tt sample 4) | 23.54 to 25.83 (20 samples) | 25.83 (tt sample 4) | met on the extracted layout (signoff: met on the schematic) |
 | pae | at least 25 % | 24.15 | 24.15 (tt) | 24.59 | 24.59 (tt) | missed on the extracted layout (stretch, signoff: missed on the schematic) |
 | ampm_split | at least 1.5 deg | 0.9974 | -1.034 (ss_cold) | 0.6012 | -0.4766 (ss_cold) | missed on the extracted layout (stretch, signoff: missed on the schematic) |
 | tie_error | at most 10 mV | 0.001145 | 0.001443 (ff_cold) | 0.001145 | 0.001446 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
-| drive_settling_gain | at most 0.02 dB | 0.001378 | 0.001606 (ss_cold) | 0.0003939 | 0.001245 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
-| drive_settling_phase | at most 0.1 deg | 0.01312 | 0.02869 (ff_cold) | 0.005622 | 0.01345 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
+| drive_settling_gain | at most 0.02 dB | 0.001378 | 0.001606 (ss_cold) | 0.0003938 | 0.001245 (ss_cold) | met on the extracted layout (signoff: met on the schematic) |
+| drive_settling_phase | at most 0.1 deg | 0.01312 | 0.02869 (ff_cold) | 0.005621 | 0.01346 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 | cm_resistance | at least 0 ohm | 0.1181 | 0.1163 (ff_cold) | 0.1181 | 0.1164 (ff_cold) | met on the extracted layout (signoff: met on the schematic) |
 | vcg1_drop | at least 0.45 and at most 0.75 V | 0.5574 | 0.4754 to 0.6416 | 0.5574 | 0.4754 to 0.6416 | met on the extracted layout (signoff: met on the schematic) |
 | vcg2_drop | at least 0.7 and at most 1.1 V | 0.859 | 0.7318 to 0.9897 | 0.859 | 0.7318 to 0.9897 | met on the extracted layout (signoff: met on the schematic) |
@@ -221,6 +221,17 @@ MIMs take most of the 13,000 um2 added since the networks came in.
 
 signoff checks the cell with the kit's DRC deck and with LVS. It does not run
 the kit's antenna or density rules on this cell, so neither is checked in CI.
+The deck runs TopMetal2's wide-line space rule, TM2.bR (5.0 um beside a line
+wider than 5 um over a run of more than 50 um), but as this kit has it the rule
+reports nothing even for two 25.6 um wide TopMetal2 rectangles 2.5 um apart
+over 100 um (a two-shape test GDS, through the deck as signoff calls it and
+through the kit's run_drc.py). The VSS plane's two TopMetal2 strips, 25.6 and
+22.9 um wide, run side by side for 60 to 62 um between the plane's arms and
+stand 5.0 um apart. That space was measured by hand on the GDS of commit
+cc0333b with a KLayout DRC script that keeps, of `tm2.space(5.um, projection,
+projection_limits(50.001.um, nil))`, the places touching
+`tm2.sized(-2.5.um).sized(2.5.um)`, where `tm2` is `input(134, 0)`: it found
+none. It is not checked in CI.
 The kit's antenna deck was run by hand once on the GDS of commit a71b0c0, the
 gate networks as drawn with CG1's MIM at 4 pF
 (`klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc`
