@@ -1100,13 +1100,10 @@ stacks, and Magic gave csdp 206 fF to VSS against 193 fF for csdn. Moved into
 the CG1 row, where both buses cross the same lines, the two read 194.0 and
 194.7 fF.
 
-*The TopMetal2 VSS plane.* Its two strips, 25.6 and 22.9 um wide, run side by
-side for 60 to 62 um between the plane's arms, so the kit's TM2.bR asks 5.0 um
-between them (5.0 um beside a line wider than 5 um over a run of more than
-50 um), and they stand 5.0 um apart; no via lands on TopMetal2 in the gap. The
-kit's deck, which signoff runs, reports nothing for this rule even on two plain
-25.6 um rectangles 2.5 um apart, so the space is measured by hand (README,
-Layout) and is not checked in CI.
+*The TopMetal2 VSS plane.* Its two strips are wider than 5 um and run side by
+side for more than 50 um between the plane's arms, so the kit's TM2.bR asks
+5.0 um between them, and they stand 5.0 um apart. The kit's deck does not
+report this rule, so the space is measured by hand (README, Layout).
 
 *Finger by finger.* Magic writes one MOS line a finger (550 for this cell) and
 gives a junction shared by two fingers to one of them, with as = 0 on the other.

@@ -741,10 +741,11 @@ rect("m2", bar_p[0], bar_p[1], bar_n[2], bar_p[3])
 
 # VSS plane on TopMetal2 under the capacitors and the bias stack, in two strips to stay
 # under the width that needs slits. The strips are 5 um apart, the kit's least TopMetal2
-# space beside a line wider than 5 um over a run of more than 50 um (the runs between the
-# arms are 60 to 62 um); nothing lands on TopMetal2 in the gap. Its arms reach the VSS bus at both ends of the cell and
-# on either side of the centre and go on up to the strip over the gate networks, and the
-# MIM bottom plates and the nmos diode go straight up to it.
+# space beside a line wider than 5 um over a run of more than 50 um (TM2.bR; the runs
+# between the arms are 60 to 62 um); nothing lands on TopMetal2 in the gap. Its arms reach
+# the VSS bus at both ends of the cell and on either side of the centre and go on up to the
+# strip over the gate networks, and the MIM bottom plates and the nmos diode go straight up
+# to it.
 for y1, y2 in PLANES:
     rect("tm2", LEFT, y1, RIGHT, y2)
 for x1, x2, landing in ((LEFT, LEFT + 5.0, LEFT + 16.0), (centre_x - 35.0, centre_x - 30.0, None),
